@@ -1,0 +1,55 @@
+PYTHON ?= python3
+ASCSIZE ?= $(PYTHON) -m ascsize
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+JOBS ?= $(shell nproc)
+export PDK_ROOT PDK
+
+CELLS := rxmix_core_plain
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all install lut size export netlist layout checks signoff test clean
+
+all: signoff
+
+install:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+lut:
+	$(ASCSIZE) lut --jobs $(JOBS)
+
+size: lut
+	$(ASCSIZE) size design/rxmix.toml
+
+export:
+	$(ASCSIZE) export design/sizes/rxmix.toml
+
+# xschem exits 0 even when a tcleval fails, so look for its marks
+netlist: export
+	mkdir -p build/netlist
+	for cell in $(CELLS); do \
+	  $(XSCHEM) --tcl "set undo_type memory; set top_is_subckt 1; source build/sizes/rxmix.tcl" \
+	    -o build/netlist xschem/$$cell.sch > build/netlist/$$cell.out 2>&1 || exit 1; \
+	  if grep -nE '=\?|tcleval|\?$$' build/netlist/$$cell.spice; then \
+	    echo "netlist of $$cell has unevaluated sizes"; exit 1; fi; \
+	done
+
+layout: export
+	mkdir -p build/gds build/layout
+	@echo "layout target not written yet"; exit 1
+
+checks: layout
+	mkdir -p build/checks
+	for cell in $(CELLS); do \
+	  $(ASCSIZE) layoutcheck build/gds/$$cell.gds -o build/checks/$$cell.txt || exit 1; \
+	done
+
+signoff: size netlist layout checks
+	signoff run signoff/rxmix.toml
+
+test: lut
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import InputError
+from .kit import prepare_run_folder, spice_env
+from .spectrum import amplitude, db
+
+CORE_PORTS = "VDDM VSS RFP RFN LOP LON IFP IFN VTAIL VCMRF VCMLO"
+
+
+def corner_libraries(corner):
+    return "\n".join([
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+    ])
+
+
+def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_ghz=5.1,
+              source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0):
+    """Conversion-gain deck: 50 ohm differential RF and LO sources, bench bias sources."""
+    rf_open_circuit = math.sqrt(8 * source_ohm * 10 ** (rf_dbm / 10) * 1e-3)
+    half = source_ohm / 2
+    lines = [
+        f"conv bench of {cell}",
+        f".include {Path(netlist).resolve()}",
+        corner_libraries(corner),
+        ".option reltol=1e-4",
+        f"vdd vddm 0 {supply:g}",
+        "vss vss 0 0",
+    ]
+    for name, value in sorted(bias.items()):
+        lines.append(f"v{name.lower()} {name.lower()} 0 {value:.6f}")
+    lines += [
+        f"vrfp srfp 0 sin(0 {rf_open_circuit / 2:.6g} {rf_ghz}g)",
+        f"vrfn srfn 0 sin(0 {-rf_open_circuit / 2:.6g} {rf_ghz}g)",
+        f"rrfp srfp rfp {half:g}",
+        f"rrfn srfn rfn {half:g}",
+        f"vlop slop 0 sin(0 {lo_open_circuit / 2:.6g} {lo_ghz}g)",
+        f"vlon slon 0 sin(0 {-lo_open_circuit / 2:.6g} {lo_ghz}g)",
+        f"rlop slop lop {half:g}",
+        f"rlon slon lon {half:g}",
+        f"cifp ifp 0 {load_pf:g}p",
+        f"cifn ifn 0 {load_pf:g}p",
+        f"xdut vddm vss rfp rfn lop lon ifp ifn {' '.join(n.lower() for n in CORE_PORTS.split()[8:])} {cell}",
+        f".tran 2p {stop_ns:g}n 0 2p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata conv.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: the simulation wrote no data")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise InputError(f"{path}: empty")
+    header = lines[0].split()
+    try:
+        rows = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as err:
+        raise InputError(f"{path}: unreadable number ({err})") from err
+    if rows.ndim != 2 or rows.shape[1] != len(header) or rows.shape[0] < 100:
+        raise InputError(f"{path}: expected {len(header)} columns and at least 100 rows")
+    columns = {}
+    for name in ["time"] + list(names):
+        if name not in header:
+            raise InputError(f"{path}: no column {name} (found {' '.join(header)})")
+        columns[name] = rows[:, header.index(name)]
+    return columns
+
+
+def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0):
+    data = read_columns(path, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)"])
+    time = data["time"]
+    stop = stop_ns * 1e-9
+    if abs(time[-1] - stop) > 1e-12:
+        raise InputError(f"{path}: the transient ends at {time[-1]:.4g} s, not {stop:.4g} s")
+    start = stop - window_ns * 1e-9
+    if_hz = abs(rf_ghz - lo_ghz) * 1e9
+    output = amplitude(time, data["v(ifp)"] - data["v(ifn)"], if_hz, start, stop)
+    pins = amplitude(time, data["v(rfp)"] - data["v(rfn)"], rf_ghz * 1e9, start, stop)
+    window = (time >= start) & (time <= stop)
+    grid = np.linspace(start, stop, 8192, endpoint=False)
+    current = -float(np.mean(np.interp(grid, time[window], data["i(vdd)"][window])))
+    return {"gain_db": db(output / pins), "if_v": output, "rf_v": pins, "idd_ma": current * 1e3}
+
+
+def run_deck(deck, folder, name="bench.sp", limit_steps=True):
+    folder = prepare_run_folder(folder)
+    (folder / name).write_text(deck)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=spice_env(),
+                            capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise InputError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.out")
+    for marker in ("Timestep too small", "singular matrix", "simulation(s) aborted"):
+        if marker in result.stdout + result.stderr:
+            raise InputError(f"ngspice in {folder}: {marker}; see ngspice.out")
+    return folder

@@ -1,0 +1,446 @@
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import InputError
+from .design import Design, KIT_WIDTH_UM
+from .lookup import load_table
+from .passives import length_for, mim_capacitance, resistance, sheet_resistance, temperature_coefficients
+from .sizes import GRID_UM, write_sizes
+from .spec import read_spec
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+NMOS = "sg13_lv_nmos"
+
+
+def register(sub):
+    parser = sub.add_parser("size", help="size rxmix from the specification and the tables")
+    parser.add_argument("design", help="design choices, design/rxmix.toml")
+    parser.add_argument("--strict", action="store_true", help="exit 1 on a predicted miss")
+    parser.add_argument("--lut", default="build/lut")
+    parser.add_argument("--out", default="build/sizes")
+
+
+def grid(value):
+    return round(value / GRID_UM) * GRID_UM
+
+
+def fingers(width, finger_max):
+    """Finger count in fours (two halves of even fingers) and grid finger width; the total is their product."""
+    count = max(4, 4 * math.ceil(width / (4 * finger_max)))
+    steps = max(1, round(width / count / GRID_UM))
+    finger = steps * GRID_UM
+    low, high = KIT_WIDTH_UM
+    if not low <= finger <= high:
+        raise InputError(f"finger width {finger:.2f} um is outside the kit's {low} to {high} um")
+    return {"w": round(count * steps * GRID_UM, 2), "wf": round(finger, 2), "ng": count}
+
+
+def bias_factor(corner, reference):
+    """Tail current at a corner over the sizing corner's, for a constant-gm reference on rppd.
+
+    The reference current goes as absolute temperature over the rppd value, so both the
+    corner's sheet resistance and the model's temperature coefficients enter.
+    """
+    def rppd_square(c):
+        tc = temperature_coefficients("rppd")
+        delta = c.temp - 27.0
+        return sheet_resistance("rppd", c.res) * (1 + tc["tc1"] * delta + tc["tc2"] * delta**2)
+
+    return ((corner.temp + KELVIN) / (reference.temp + KELVIN)) * rppd_square(reference) / rppd_square(corner)
+
+
+@dataclass
+class Device:
+    name: str
+    l: float
+    w: float
+    wf: float = 0.0
+    ng: int = 0
+
+
+class Operating:
+    """One transistor at a drain current, from a table."""
+
+    def __init__(self, table, device, current, vds, vsb):
+        self.device = device
+        self.current = current
+        self.vds = vds
+        self.vsb = vsb
+        self.table = table
+        axis = table.axes["VGS"]
+        density = table.look("id", L=device.l, VGS=axis, VDS=vds, VSB=vsb)
+        target = current / device.w
+        if not density[0] < target < density[-1]:
+            raise InputError(
+                f"{device.name}: {current * 1e3:.3f} mA is outside the {table.device} table at "
+                f"L = {device.l} um, VDS = {vds:.3f} V, VSB = {vsb:.3f} V ({table.process}, {table.temp} C)")
+        self.vgs = float(np.interp(np.log(target), np.log(np.maximum(density, 1e-30)), axis))
+
+    def __getitem__(self, name):
+        value = float(self.table.look(name, L=self.device.l, VGS=self.vgs, VDS=self.vds, VSB=self.vsb))
+        if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjd", "cjs", "sid", "sfl"):
+            value *= self.device.w
+        return value
+
+
+@dataclass
+class Prediction:
+    corner: str
+    supply: float
+    values: dict = field(default_factory=dict)
+
+
+def commutation(amplitude, window):
+    """Fundamental of the clipped commutation function over that of a square wave."""
+    phase = np.linspace(0.0, 2 * np.pi, 4096, endpoint=False)
+    shape = np.clip(amplitude * np.sin(phase) / window, -1.0, 1.0)
+    return float(2 * np.mean(shape * np.sin(phase)) / (4 / np.pi))
+
+
+def pair_iip3(table, device, current, vds, vsb):
+    """Input IP3 (differential peak volts at the gates) of a pair fed by an ideal tail."""
+    half = Operating(table, device, current / 2, vds, vsb)
+    axis = table.axes["VGS"]
+    density = table.look("id", L=device.l, VGS=axis, VDS=vds, VSB=vsb) * device.w
+    swing = np.linspace(-0.06, 0.06, 25)
+    output = []
+    for step in swing:
+        # common source moves so that the two halves sum to the tail current
+        shifts = np.linspace(-0.2, 0.2, 4001)
+        total = (np.interp(half.vgs + step / 2 - shifts, axis, density)
+                 + np.interp(half.vgs - step / 2 - shifts, axis, density))
+        shift = np.interp(current, total[::-1], shifts[::-1])
+        output.append(np.interp(half.vgs + step / 2 - shift, axis, density)
+                      - np.interp(half.vgs - step / 2 - shift, axis, density))
+    coefficients = np.polyfit(swing, np.array(output), 5)
+    linear, cubic = coefficients[-2], coefficients[-4]
+    if cubic == 0:
+        return math.inf
+    return math.sqrt(4 / 3 * abs(linear / cubic))
+
+
+class CoreModel:
+    """rxmix_core_plain from the tables: sizes at the sizing corner, predictions everywhere."""
+
+    def __init__(self, design, spec, lut_dir):
+        self.design = design
+        self.spec = spec
+        self.lut_dir = lut_dir
+        self.reference = spec.corner(design.sizing_corner)
+        self.tables = {}
+        self.sizes = {}
+        self.notes = []
+
+    def table(self, corner):
+        key = (corner.process, corner.temp)
+        if key not in self.tables:
+            self.tables[key] = load_table(NMOS, corner.process, int(corner.temp), lut_dir=self.lut_dir)
+        return self.tables[key]
+
+    def signal(self, name):
+        return self.design.field(f"signals.{name}")
+
+    # sizing
+
+    def size(self):
+        d = self.design
+        ref = self.reference
+        table = self.table(ref)
+        tail, source = d.headroom(ref.vdd)
+        current = d.field("tail.current_ma") * 1e-3
+
+        def transistor(name, choice, drain_current, vds, vsb):
+            density = float(table.at_gmid("id", choice.gmid, L=choice.l, VDS=vds, VSB=vsb))
+            entry = fingers(drain_current / density, choice.finger_max)
+            return Device(name=name, l=choice.l, **entry)
+
+        self.mt = transistor("MT", d.device("MT"), current, tail, 0.0)
+        self.mg = transistor("MG", d.device("MG"), current / 2, source - tail, tail)
+
+        # switches at the crossing see the IF level, which depends on the load drop
+        drop = d.field("headroom.load_drop_max")
+        for _ in range(3):
+            self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
+            drop = self.load_drop(current, drop)
+        self.drop = drop
+
+        # loads, two parallel parts per side
+        parts = d.field("loads.parts")
+        if parts != int(parts):
+            raise InputError(f"{d.path}: loads.parts must be a whole number")
+        self.load_parts = int(parts)
+        load_width = d.field("loads.width")
+        load_ohm = drop / (current / 2)
+        self.rl = Device("RL_plain", w=load_width,
+                         l=round(grid(length_for("rppd", load_ohm * parts, load_width)), 2))
+
+        width = d.field("termination.width")
+        self.rt = Device("RT", w=width, l=round(grid(length_for("rppd", d.field("termination.ohm_per_half"), width)), 2))
+        width = d.field("gate_bias.width")
+        self.rb = Device("RB", w=width, l=round(grid(length_for("rhigh", d.field("gate_bias.ohm"), width)), 2))
+
+        # coupling capacitors from the gate capacitance they drive
+        mg = Operating(table, self.mg, current / 2, source - tail, tail)
+        ms = Operating(table, self.ms, current / 4, ref.vdd - drop - source, source)
+        self.crf = self.square_mim("CRF", d.field("coupling.rf_ratio") * mg["cgg"])
+        self.clo = self.square_mim("CLO", d.field("coupling.lo_ratio") * 2 * ms["cgg"])
+
+        self.sizes = {}
+        for name, device in (("MT", self.mt), ("MG1", self.mg), ("MG2", self.mg),
+                             ("MS1", self.ms), ("MS2", self.ms), ("MS3", self.ms), ("MS4", self.ms)):
+            self.sizes[name] = {"kind": NMOS, "w": device.w, "wf": device.wf, "ng": device.ng, "l": device.l}
+        for device, kind in ((self.rl, "rppd"), (self.rt, "rppd"), (self.crf, "cap_cmim"),
+                             (self.clo, "cap_cmim"), (self.rb, "rhigh")):
+            self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
+        return self.sizes
+
+    def square_mim(self, name, capacitance):
+        side = math.sqrt(capacitance / mim_capacitance(1.0, 1.0))
+        side = round(grid(max(side, 7.0)), 2)
+        return Device(name, w=side, l=side)
+
+    def load_drop(self, current, drop):
+        """Largest drop at the sizing corner that keeps the switches saturated everywhere."""
+        d = self.design
+        margin = d.field("headroom.saturation_margin")
+        supplies = d.field("headroom.supply", kind=list)
+        allowed_drop = d.field("headroom.load_drop_max")
+        self.drop_limits = []
+        for corner in self.spec.corners:
+            bias = bias_factor(corner, self.reference)
+            scale = bias * self.load_factor(corner)
+            for supply in sorted(set(supplies + [corner.vdd])):
+                _, source = d.headroom(supply)
+                vds = max(supply - drop * scale - source, 0.05)
+                full = Operating(self.table(corner), self.ms, current / 2 * bias, vds, source)
+                allowed = (supply - source - full["vdsat"] - margin) / scale
+                self.drop_limits.append((corner.name, supply, allowed))
+                allowed_drop = min(allowed_drop, allowed)
+        if allowed_drop <= 0:
+            raise InputError(f"{d.path}: no load drop keeps the switches saturated at every corner")
+        return allowed_drop
+
+    def load_factor(self, corner):
+        ref = self.reference
+        return resistance("rppd", 4.0, 10.0, corner.res, corner.temp) / resistance("rppd", 4.0, 10.0, ref.res, ref.temp)
+
+    # predictions
+
+    def predict(self, corner, supply):
+        d = self.design
+        table = self.table(corner)
+        tail, source = d.headroom(supply)
+        current = d.field("tail.current_ma") * 1e-3 * bias_factor(corner, self.reference)
+        rl = resistance("rppd", self.rl.w, self.rl.l, corner.res, corner.temp) / self.load_parts
+        drop = rl * current / 2
+        level = supply - drop
+        p = Prediction(corner.name, supply)
+        v = p.values
+        v["current_ma"] = current * 1e3
+        v["load_ohm"] = rl
+        v["load_drop"] = drop
+        v["if_level"] = level
+
+        mt = Operating(table, self.mt, current, tail, 0.0)
+        mg = Operating(table, self.mg, current / 2, source - tail, tail)
+        ms = Operating(table, self.ms, current / 4, level - source, source)
+        ms_full = Operating(table, self.ms, current / 2, level - source, source)
+        v["vtail"] = mt.vgs
+        v["vcmrf"] = tail + mg.vgs
+        v["vcmlo"] = source + ms.vgs
+        v["margin_mt"] = tail - mt["vdsat"]
+        v["margin_mg"] = source - tail - mg["vdsat"]
+        v["margin_ms"] = level - source - ms_full["vdsat"]
+        v["gmid_mg"] = mg["gm"] / mg["id"]
+
+        rf = 2 * math.pi * self.signal("rf_ghz") * 1e9
+        lo = 2 * math.pi * self.signal("lo_ghz") * 1e9
+        intermediate = 2 * math.pi * self.signal("if_mhz") * 1e6
+
+        # ideal commutating gain
+        ideal = 2 / math.pi * mg["gm"] * rl
+
+        # switch-source node: MG drain and two switch sources against the switches' input conductance
+        wiring = d.field("wiring.switch_source_ff") * 1e-15
+        node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"]) + wiring
+        node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
+        node = abs(node_g / (node_g + mg["gds"] + 1j * rf * node_c))
+        v["node_pf"] = node_c * 1e12
+
+        # LO amplitude at the switch gates, and how sharply the pairs commutate
+        c_lo = mim_capacitance(self.clo.w, self.clo.l, corner.cap)
+        gate_c = 2 * ms["cgg"]
+        gate_z = 1 / (1j * lo * gate_c)
+        source_half = self.signal("source_ohm") / 2
+        lo_gate = self.signal("lo_open_circuit_v") * abs(gate_z / (gate_z + source_half + 1 / (1j * lo * c_lo)))
+        window = 2 * ms["id"] / ms["gm"]
+        switching = commutation(lo_gate, window)
+        v["lo_gate_v"] = lo_gate
+
+        # IF pole on the loads
+        if_c = self.signal("if_load_pf") * 1e-12 + 2 * (ms["cdd"] + ms["cjd"])
+        pole = abs(1 / (1 + 1j * intermediate * rl * if_c))
+
+        # RF coupling into the MG gates
+        c_rf = mim_capacitance(self.crf.w, self.crf.l, corner.cap)
+        rb = resistance("rhigh", self.rb.w, self.rb.l, corner.res, corner.temp)
+        gate_rf = 1 / (1j * rf * mg["cgg"] + 1 / rb)
+        coupling = abs(gate_rf / (gate_rf + 1 / (1j * rf * c_rf)))
+
+        gain = ideal * node * switching * pole * coupling
+        v["gain_db"] = 20 * math.log10(gain)
+        for name, factor in (("ideal", ideal), ("node", node), ("switching", switching),
+                             ("pole", pole), ("coupling", coupling)):
+            v[f"gain_{name}_db"] = 20 * math.log10(factor)
+
+        # termination and input match
+        rt = 2 * resistance("rppd", self.rt.w, self.rt.l, corner.res, corner.temp)
+        source_ohm = self.signal("source_ohm")
+        branch = 2 * (1 / (1j * rf * c_rf) + gate_rf)
+        port = 1 / (1 / rt + 1 / branch)
+        v["s11_db"] = 20 * math.log10(abs((port - source_ohm) / (port + source_ohm)))
+        pin_share = abs(port / (port + source_ohm))
+
+        # transconductor intercept, referred to the available power of the source
+        gate_ip3 = pair_iip3(table, self.mg, current, source - tail, tail)
+        source_ip3 = gate_ip3 / coupling / pin_share
+        v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
+
+        # white-noise floor of the single-sideband noise figure, flicker left out
+        kt4 = 4 * BOLTZMANN * (corner.temp + KELVIN)
+        source_pin = kt4 * source_ohm * abs(port / (port + source_ohm))**2
+        rt_pin = kt4 * rt * abs((1 / (1 / branch + 1 / source_ohm)) / ((1 / (1 / branch + 1 / source_ohm)) + rt))**2
+        pair_pin = 2 * mg["sid"] / mg["gm"]**2 / coupling**2
+        loads_pin = 2 * kt4 * rl / gain**2
+        crossing = 2 * math.asin(min(1.0, window / lo_gate)) / math.pi
+        switches_pin = 2 * ms["sid"] * crossing * rl**2 / gain**2
+        total = 2 * (source_pin + rt_pin + pair_pin) + loads_pin + switches_pin
+        v["nf_white_db"] = 10 * math.log10(total / source_pin)
+        v["gamma_mg"] = mg["sid"] / (kt4 * mg["gm"])
+        return p
+
+    def predictions(self):
+        result = []
+        supplies = self.design.field("headroom.supply", kind=list)
+        for corner in self.spec.corners:
+            result.append(self.predict(corner, corner.vdd))
+        for name in ("ss_cold", "ff_hot"):
+            corner = self.spec.corner(name)
+            for supply in supplies:
+                if supply != corner.vdd:
+                    result.append(self.predict(corner, supply))
+        return result
+
+
+def judge(row, value):
+    if row is None:
+        return None
+    low = value - row.min if row.min is not None else math.inf
+    high = row.max - value if row.max is not None else math.inf
+    return min(low, high)
+
+
+def limit_text(row):
+    if row is None:
+        return ""
+    parts = []
+    if row.min is not None:
+        parts.append(f">= {row.min:g}")
+    if row.max is not None:
+        parts.append(f"<= {row.max:g}")
+    return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
+
+
+def report(model, predictions, design_path):
+    spec = model.spec
+    lines = ["# rxmix sizing report", "",
+             f"Written by `ascsize size {design_path}` from the tables in {model.lut_dir}. "
+             "Figures are predictions from the tables, not simulations; the rows are judged by sign-off.",
+             "", "## Sizes", "", "| Device | Kind | w (um) | wf (um) | ng | l (um) |", "|---|---|---|---|---|---|"]
+    for name, entry in model.sizes.items():
+        lines.append(f"| {name} | {entry['kind']} | {entry['w']:g} | {entry.get('wf', '')} | "
+                     f"{entry.get('ng', '')} | {entry['l']:g} |")
+    misses = []
+    rows = [("gain", "gain_db", "dB"), ("iip3", "iip3_dbm", "dBm"), ("s11", "s11_db", "dB"),
+            ("nf_ssb", "nf_white_db", "dB")]
+    lines += ["", "## Rows at 1.2 V", "",
+              "Current is the core's alone; the bias cell is not sized yet. The noise figure is the "
+              "white-noise floor (source, termination, transconductor, switches at the crossing and "
+              "loads) without flicker noise, so it can only read low.", "",
+              "| Corner | Row | Predicted | Limit | Margin |", "|---|---|---|---|---|"]
+    for p in predictions:
+        if p.supply != spec.corner(p.corner).vdd:
+            continue
+        entries = [(name, key, unit) for name, key, unit in rows] + [("current", "current_ma", "mA")]
+        for name, key, unit in entries:
+            row = spec.rows.get(name)
+            if row is not None and row.corners and p.corner not in row.corners:
+                continue
+            margin = judge(row, p.values[key])
+            mark = ""
+            if margin is not None and margin < 0:
+                mark = " MISS"
+                misses.append(f"{name} at {p.corner}: {p.values[key]:.2f} {unit}")
+            lines.append(f"| {p.corner} | {name} | {p.values[key]:.2f} {unit} | {limit_text(row)} | "
+                         f"{'' if margin is None else f'{margin:.2f}'}{mark} |")
+    lines += ["", "## Gain and its losses at 1.2 V", "",
+              "| Corner | Ideal (dB) | Switch-source node (dB) | Node (pF) | LO at gates (V pk diff) | "
+              "Switching (dB) | IF pole (dB) | RF coupling (dB) | Gain (dB) | gm/ID of MG |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for p in predictions:
+        if p.supply != spec.corner(p.corner).vdd:
+            continue
+        v = p.values
+        lines.append(f"| {p.corner} | {v['gain_ideal_db']:.2f} | {v['gain_node_db']:.2f} | {v['node_pf']:.3f} | "
+                     f"{v['lo_gate_v']:.3f} | {v['gain_switching_db']:.2f} | {v['gain_pole_db']:.2f} | "
+                     f"{v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | {v['gmid_mg']:.1f} |")
+    margin = model.design.field("headroom.saturation_margin")
+    lines += ["", "## Headroom", "",
+              f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V. The switch "
+              "margin is taken with one switch carrying its pair's whole current.", "",
+              "| Corner | Supply (V) | Tail current (mA) | Load drop (V) | IF level (V) | VTAIL (V) | "
+              "VCMRF (V) | VCMLO (V) | MT margin | MG margin | MS margin |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in predictions:
+        v = p.values
+        flags = []
+        for key in ("margin_mt", "margin_mg", "margin_ms"):
+            flag = f"{v[key]:.3f}"
+            if v[key] < 0:
+                flag += " MISS"
+                misses.append(f"{key[7:].upper()} out of saturation at {p.corner}, {p.supply:g} V")
+            flags.append(flag)
+        lines.append(f"| {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
+                     f"{v['if_level']:.3f} | {v['vtail']:.3f} | {v['vcmrf']:.3f} | {v['vcmlo']:.3f} | "
+                     + " | ".join(flags) + " |")
+    lines += ["", "## Predicted misses", ""]
+    lines += [f"- {miss}" for miss in misses] or ["None."]
+    return "\n".join(lines) + "\n", misses
+
+
+def run(args):
+    design = Design(args.design)
+    spec = read_spec(design.specification)
+    model = CoreModel(design, spec, args.lut)
+    sizes = model.size()
+    predictions = model.predictions()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_sizes(out / "rxmix.toml", sizes, [
+        f"written by ascsize size from {args.design}",
+        "design/sizes/rxmix.toml is the accepted copy that the views read"])
+    text, misses = report(model, predictions, args.design)
+    (out / "rxmix_report.md").write_text(text)
+    (out / "rxmix_predictions.json").write_text(json.dumps(
+        [{"corner": p.corner, "supply": p.supply, **p.values} for p in predictions], indent=1))
+    print(f"ascsize size: {len(sizes)} devices to {out / 'rxmix.toml'}, report {out / 'rxmix_report.md'}")
+    for miss in misses:
+        print(f"ascsize size: predicted miss: {miss}")
+    if misses and args.strict:
+        return 1
+    return 0

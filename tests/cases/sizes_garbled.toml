@@ -1,0 +1,2 @@
+[MG1
+kind = "sg13_lv_nmos"
