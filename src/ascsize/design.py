@@ -14,7 +14,6 @@ class DeviceChoice:
     name: str
     gmid: float
     l: float
-    finger_max: float
 
 
 class Design:
@@ -53,16 +52,10 @@ class Design:
 
     def device(self, name):
         prefix = f"devices.{name}"
-        choice = DeviceChoice(
-            name=name, gmid=self.field(f"{prefix}.gmid"), l=self.field(f"{prefix}.l"),
-            finger_max=self.field(f"{prefix}.finger_max"))
+        choice = DeviceChoice(name=name, gmid=self.field(f"{prefix}.gmid"), l=self.field(f"{prefix}.l"))
         low, high = KIT_LENGTH_UM
         if not low <= choice.l <= high:
             raise InputError(f"{self.path}: {prefix}.l = {choice.l} um is outside the kit's {low} to {high} um")
-        low, high = KIT_WIDTH_UM
-        if not low <= choice.finger_max <= high:
-            raise InputError(
-                f"{self.path}: {prefix}.finger_max = {choice.finger_max} um is outside the kit's {low} to {high} um")
         return choice
 
     def headroom(self, supply):

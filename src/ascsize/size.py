@@ -29,14 +29,18 @@ def grid(value):
     return round(value / GRID_UM) * GRID_UM
 
 
-def fingers(width, finger_max):
-    """Finger count in fours (two halves of even fingers) and grid finger width; the total is their product."""
-    count = max(4, 4 * math.ceil(width / (4 * finger_max)))
-    steps = max(1, round(width / count / GRID_UM))
-    finger = steps * GRID_UM
+def fingers(width, finger):
+    """Finger count in fours (two halves of even fingers) at the tables' finger width.
+
+    Fingers are drawn exactly as wide as the tables' sweep device because the kit's models
+    carry a strong narrow-width effect: near threshold a 10 um finger draws about a quarter
+    more current per um than the 5 um one that the tables hold.
+    """
     low, high = KIT_WIDTH_UM
-    if not low <= finger <= high:
-        raise InputError(f"finger width {finger:.2f} um is outside the kit's {low} to {high} um")
+    if not low <= finger <= high or abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-9:
+        raise InputError(f"finger width {finger} um is off the grid or outside the kit's {low} to {high} um")
+    count = max(4, 4 * round(width / (4 * finger)))
+    steps = round(finger / GRID_UM)
     return {"w": round(count * steps * GRID_UM, 2), "wf": round(finger, 2), "ng": count}
 
 
@@ -156,7 +160,7 @@ class CoreModel:
 
         def transistor(name, choice, drain_current, vds, vsb):
             density = float(table.at_gmid("id", choice.gmid, L=choice.l, VDS=vds, VSB=vsb))
-            entry = fingers(drain_current / density, choice.finger_max)
+            entry = fingers(drain_current / density, table.record["width_um"])
             return Device(name=name, l=choice.l, **entry)
 
         self.mt = transistor("MT", d.device("MT"), current, tail, 0.0)
