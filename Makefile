@@ -9,7 +9,7 @@ CELLS := rxmix_core_plain
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install lut size export netlist layout checks signoff test clean
+.PHONY: all install lut size export netlist compare layout checks signoff test clean
 
 all: signoff
 
@@ -45,10 +45,13 @@ checks: layout
 	  $(ASCSIZE) layoutcheck build/gds/$$cell.gds -o build/checks/$$cell.txt || exit 1; \
 	done
 
-signoff: size netlist layout checks
+compare: size netlist
+	$(ASCSIZE) compare design/rxmix.toml --netlist build/netlist/rxmix_core_plain.spice
+
+signoff: size compare netlist layout checks
 	signoff run signoff/rxmix.toml
 
-test: lut
+test: size netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -6,10 +6,11 @@ from .kit import ngspice_dir
 
 TNOM = 27.0
 
-# width offset and end resistance (ohm um) of the kit's subcircuits
+# width offset and end resistance (ohm um); the kit's subcircuit and its r3_cmc model each
+# apply the width offset, so it counts twice
 RESISTORS = {
-    "rppd": {"sheet": "rsh_rppd", "model": "res_rppd", "dw": 0.006, "rz": 35.0},
-    "rhigh": {"sheet": "rsh_rhigh", "model": "rmod_rhigh", "dw": -0.04, "rz": 80.0},
+    "rppd": {"sheet": "rsh_rppd", "model": "res_rppd", "dw": 2 * 0.006, "rz": 35.0},
+    "rhigh": {"sheet": "rsh_rhigh", "model": "rmod_rhigh", "dw": 2 * -0.04, "rz": 80.0},
 }
 
 

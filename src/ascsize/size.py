@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 from . import InputError
 from .design import Design, KIT_WIDTH_UM
@@ -107,25 +109,56 @@ def commutation(amplitude, window):
 
 
 def pair_iip3(table, device, current, vds, vsb):
-    """Input IP3 (differential peak volts at the gates) of a pair fed by an ideal tail."""
+    """Input IP3 (differential peak volts at the gates) of a pair fed by an ideal tail.
+
+    The drain current runs through a cubic spline over the table's VGS points. Straight lines
+    between points 20 mV apart put all the curvature at the points, and the cubic term fitted
+    to that moved by a factor of two when the width changed by a few percent.
+    """
     half = Operating(table, device, current / 2, vds, vsb)
     axis = table.axes["VGS"]
-    density = table.look("id", L=device.l, VGS=axis, VDS=vds, VSB=vsb) * device.w
-    swing = np.linspace(-0.06, 0.06, 25)
-    output = []
-    for step in swing:
+    drain = CubicSpline(axis, table.look("id", L=device.l, VGS=axis, VDS=vds, VSB=vsb) * device.w)
+
+    def output(step):
         # common source moves so that the two halves sum to the tail current
-        shifts = np.linspace(-0.2, 0.2, 4001)
-        total = (np.interp(half.vgs + step / 2 - shifts, axis, density)
-                 + np.interp(half.vgs - step / 2 - shifts, axis, density))
-        shift = np.interp(current, total[::-1], shifts[::-1])
-        output.append(np.interp(half.vgs + step / 2 - shift, axis, density)
-                      - np.interp(half.vgs - step / 2 - shift, axis, density))
-    coefficients = np.polyfit(swing, np.array(output), 5)
-    linear, cubic = coefficients[-2], coefficients[-4]
+        def excess(shift):
+            return drain(half.vgs + step / 2 - shift) + drain(half.vgs - step / 2 - shift) - current
+
+        try:
+            shift = brentq(excess, -0.2, 0.2, xtol=1e-12)
+        except ValueError as err:
+            raise InputError(f"{device.name}: the pair cannot carry {current * 1e3:.3f} mA at "
+                             f"{step * 1e3:.0f} mV across its gates ({table.process}, {table.temp} C)") from err
+        return drain(half.vgs + step / 2 - shift) - drain(half.vgs - step / 2 - shift)
+
+    # the fit runs on the swing over its span, which keeps the fifth-order fit well conditioned
+    span = 0.06
+    swing = np.linspace(-span, span, 25)
+    coefficients = np.polynomial.polynomial.polyfit(swing / span, [output(step) for step in swing], 5)
+    linear, cubic = coefficients[1] / span, coefficients[3] / span**3
     if cubic == 0:
         return math.inf
     return math.sqrt(4 / 3 * abs(linear / cubic))
+
+
+def white_noise_figure(kelvin, source_ohm, termination_ohm, branch, pair_pin, load_ohm, switches_sid, gain):
+    """Single-sideband noise figure (dB) from white noise, all ohms differential.
+
+    branch is the impedance of the coupling and gate branch across the RF pins, pair_pin the
+    transconductor's noise referred to the pins (V^2/Hz), switches_sid the switches' drain
+    noise current reaching each load (A^2/Hz) and gain the voltage gain from the pins to IF.
+    Noise on the RF side reaches IF from the image sideband as well as the signal sideband,
+    so it counts twice against the source's noise in the signal sideband alone.
+    """
+    kt4 = 4 * BOLTZMANN * kelvin
+    port = 1 / (1 / termination_ohm + 1 / branch)
+    source_pin = kt4 * source_ohm * abs(port / (port + source_ohm))**2
+    shunt = 1 / (1 / branch + 1 / source_ohm)
+    termination_pin = kt4 * termination_ohm * abs(shunt / (shunt + termination_ohm))**2
+    loads_pin = 2 * kt4 * load_ohm / gain**2
+    switches_pin = switches_sid * load_ohm**2 / gain**2
+    total = 2 * (source_pin + termination_pin + pair_pin) + loads_pin + switches_pin
+    return 10 * math.log10(total / source_pin)
 
 
 class CoreModel:
@@ -316,16 +349,12 @@ class CoreModel:
         v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
 
         # white-noise floor of the single-sideband noise figure, flicker left out
-        kt4 = 4 * BOLTZMANN * (corner.temp + KELVIN)
-        source_pin = kt4 * source_ohm * abs(port / (port + source_ohm))**2
-        rt_pin = kt4 * rt * abs((1 / (1 / branch + 1 / source_ohm)) / ((1 / (1 / branch + 1 / source_ohm)) + rt))**2
+        kelvin = corner.temp + KELVIN
         pair_pin = 2 * mg["sid"] / mg["gm"]**2 / coupling**2
-        loads_pin = 2 * kt4 * rl / gain**2
         crossing = 2 * math.asin(min(1.0, window / lo_gate)) / math.pi
-        switches_pin = 2 * ms["sid"] * crossing * rl**2 / gain**2
-        total = 2 * (source_pin + rt_pin + pair_pin) + loads_pin + switches_pin
-        v["nf_white_db"] = 10 * math.log10(total / source_pin)
-        v["gamma_mg"] = mg["sid"] / (kt4 * mg["gm"])
+        v["nf_white_db"] = white_noise_figure(kelvin, source_ohm, rt, branch, pair_pin, rl,
+                                              2 * ms["sid"] * crossing, gain)
+        v["gamma_mg"] = mg["sid"] / (4 * BOLTZMANN * kelvin * mg["gm"])
         return p
 
     def predictions(self):

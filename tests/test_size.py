@@ -1,0 +1,57 @@
+import json
+
+import pytest
+
+from ascsize.cli import main
+
+from conftest import ROOT
+
+LUT = ROOT / "build/lut"
+
+
+def design_copy(tmp_path, old=None, new=None):
+    text = (ROOT / "design/rxmix.toml").read_text()
+    spec = 'specification = "signoff/rxmix.limits.toml"'
+    assert spec in text
+    text = text.replace(spec, f'specification = "{ROOT / "signoff/rxmix.limits.toml"}"')
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "rxmix.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def tables():
+    if not (LUT / "sg13_lv_nmos_tt_27.npz").is_file():
+        pytest.fail(f"no tables in {LUT}: run `make lut`")
+    return LUT
+
+
+@pytest.mark.parametrize("strict, code", [(False, 0), (True, 1)])
+def test_gain_miss_is_marked(tmp_path, tables, capsys, strict, code):
+    path = design_copy(tmp_path, "load_drop_max = 0.45", "load_drop_max = 0.05")
+    out = tmp_path / "sizes"
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(out)] + ["--strict"] * strict) == code
+    assert "predicted miss: gain at tt" in capsys.readouterr().out
+    for name in ("rxmix.toml", "rxmix_report.md", "rxmix_predictions.json"):
+        assert (out / name).is_file(), name
+    gain = [line for line in (out / "rxmix_report.md").read_text().splitlines() if line.startswith("| tt | gain |")]
+    assert len(gain) == 1 and gain[0].endswith(" MISS |")
+    tt = [row for row in json.loads((out / "rxmix_predictions.json").read_text()) if row["corner"] == "tt"]
+    assert tt[0]["gain_db"] < 6
+
+
+def test_negative_tail_current_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "current_ma = 4.0", "current_ma = -4.0")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes")]) == 2
+    assert f"{path}: tail.current_ma must be positive" in capsys.readouterr().err
+    assert not (tmp_path / "sizes").exists()
+
+
+def test_missing_table_directory_names_the_file(tmp_path, capsys):
+    path = design_copy(tmp_path)
+    missing = tmp_path / "nolut"
+    assert main(["size", str(path), "--lut", str(missing), "--out", str(tmp_path / "sizes")]) == 2
+    assert f"{missing / 'sg13_lv_nmos_tt_27.npz'}: table missing" in capsys.readouterr().err
