@@ -101,8 +101,11 @@ Bias cell
    about zero. The node under the MG replica must be set by a resistor or a regulated device.
    The VCMLO feed must hold the switch-source node at its tabled voltage over the corners and the
    supply range. A plain resistor drop follows absolute temperature, while the needed drop from
-   the supply to VCMLO follows the switch's VGS, so the two are checked against each other at
-   every corner at 1.2 V and 1.08 V before the bias cell is drawn.
+   the supply to VCMLO follows the switch's VGS, which spreads with the process. Set at tt, a
+   resistor feed leaves VCMLO 100 mV low at ss_hot and 83 mV high at ff_cold
+   (``python3 doc/study/vcmlo_feed.py`` after ``make size``), so the feed must follow the
+   switch's VGS, for example through a device whose gate is regulated to hold the replica's
+   switch-source node.
 
 Supply bench
    The tail_supply figure is taken with the LO running, as the mean supply current over whole

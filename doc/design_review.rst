@@ -1,0 +1,195 @@
+Design review
+=============
+
+The plan of rxmix was reviewed before design work began (the design review of the rxmix plan,
+findings R1 to R13), and a second reading of the plan and the specification added five cases
+(S1 to S5). Each finding is listed here with the failing case, its severity, the fix taken in this
+project or the reason for none, and the test or run that covers it. "Not yet covered" marks a part
+that is not built, and the open item that holds it is named in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Conversion gain falls below 6 dB once the switch-source node, the LO amplitude at the gates
+       and the current rise to ff_hot are counted.
+     - high
+     - MG at gm/ID 14, switches at gm/ID 12 at the crossing, the switch-source node held near
+       0.5 pF (0.48 pF predicted at tt), and a gain prediction that carries the node, switching,
+       IF-pole and RF-coupling losses at every corner.
+     - ``tests/test_gain_prediction.py`` against the conv bench on the schematic of
+       rxmix_core_plain at tt and at the worst predicted corner. The conv bench after extraction
+       at five corners is not yet covered.
+   * - R2
+     - The injector conducts continuously when the limit device sits at the supply or the stack's
+       inner nodes are large.
+     - high
+     - LO pair at VDDM, limit device at the tail node, inner nodes below about 0.3 pF, a 2 ns
+       check per corner.
+     - Not yet covered (injectors not built).
+   * - R3
+     - A size fault in the committed sizes never reaches the netlist and the layout.
+     - high
+     - ``ascsize export`` writes the Tcl dict from ``design/sizes/rxmix.toml`` and judges
+       nothing, ``ascsize size`` writes only ``build/sizes``, and the schematic and the layout
+       read every size through the dict.
+     - The [[rebuilt]] entry in sign-off. The gm_quarter_width fault is not yet covered.
+   * - R4
+     - An open injector may leave the IIP3 row passing.
+     - high
+     - The fault cuts the single via of one injector's drain bus, and the open injector is first
+       run on a schematic copy at five corners.
+     - Not yet covered (injectors not built).
+   * - R5
+     - A 200-point Fourier grid aliases 3·LO - RF2 onto the lower IM3 bin.
+     - high
+     - ``ascsize.spectrum`` refuses a grid under 8192 points, a window that holds no whole
+       number of periods and a tone above the grid's Nyquist frequency.
+     - ``tests/test_spectrum.py``. The behavioural-mixer test is not yet covered.
+   * - R6
+     - A bias cell stuck at zero current passes the start-up row.
+     - high
+     - Settling judged against the operating-point current of the same deck, with a 100 us ramp.
+     - Not yet covered (bias cell not built).
+   * - R7
+     - A strong-inversion reference takes the supply current over 8 mA at ff_hot.
+     - medium
+     - The sizing scales the tail current to each corner as absolute temperature over the rppd
+       value, with the corner's sheet resistance and the model's tc1 and tc2 (1.44 times from tt
+       to ff_hot).
+     - The sizing report's current rows. The current row and a test against the conv bench at
+       ff_hot are not yet covered (bias cell not built).
+   * - R8
+     - The stack leaves saturation at 1.08 V, ss, -40 C.
+     - medium
+     - The report gives the stack at 1.2 V and 1.08 V for ss_cold and ff_hot, and the load drop
+       is the largest that keeps the switches saturated there. ss_cold holds at 1.08 V; at ff_hot
+       MT and MG are predicted at their saturation edge at 1.2 V and 0.05 V inside it at 1.08 V.
+     - The sizing report, and ``tests/test_predictions.py`` for the node voltages and margins at
+       tt. The crossing run is not yet covered.
+   * - R9
+     - The benches, faults and studies did not fit the CI time.
+     - medium
+     - Stage times and the simulation rate are measured and recorded.
+     - ``doc/budget.rst``.
+   * - R10
+     - Refusing every predicted miss turns open rows into failures, and a negative-value rule
+       refuses the specification's own limits.
+     - medium
+     - ``ascsize size`` always writes its outputs and marks misses, and exits non-zero only on an
+       input error or with --strict. Only sizes and currents in ``design/rxmix.toml`` must be
+       positive.
+     - ``tests/test_size.py`` and ``tests/test_design.py``.
+   * - R11
+     - The tables stop at the nominal supply and an out-of-grid lookup returns NaN.
+     - low
+     - VGS and VDS to 1.5 V, VSB to 0.8 V, and a lookup outside the grid is an error naming
+       device, axis and value.
+     - ``tests/test_lookup.py``.
+   * - R12
+     - One width cannot feed both the xschem symbol and the Magic generator.
+     - medium
+     - The export carries total width, finger width and finger count, with the total their
+       product.
+     - ``tests/test_export.py`` and the LVS of rxmix_core_plain.
+   * - R13
+     - An offset prediction from delvto alone reads low.
+     - low
+     - Every mismatch term of the kit in the prediction.
+     - Not yet covered (offset prediction not built).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The VCMRF replica stacks a current-source replica of MT under the MG replica, so the tail
+       level is set by output conductance. An operating point of that stack at tt moved the tail
+       replica by 33 mV and VCMRF by 38 mV for a 3 % change of the feed, enough to take MG to its
+       saturation edge. The case held, with a smaller shift than the case estimated.
+     - high
+     - The rule is in the bias cell's description: the node under the MG replica is set by a
+       resistor or a regulated device.
+     - ``doc/study/vcmrf_replica.sp``. The bias cell is not yet covered.
+   * - S2
+     - tail_supply from operating points holds the LO at its crossing, where the injectors
+       conduct without pause.
+     - medium
+     - The rule is in the supply bench's description: mean supply current over whole LO
+       periods with the LO running.
+     - Not yet covered (supply bench not built).
+   * - S3
+     - A resistor drop from the supply follows absolute temperature, while the VCMLO that the
+       headroom needs follows the switch's VGS, which spreads with the process. Set at tt, the
+       resistor feed leaves VCMLO 100 mV low at ss_hot and 83 mV high at ff_cold at 1.2 V, and
+       20 mV low at ss_cold and ff_hot at 1.08 V. The case held, worst at the process corners.
+     - medium
+     - The rule is in the bias cell's description: the VCMLO feed is checked at every corner at
+       1.2 V and 1.08 V before the bias cell is drawn.
+     - ``doc/study/vcmlo_feed.py`` on the sizing's predictions. The bias cell is not yet
+       covered.
+   * - S4
+     - The planned termination and transconductor cannot reach the 10.6 dB noise figure.
+     - medium (stretch row)
+     - The sizing now carries a white-noise floor of the SSB noise figure: 13.7 dB at tt. A
+       2 x 35 ohm termination gives 12.5 dB but leaves s11 1.4 dB inside its limit, and MG at
+       gm/ID 18 takes the switch-source node to 0.83 pF, so neither was taken.
+     - The sizing report; ``tests/test_predictions.py`` checks the noise arithmetic against hand
+       cases. Open in ``signoff/pending`` (ascsize:study:noise).
+   * - S5
+     - The noise method is checked at the LO state where the RF path's noise cancels.
+     - medium
+     - The rule is in the noise study's description: the comparison also runs with the LO at
+       its peak, and the source, termination and loads get their own noise sources.
+     - Not yet covered (noise study not built).
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The tables are swept at 5 um fingers, and the kit's narrow-width effect makes a 9.76 um
+       finger draw 26 % more current per um near threshold. The first sizing's conv bench drew
+       5.0 mA for a 4.0 mA design.
+     - high
+     - Fingers are drawn exactly at the tables' sweep width.
+     - ``tests/test_gain_prediction.py`` compares the conv bench's current with the prediction
+       within 5 %.
+   * - B2
+     - The pair's IIP3 from linear interpolation of the tables jumped by 4.7 dB between two MG
+       widths 4 % apart, because the 20 mV grid put all the curvature at the grid points.
+     - medium
+     - Drain current from a cubic spline through the table, and a root finder for the common
+       source.
+     - ``tests/test_predictions.py`` against a DC sweep of the pair at two widths.
+   * - B3
+     - The kit's rhigh and rppd subcircuits and their model each apply the width offset, so a
+       single offset read rhigh 8.4 % low.
+     - low
+     - The offset counts twice in ``ascsize.passives``.
+     - ``tests/test_passives.py`` against ngspice at typ 27 C and bcs 125 C.
