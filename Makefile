@@ -37,7 +37,11 @@ netlist: export
 
 layout: export
 	mkdir -p build/gds build/layout
-	@echo "layout target not written yet"; exit 1
+	for cell in $(CELLS); do \
+	  (cd build/layout && $(MAGIC) ../../layout/$$cell.tcl < /dev/null > $$cell.log 2>&1) \
+	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  $(PYTHON) layout/gds_fixup.py build/layout/$$cell.gds build/gds/$$cell.gds || exit 1; \
+	done
 
 checks: layout
 	mkdir -p build/checks

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan of rxmix was reviewed before design work began (the design review of the rxmix plan,
-findings R1 to R13), and a second reading of the plan and the specification added five cases
-(S1 to S5). Each finding is listed here with the failing case, its severity, the fix taken in this
+The design review of the rxmix plan (findings R1 to R13) was written before design work began,
+and a second reading of the plan and the specification added five cases (S1 to S5). Each finding is listed here with the failing case, its severity, the fix taken in this
 project or the reason for none, and the test or run that covers it. "Not yet covered" marks a part
 that is not built, and the open item that holds it is named in ``signoff/pending``.
 
