@@ -48,7 +48,8 @@ CI stages
 
 ``.ci/run`` prints the wall time of each stage. A run on a clean clone with an empty HOME
 (``d=$(mktemp -d) && cp -r ../shared $d/ && git clone -q . $d/main && cd $d/main &&
-HOME=$(mktemp -d) CI=true bash .ci/run``) gave:
+HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``make`` taking
+``JOBS`` from ``nproc`` (8), gave:
 
 .. list-table::
    :header-rows: 1
@@ -58,10 +59,10 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) gave:
      - Wall time (s)
    * - install
      - ``python3 -m pip install -q -e ".[test]"``
-     - INSTALL
+     - 5
    * - test
      - ``make test`` (tables, sizing, netlist, then pytest)
-     - TEST
+     - 32
    * - signoff
      - ``make signoff`` (sizing, comparison, netlist, layout, ring check, ``signoff run``)
-     - SIGNOFF
+     - 31

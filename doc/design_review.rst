@@ -23,8 +23,9 @@ Findings of the first review
        and the current rise to ff_hot are counted.
      - high
      - MG at gm/ID 14, switches at gm/ID 12 at the crossing, the switch-source node held near
-       0.5 pF (0.48 pF predicted at tt), and a gain prediction that carries the node, switching,
-       IF-pole and RF-coupling losses at every corner.
+       0.5 pF, and a gain prediction that carries the node, switching, IF-pole and RF-coupling
+       losses at every corner. With the 100 fF per side of wiring that extraction of the first
+       layout found, the node is predicted at 0.54 pF at tt, over the plan's 0.5 pF.
      - ``tests/test_gain_prediction.py`` against the conv bench on the schematic of
        rxmix_core_plain at tt and at the worst predicted corner. The conv bench after extraction
        at five corners is not yet covered.
@@ -147,9 +148,9 @@ Cases of the second review
    * - S4
      - The planned termination and transconductor cannot reach the 10.6 dB noise figure.
      - medium (stretch row)
-     - The sizing now carries a white-noise floor of the SSB noise figure: 13.7 dB at tt. A
-       2 x 35 ohm termination gives 12.5 dB but leaves s11 1.4 dB inside its limit, and MG at
-       gm/ID 18 takes the switch-source node to 0.83 pF, so neither was taken.
+     - The sizing now carries a white-noise floor of the SSB noise figure: 13.8 dB at tt. A
+       2 x 35 ohm termination gives 12.6 dB but leaves s11 1.5 dB inside its limit, and MG at
+       gm/ID 18 gives 13.2 dB with the switch-source node at 0.90 pF, so neither was taken.
      - The sizing report; ``tests/test_predictions.py`` checks the noise arithmetic against hand
        cases. Open in ``signoff/pending`` (ascsize:study:noise).
    * - S5

@@ -72,7 +72,11 @@ The gain prediction is the ideal commutating gain (2/pi) gm RL times four losses
 tables at that corner: the switch-source node (MG drain, two switch sources and a wiring
 estimate against the switches' input conductance at the crossing), the commutation of the pairs
 by the LO amplitude left at the gates after the 25 ohm source and the coupling capacitor, the IF
-pole, and the RF coupling into the MG gates. The report also predicts s11 from the termination
+pole, and the RF coupling into the MG gates. At tt the predicted gain of the plain core is 6.7 dB, against 6.5 dB from the conv bench on its
+schematic and 5.6 dB on its extracted netlist (``make compare`` and
+``doc/study/simulation_rate.py``). The lowest predicted gain is 5.5 dB at ff_cold, where the
+load drop is smallest, so the plain core alone does not hold the gain row, and the injectors of
+rxmix_core must add the rest. The report also predicts s11 from the termination
 and the gate branch, the transconductor's IIP3 from the tables' ID(VGS) of the pair with an ideal
 tail, and the white-noise floor of the SSB noise figure.
 
@@ -84,10 +88,11 @@ the pins, the MG pair's drain noise from the tables referred to the pins through
 the switches' drain noise for the share of the LO period in which both switches of a pair
 conduct, and the loads referred through the predicted gain. Both sidebands of the source, the
 termination and the pair reach the IF, while the switch and load noise arise at the IF. Flicker
-noise is left out, so the floor can only read low. At tt it is 13.7 dB, over the 10.6 dB stretch
-limit. Raising the termination to 2 x 35 ohm lowers the floor to 12.5 dB but leaves s11 only
-1.4 dB inside its limit at ss_hot before any pad or wiring capacitance, so the termination stays
-at 2 x 25 ohm.
+noise is left out, so the floor can only read low. At tt it is 13.8 dB, over the 10.6 dB stretch
+limit. Raising the termination to 2 x 35 ohm lowers the floor to 12.6 dB but leaves s11 only
+1.5 dB inside its limit at the worst corner before any pad or wiring capacitance, and MG at
+gm/ID 18 gives 13.2 dB with a switch-source node of 0.90 pF, so the termination stays at
+2 x 25 ohm and MG at gm/ID 14.
 
 Rules for the parts not built yet
 ---------------------------------

@@ -1,6 +1,5 @@
-# rxmix Gilbert core, drawn with the kit's Magic device generators.
-# Run in batch from build/layout with the kit's magicrc; the GDS it writes there is completed
-# by layout/gds_fixup.py.
+# magic writes its resistors without EXTBlock (and rhigh without nSD), so the GDS written here
+# is completed by layout/gds_fixup.py before any check reads it
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists cell]} {set cell rxmix_core_plain}

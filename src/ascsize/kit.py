@@ -76,7 +76,7 @@ def kit_version():
 @lru_cache(maxsize=None)
 def ngspice_version():
     try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     except FileNotFoundError as err:
         raise InputError("ngspice is not on PATH") from err
     match = re.search(r"ngspice-(\S+)", out)
