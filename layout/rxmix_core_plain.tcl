@@ -314,6 +314,22 @@ proc dummy_plates {placed y w l} {
     return $plates
 }
 
+# dummy plates to the inner ring on Metal2
+proc tie_dummies {placed y w l x_in0 x_in1 xc} {
+    global ring_w
+    foreach plate [dummy_plates $placed $y $w $l] {
+        lassign $plate x0 y0 x1 y1
+        if {$x0 < $xc} {
+            r m2 [- $x_in0 $ring_w] $y0 $x1 $y1
+            via 1 [- $x_in0 $ring_w -0.2] [+ $y0 0.2] [- $x_in0 0.2] [- $y1 0.2]
+        } else {
+            r m2 $x0 $y0 [+ $x_in1 $ring_w] $y1
+            via 1 [+ $x_in1 0.2] [+ $y0 0.2] [+ $x_in1 $ring_w -0.2] [- $y1 0.2]
+        }
+    }
+}
+
+
 # centres between x0 and x1, pitch apart, clear by gap of each {centre halfwidth} in keep
 proc free_positions {x0 x1 width keep gap pitch} {
     set found {}
@@ -513,16 +529,7 @@ proc main {} {
     foreach {x y} [list $x_a $y_grp $x_c $y_grn $x_b $y_grn $x_b $y_grp] {
         via 3 [- $x 0.15] [- $y 0.1] [+ $x 0.15] [+ $y 0.1]
     }
-    foreach plate [dummy_plates $mg $y_mg $mg_w $mg_l] {
-        lassign $plate x0 y0 x1 y1
-        if {$x0 < $xc} {
-            r m2 [- $x_in0 $ring_w] $y0 $x1 $y1
-            via 1 [- $x_in0 $ring_w -0.2] [+ $y0 0.2] [- $x_in0 0.2] [- $y1 0.2]
-        } else {
-            r m2 $x0 $y0 [+ $x_in1 $ring_w] $y1
-            via 1 [+ $x_in1 0.2] [+ $y0 0.2] [+ $x_in1 $ring_w -0.2] [- $y1 0.2]
-        }
-    }
+    tie_dummies $mg $y_mg $mg_w $mg_l $x_in0 $x_in1 $xc
     lassign [lindex $mg_straps 0] - - - mg_lo0 - mg_lo1
     set mg_up0 [expr {$y_mg + 0.2}]
     set mg_up1 [expr {$y_mg + $mg_w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
@@ -630,16 +637,7 @@ proc main {} {
     set y_l2b [gate_line $q2 $y_q2 $ms_w $ms_l bottom GLN $lo_start $lo_end]
     set y_l2t [gate_line $q2 $y_q2 $ms_w $ms_l top GLP $lo_start $lo_end]
     foreach placed [list $q1 $q2] y [list $y_q1 $y_q2] {
-        foreach plate [dummy_plates $placed $y $ms_w $ms_l] {
-            lassign $plate x0 y0 x1 y1
-            if {$x0 < $xc} {
-                r m2 [- $x_in0 $ring_w] $y0 $x1 $y1
-                via 1 [- $x_in0 $ring_w -0.2] [+ $y0 0.2] [- $x_in0 0.2] [- $y1 0.2]
-            } else {
-                r m2 $x0 $y0 [+ $x_in1 $ring_w] $y1
-                via 1 [+ $x_in1 0.2] [+ $y0 0.2] [+ $x_in1 $ring_w -0.2] [- $y1 0.2]
-            }
-        }
+        tie_dummies $placed $y $ms_w $ms_l $x_in0 $x_in1 $xc
     }
     set s_top [expr {$ms_w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
 
