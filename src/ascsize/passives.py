@@ -68,10 +68,18 @@ def resistance(model, w, l, corner="typ", temp=TNOM):
     data = RESISTORS[model]
     tc = temperature_coefficients(model)
     delta = temp - TNOM
-    body = sheet_resistance(model, corner) * l / (w + data["dw"])
-    body *= 1 + tc["tc1"] * delta + tc["tc2"] * delta**2
+    body = square(model, corner, temp) * l / (w + data["dw"])
     ends = 2 * data["rz"] / w * (1 + tc["tc1rc"] * delta + tc["tc2rc"] * delta**2)
     return body + ends
+
+
+def square(model, corner="typ", temp=TNOM):
+    """Sheet resistance (ohm/sq) at a corner and temperature, with the model's tc1 and tc2."""
+    if model not in RESISTORS:
+        raise InputError(f"unknown resistor model {model!r}")
+    tc = temperature_coefficients(model)
+    delta = temp - TNOM
+    return sheet_resistance(model, corner) * (1 + tc["tc1"] * delta + tc["tc2"] * delta**2)
 
 
 def length_for(model, ohm, w, corner="typ", temp=TNOM):

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from . import InputError
 from .design import Design, KIT_WIDTH_UM
 from .lookup import load_table
-from .passives import length_for, mim_capacitance, resistance, sheet_resistance, temperature_coefficients
+from .passives import length_for, mim_capacitance, resistance, square
 from .sizes import GRID_UM, write_sizes
 from .spec import read_spec
 
@@ -52,12 +52,8 @@ def bias_factor(corner, reference):
     The reference current goes as absolute temperature over the rppd value, so both the
     corner's sheet resistance and the model's temperature coefficients enter.
     """
-    def rppd_square(c):
-        tc = temperature_coefficients("rppd")
-        delta = c.temp - 27.0
-        return sheet_resistance("rppd", c.res) * (1 + tc["tc1"] * delta + tc["tc2"] * delta**2)
-
-    return ((corner.temp + KELVIN) / (reference.temp + KELVIN)) * rppd_square(reference) / rppd_square(corner)
+    return ((corner.temp + KELVIN) / (reference.temp + KELVIN)
+            * square("rppd", reference.res, reference.temp) / square("rppd", corner.res, corner.temp))
 
 
 @dataclass
