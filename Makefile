@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 export PDK_ROOT PDK
 
-CELLS := rxmix_core_plain
+CELLS := rxmix_core_plain rxmix_core
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -20,7 +20,7 @@ lut:
 	$(ASCSIZE) lut --jobs $(JOBS)
 
 size: lut
-	$(ASCSIZE) size design/rxmix.toml
+	$(ASCSIZE) size design/rxmix.toml --jobs $(JOBS)
 
 export:
 	$(ASCSIZE) export design/sizes/rxmix.toml
@@ -50,7 +50,7 @@ checks: layout
 	done
 
 compare: size netlist
-	$(ASCSIZE) compare design/rxmix.toml --netlist build/netlist/rxmix_core_plain.spice
+	$(ASCSIZE) compare design/rxmix.toml --jobs $(JOBS)
 
 signoff: size compare netlist layout checks
 	signoff run signoff/rxmix.toml

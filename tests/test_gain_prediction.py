@@ -1,47 +1,64 @@
 import pytest
 
 from ascsize import InputError
-from ascsize.compare import TOLERANCE_DB, compare, nominal, worst_corner
+from ascsize.compare import TOLERANCE_DB, compare, nominal
+from ascsize.spec import read_spec
 
-from conftest import judge_listed
+from conftest import ROOT, judge_listed
+
+CELLS = ("rxmix_core_plain", "rxmix_core")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+INJECTOR_SHARE = 0.20
+LO_SHARE = 0.10
 
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    from conftest import ROOT as root
-    netlist = root / "build/netlist/rxmix_core_plain.spice"
-    sizes = root / "build/sizes"
-    if not netlist.is_file() or not (sizes / "rxmix_predictions.json").is_file():
-        pytest.fail("run `make size netlist` first: the comparison needs the predictions and the netlist")
-    return compare(root / "design/rxmix.toml", netlist, "rxmix_core_plain", sizes,
-                   tmp_path_factory.mktemp("conv"))
+    netlists = ROOT / "build/netlist"
+    sizes = ROOT / "build/sizes"
+    missing = [path for path in [netlists / f"{cell}.spice" for cell in CELLS] + [sizes / "rxmix_predictions.json"]
+               if not path.is_file()]
+    if missing:
+        pytest.fail(f"run `make size netlist` first: missing {', '.join(map(str, missing))}")
+    rows = compare(ROOT / "design/rxmix.toml", netlists, CELLS, sizes, tmp_path_factory.mktemp("conv"), jobs=4)
+    return {(row["cell"], row["corner"]): row for row in rows}
 
 
-@pytest.mark.parametrize("index, name", [(0, "gain_prediction_tt"), (1, "gain_prediction_worst")])
-def test_predicted_gain_against_conv_bench(result, index, name):
-    row = result[index]
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_predicted_gain_against_conv_bench(result, cell, corner):
+    row = result[cell, corner]
     difference = row["predicted_gain_db"] - row["simulated_gain_db"]
-    judge_listed(name, abs(difference) <= TOLERANCE_DB,
-                 f"{row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, conv bench "
+    judge_listed(f"gain_prediction_{cell}_{corner}", abs(difference) <= TOLERANCE_DB,
+                 f"{cell} at {corner}: predicted {row['predicted_gain_db']:.2f} dB, conv bench "
                  f"{row['simulated_gain_db']:.2f} dB")
 
 
 def test_predicted_current_against_conv_bench(result):
-    for row in result:
-        assert row["simulated_current_ma"] == pytest.approx(row["predicted_current_ma"], rel=0.05), row["corner"]
+    for key, row in result.items():
+        assert row["simulated_current_ma"] == pytest.approx(row["predicted_current_ma"], rel=0.05), key
 
 
-def test_worst_corner_picks_the_lowest_gain_in_either_order():
-    rows = {"tt": {"gain_db": 5.0}, "a": {"gain_db": 7.0}, "b": {"gain_db": 6.5}}
-    assert worst_corner(rows, "tt") == "b"
-    rows = {"tt": {"gain_db": 5.0}, "a": {"gain_db": 6.5}, "b": {"gain_db": 7.0}}
-    assert worst_corner(rows, "tt") == "a"
-    with pytest.raises(InputError):
-        worst_corner({"tt": {"gain_db": 5.0}}, "tt")
+def test_injector_share_and_peak_against_conv_bench(result):
+    # the check's fixed tail node and ideal LO against the injector inside the running core
+    row = result["rxmix_core", "tt"]
+    assert row["simulated_injector_ma"] == pytest.approx(row["predicted_injector_ma"], rel=INJECTOR_SHARE)
+    assert row["simulated_injector_peak_ma"] == pytest.approx(row["predicted_injector_peak_ma"], rel=INJECTOR_SHARE)
 
 
-def test_prediction_without_corner_fails(root):
-    from ascsize.spec import read_spec
-    spec = read_spec(root / "signoff/rxmix.limits.toml")
-    with pytest.raises(InputError, match="without corner"):
-        nominal([{"supply": 1.2, "gain_db": 6.0}], spec)
+def test_lo_at_the_gates_against_conv_bench(result):
+    row = result["rxmix_core", "tt"]
+    assert row["simulated_lo_gate_v"] == pytest.approx(row["predicted_lo_gate_v"], rel=LO_SHARE)
+    assert row["simulated_lo_injector_v"] == pytest.approx(row["predicted_lo_injector_v"], rel=LO_SHARE)
+
+
+def test_prediction_without_cell_fails():
+    spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
+    with pytest.raises(InputError, match="without cell"):
+        nominal([{"corner": "tt", "supply": 1.2, "gain_db": 6.0}], spec, "rxmix_core")
+
+
+def test_predictions_of_another_cell_only_fail():
+    spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
+    with pytest.raises(InputError, match="no predictions for rxmix_core"):
+        nominal([{"cell": "rxmix_core_plain", "corner": "tt", "supply": 1.2, "gain_db": 6.0}], spec, "rxmix_core")

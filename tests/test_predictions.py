@@ -77,7 +77,7 @@ def predicted(tt):
     if not PREDICTIONS.is_file():
         pytest.fail(f"{PREDICTIONS} is missing: run `make size`")
     for row in json.loads(PREDICTIONS.read_text()):
-        if row["corner"] == "tt" and row["supply"] == tt.vdd:
+        if row["cell"] == "rxmix_core_plain" and row["corner"] == "tt" and row["supply"] == tt.vdd:
             return row
     pytest.fail(f"{PREDICTIONS} holds no tt row at {tt.vdd:g} V: run `make size`")
 

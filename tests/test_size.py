@@ -33,13 +33,16 @@ def tables():
 def test_gain_miss_is_marked(tmp_path, tables, capsys, strict, code):
     path = design_copy(tmp_path, "load_drop_max = 0.45", "load_drop_max = 0.05")
     out = tmp_path / "sizes"
-    assert main(["size", str(path), "--lut", str(tables), "--out", str(out)] + ["--strict"] * strict) == code
-    assert "predicted miss: gain at tt" in capsys.readouterr().out
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(out), "--runs", str(tmp_path / "runs")]
+                + ["--strict"] * strict) == code
+    assert "predicted miss: rxmix_core_plain: gain at tt" in capsys.readouterr().out
     for name in ("rxmix.toml", "rxmix_report.md", "rxmix_predictions.json"):
         assert (out / name).is_file(), name
-    gain = [line for line in (out / "rxmix_report.md").read_text().splitlines() if line.startswith("| tt | gain |")]
+    gain = [line for line in (out / "rxmix_report.md").read_text().splitlines()
+            if line.startswith("| rxmix_core_plain | tt | gain |")]
     assert len(gain) == 1 and gain[0].endswith(" MISS |")
-    tt = [row for row in json.loads((out / "rxmix_predictions.json").read_text()) if row["corner"] == "tt"]
+    tt = [row for row in json.loads((out / "rxmix_predictions.json").read_text())
+          if row["cell"] == "rxmix_core_plain" and row["corner"] == "tt"]
     assert tt[0]["gain_db"] < 6
 
 
@@ -55,3 +58,18 @@ def test_missing_table_directory_names_the_file(tmp_path, capsys):
     missing = tmp_path / "nolut"
     assert main(["size", str(path), "--lut", str(missing), "--out", str(tmp_path / "sizes")]) == 2
     assert f"{missing / 'sg13_lv_nmos_tt_27.npz'}: table missing" in capsys.readouterr().err
+
+
+def test_negative_injector_charge_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "charge_fc = 49.0", "charge_fc = -49.0")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: injector.charge_fc must be positive" in capsys.readouterr().err
+    assert not (tmp_path / "sizes").exists()
+
+
+def test_missing_injector_field_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "limit_density = 30.0", "")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: missing value injector.limit_density" in capsys.readouterr().err

@@ -16,7 +16,7 @@ netlist = sys.argv[1]
 spec = read_spec("signoff/rxmix.limits.toml")
 corner = spec.corner("tt")
 prediction = next(row for row in json.load(open("build/sizes/rxmix_predictions.json"))
-                  if row["corner"] == "tt" and row["supply"] == 1.2)
+                  if row["cell"] == "rxmix_core_plain" and row["corner"] == "tt" and row["supply"] == 1.2)
 bias = {"VTAIL": prediction["vtail"], "VCMRF": prediction["vcmrf"], "VCMLO": prediction["vcmlo"]}
 folder = f"build/bench/rate_{netlist.replace('/', '_')}"
 before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -8,7 +8,7 @@ from ascsize.spec import read_spec
 
 spec = read_spec("signoff/rxmix.limits.toml")
 temps = {corner.name: corner.temp for corner in spec.corners}
-rows = json.load(open("build/sizes/rxmix_predictions.json"))
+rows = [row for row in json.load(open("build/sizes/rxmix_predictions.json")) if row["cell"] == "rxmix_core_plain"]
 tt = next(row for row in rows if row["corner"] == "tt" and row["supply"] == 1.2)
 drop_tt = 1.2 - tt["vcmlo"]
 print("corner supply needed resistor shortfall")

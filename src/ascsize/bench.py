@@ -8,7 +8,17 @@ from . import InputError
 from .kit import prepare_run_folder, spice_env
 from .spectrum import amplitude, db
 
-CORE_PORTS = "VDDM VSS RFP RFN LOP LON IFP IFN VTAIL VCMRF VCMLO"
+SIGNAL_PORTS = ("VDDM", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN")
+BIAS_PORTS = {
+    "rxmix_core_plain": ("VTAIL", "VCMRF", "VCMLO"),
+    "rxmix_core": ("VTAIL", "VCMRF", "VCMLO", "VB", "VCMINJ"),
+}
+
+
+def bias_ports(cell):
+    if cell not in BIAS_PORTS:
+        raise InputError(f"no bias ports known for cell {cell!r}")
+    return BIAS_PORTS[cell]
 
 
 def corner_libraries(corner):
@@ -21,10 +31,14 @@ def corner_libraries(corner):
 
 
 def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_ghz=5.1,
-              source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0):
+              source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0, probes=()):
     """Conversion-gain deck: 50 ohm differential RF and LO sources, bench bias sources."""
     rf_open_circuit = math.sqrt(8 * source_ohm * 10 ** (rf_dbm / 10) * 1e-3)
     half = source_ohm / 2
+    ports = bias_ports(cell)
+    missing = [name for name in ports if name not in bias]
+    if missing:
+        raise InputError(f"conv bench of {cell}: no bias for {', '.join(missing)}")
     lines = [
         f"conv bench of {cell}",
         f".include {Path(netlist).resolve()}",
@@ -33,8 +47,8 @@ def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_
         f"vdd vddm 0 {supply:g}",
         "vss vss 0 0",
     ]
-    for name, value in sorted(bias.items()):
-        lines.append(f"v{name.lower()} {name.lower()} 0 {value:.6f}")
+    for name in ports:
+        lines.append(f"v{name.lower()} {name.lower()} 0 {bias[name]:.6f}")
     lines += [
         f"vrfp srfp 0 sin(0 {rf_open_circuit / 2:.6g} {rf_ghz}g)",
         f"vrfn srfn 0 sin(0 {-rf_open_circuit / 2:.6g} {rf_ghz}g)",
@@ -46,14 +60,15 @@ def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_
         f"rlon slon lon {half:g}",
         f"cifp ifp 0 {load_pf:g}p",
         f"cifn ifn 0 {load_pf:g}p",
-        f"xdut vddm vss rfp rfn lop lon ifp ifn {' '.join(n.lower() for n in CORE_PORTS.split()[8:])} {cell}",
+        f"xdut {' '.join(name.lower() for name in SIGNAL_PORTS + ports)} {cell}",
         f".tran 2p {stop_ns:g}n 0 2p",
+        *([f".save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {' '.join(probes)}"] if probes else []),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata conv.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)",
+        f"wrdata conv.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {' '.join(probes)}".rstrip(),
         "quit",
         ".endc",
         ".end",
@@ -83,8 +98,9 @@ def read_columns(path, names):
     return columns
 
 
-def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0):
-    data = read_columns(path, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)"])
+def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, probes=()):
+    """Gain and supply current over the window, and the mean and largest value of each probe."""
+    data = read_columns(path, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)", *probes])
     time = data["time"]
     stop = stop_ns * 1e-9
     if abs(time[-1] - stop) > 1e-12:
@@ -96,7 +112,12 @@ def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0):
     window = (time >= start) & (time <= stop)
     grid = np.linspace(start, stop, 8192, endpoint=False)
     current = -float(np.mean(np.interp(grid, time[window], data["i(vdd)"][window])))
-    return {"gain_db": db(output / pins), "if_v": output, "rf_v": pins, "idd_ma": current * 1e3}
+    result = {"gain_db": db(output / pins), "if_v": output, "rf_v": pins, "idd_ma": current * 1e3}
+    for probe in probes:
+        values = data[probe][window]
+        result[probe] = {"mean": float(np.mean(np.interp(grid, time[window], values))),
+                         "max": float(values.max()), "min": float(values.min())}
+    return result
 
 
 def run_deck(deck, folder, name="bench.sp", limit_steps=True):

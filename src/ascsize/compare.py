@@ -1,23 +1,30 @@
 import json
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import InputError
-from .bench import conv_deck, conv_figures, run_deck
+from .bench import bias_ports, conv_deck, conv_figures, run_deck
 from .design import Design
 from .spec import read_spec
 
 SECTION = "## Prediction against the conv bench"
 TOLERANCE_DB = 1.0
+# drain current of the limit device of the injector that feeds XP, and the LO at both kinds of gate
+INJECTOR_PROBE = "@n.xdut.xmp1.nsg13_lv_pmos[ids]"
+SWITCH_GATE = "v(xdut.glp)"
+INJECTOR_GATE = "v(xdut.gip)"
 
 
 def register(sub):
-    parser = sub.add_parser("compare", help="run the conv bench on a schematic netlist and set it beside the prediction")
+    parser = sub.add_parser("compare", help="run the conv bench on schematic netlists and set it beside the prediction")
     parser.add_argument("design", help="design choices, design/rxmix.toml")
-    parser.add_argument("--netlist", default="build/netlist/rxmix_core_plain.spice")
-    parser.add_argument("--cell", default="rxmix_core_plain")
+    parser.add_argument("--cell", action="append", dest="cells",
+                        help="cell to compare (repeatable); default rxmix_core_plain and rxmix_core")
+    parser.add_argument("--netlists", default="build/netlist", help="folder of the schematic netlists")
     parser.add_argument("--sizes", default="build/sizes")
     parser.add_argument("--runs", default="build/bench")
+    parser.add_argument("--jobs", type=int, default=1)
 
 
 def read_predictions(folder):
@@ -30,84 +37,122 @@ def read_predictions(folder):
         raise InputError(f"{path}: garbled ({err})") from err
 
 
-def nominal(predictions, spec):
-    """Predictions at each corner's own supply, by corner."""
+def nominal(predictions, spec, cell):
+    """Predictions of one cell at each corner's own supply, by corner."""
     rows = {}
     for row in predictions:
         try:
-            if row["supply"] == spec.corner(row["corner"]).vdd:
+            if row["cell"] == cell and row["supply"] == spec.corner(row["corner"]).vdd:
                 rows[row["corner"]] = row
         except (KeyError, TypeError) as err:
-            raise InputError(f"prediction entry without corner or supply: {row!r}") from err
+            raise InputError(f"prediction entry without cell, corner or supply: {row!r}") from err
+    if not rows:
+        raise InputError(f"no predictions for {cell}")
     return rows
-
-
-def worst_corner(rows, sizing_corner):
-    """The corner with the lowest predicted gain other than the sizing corner."""
-    others = {name: row for name, row in rows.items() if name != sizing_corner}
-    if not others:
-        raise InputError("no corner besides the sizing corner was predicted")
-    return min(others, key=lambda name: (others[name]["gain_db"], name))
 
 
 def simulate(design, spec, prediction, netlist, cell, folder):
     corner = spec.corner(prediction["corner"])
-    bias = {"VTAIL": prediction["vtail"], "VCMRF": prediction["vcmrf"], "VCMLO": prediction["vcmlo"]}
+    bias = {name: prediction[name.lower()] for name in bias_ports(cell)}
+    probes = (INJECTOR_PROBE, SWITCH_GATE, INJECTOR_GATE) if "injector_ma" in prediction else (SWITCH_GATE,)
     deck = conv_deck(netlist, cell, corner, prediction["supply"], bias,
                      rf_ghz=design.field("signals.rf_ghz"), lo_ghz=design.field("signals.lo_ghz"),
                      source_ohm=design.field("signals.source_ohm"),
                      lo_open_circuit=design.field("signals.lo_open_circuit_v"),
-                     load_pf=design.field("signals.if_load_pf"))
+                     load_pf=design.field("signals.if_load_pf"), probes=probes)
     run = run_deck(deck, folder)
     return conv_figures(run / "conv.txt", rf_ghz=design.field("signals.rf_ghz"),
-                        lo_ghz=design.field("signals.lo_ghz"))
+                        lo_ghz=design.field("signals.lo_ghz"), probes=probes)
 
 
-def compare(design_path, netlist, cell, sizes, runs):
+def entry(design, spec, prediction, netlist, cell, folder):
+    figures = simulate(design, spec, prediction, netlist, cell, folder)
+    row = {
+        "cell": cell, "corner": prediction["corner"], "netlist": str(netlist),
+        "predicted_gain_db": prediction["gain_db"], "simulated_gain_db": figures["gain_db"],
+        "predicted_current_ma": prediction["current_ma"], "simulated_current_ma": figures["idd_ma"],
+        "predicted_lo_gate_v": prediction["lo_gate_v"], "simulated_lo_gate_v": swing(figures[SWITCH_GATE]),
+    }
+    if INJECTOR_PROBE in figures:
+        injector = figures[INJECTOR_PROBE]
+        if not injector["mean"] > 0:
+            raise InputError(f"{folder}: the injector's mean drain current {injector['mean']:g} A is not positive")
+        row.update(predicted_injector_ma=prediction["injector_ma"], simulated_injector_ma=injector["mean"] * 1e3,
+                   predicted_injector_peak_ma=prediction["injector_peak_ma"],
+                   simulated_injector_peak_ma=injector["max"] * 1e3,
+                   predicted_lo_injector_v=prediction["lo_injector_v"],
+                   simulated_lo_injector_v=swing(figures[INJECTOR_GATE]))
+    return row
+
+
+def swing(probe):
+    """Peak differential LO of a gate pair, from the swing of one side."""
+    return probe["max"] - probe["min"]
+
+
+def _task(args):
+    return entry(*args)
+
+
+def compare(design_path, netlists, cells, sizes, runs, jobs=1):
+    """The conv bench of each cell at every corner of the specification, beside its prediction."""
     design = Design(design_path)
     spec = read_spec(design.specification)
-    rows = nominal(read_predictions(sizes), spec)
-    if design.sizing_corner not in rows:
-        raise InputError(f"no prediction at the sizing corner {design.sizing_corner}")
-    if not Path(netlist).is_file():
-        raise InputError(f"{netlist}: missing; run make netlist first")
-    result = []
-    for name in (design.sizing_corner, worst_corner(rows, design.sizing_corner)):
-        figures = simulate(design, spec, rows[name], netlist, cell, Path(runs) / f"conv_{cell}_{name}")
-        result.append({
-            "corner": name, "netlist": str(netlist),
-            "predicted_gain_db": rows[name]["gain_db"], "simulated_gain_db": figures["gain_db"],
-            "predicted_current_ma": rows[name]["current_ma"], "simulated_current_ma": figures["idd_ma"],
-        })
-    return result
+    predictions = read_predictions(sizes)
+    tasks = []
+    for cell in cells:
+        netlist = Path(netlists) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise InputError(f"{netlist}: missing; run make netlist first")
+        rows = nominal(predictions, spec, cell)
+        for corner in spec.corners:
+            if corner.name not in rows:
+                raise InputError(f"no prediction of {cell} at {corner.name}")
+            tasks.append((design, spec, rows[corner.name], netlist, cell, Path(runs) / f"conv_{cell}_{corner.name}"))
+    if jobs <= 1:
+        return [_task(task) for task in tasks]
+    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
+        return list(pool.map(_task, tasks))
 
 
 def section(result, command):
     lines = [SECTION, "",
              f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
-             "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlist, with the "
-             "predicted VTAIL, VCMRF and VCMLO as ideal bench sources. A gain miss of more than "
-             f"{TOLERANCE_DB:g} dB is a listed miss.", "",
-             "| Corner | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
-             "Predicted current (mA) | Simulated current (mA) |", "|---|---|---|---|---|---|"]
+             "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
+             "predicted bias as ideal bench sources. A gain miss of more than "
+             f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the drain current of MP1, "
+             "the limit device that feeds XP, over the same window.", "",
+             "| Cell | Corner | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
+             "Predicted current (mA) | Simulated current (mA) | Injector predicted / simulated (mA) | "
+             "Injector peak predicted / simulated (mA) | LO at switch gates predicted / simulated (V pk diff) | "
+             "LO at injector gates predicted / simulated (V pk diff) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in result:
         difference = row["predicted_gain_db"] - row["simulated_gain_db"]
         flag = " MISS" if abs(difference) > TOLERANCE_DB else ""
-        lines.append(f"| {row['corner']} | {row['predicted_gain_db']:.2f} | {row['simulated_gain_db']:.2f} | "
-                     f"{difference:+.2f}{flag} | {row['predicted_current_ma']:.2f} | {row['simulated_current_ma']:.2f} |")
+        injector = peak = injector_gate = ""
+        if "simulated_injector_ma" in row:
+            injector = f"{row['predicted_injector_ma']:.3f} / {row['simulated_injector_ma']:.3f}"
+            peak = f"{row['predicted_injector_peak_ma']:.3f} / {row['simulated_injector_peak_ma']:.3f}"
+            injector_gate = f"{row['predicted_lo_injector_v']:.3f} / {row['simulated_lo_injector_v']:.3f}"
+        switch_gate = f"{row['predicted_lo_gate_v']:.3f} / {row['simulated_lo_gate_v']:.3f}"
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['predicted_gain_db']:.2f} | "
+                     f"{row['simulated_gain_db']:.2f} | {difference:+.2f}{flag} | "
+                     f"{row['predicted_current_ma']:.2f} | {row['simulated_current_ma']:.2f} | {injector} | {peak} | "
+                     f"{switch_gate} | {injector_gate} |")
     return "\n".join(lines) + "\n"
 
 
 def run(args):
-    result = compare(args.design, args.netlist, args.cell, args.sizes, args.runs)
+    cells = args.cells or ["rxmix_core_plain", "rxmix_core"]
+    result = compare(args.design, args.netlists, cells, args.sizes, args.runs, args.jobs)
     sizes = Path(args.sizes)
     (sizes / "rxmix_compare.json").write_text(json.dumps(result, indent=1))
     report = sizes / "rxmix_report.md"
     text = report.read_text() if report.is_file() else ""
     text = re.sub(rf"\n{re.escape(SECTION)}.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
-    command = f"ascsize compare {args.design} --netlist {args.netlist}"
+    command = f"ascsize compare {args.design} " + " ".join(f"--cell {cell}" for cell in cells)
     report.write_text(text + "\n\n" + section(result, command))
     for row in result:
-        print(f"ascsize compare: {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
+        print(f"ascsize compare: {row['cell']} {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
               f"simulated {row['simulated_gain_db']:.2f} dB")
     return 0

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from scipy.optimize import brentq
 
 from . import InputError
 from .design import Design, KIT_WIDTH_UM
+from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, diode_vsg, internal_nodes,
+                       lo_amplitudes, simulate_all, size_stack)
 from .lookup import load_table
 from .passives import length_for, mim_capacitance, resistance, square
 from .sizes import GRID_UM, write_sizes
@@ -17,6 +20,10 @@ from .spec import read_spec
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+PLAIN = "rxmix_core_plain"
+CORE = "rxmix_core"
+CELLS = (PLAIN, CORE)
 
 
 def register(sub):
@@ -25,6 +32,8 @@ def register(sub):
     parser.add_argument("--strict", action="store_true", help="exit 1 on a predicted miss")
     parser.add_argument("--lut", default="build/lut")
     parser.add_argument("--out", default="build/sizes")
+    parser.add_argument("--runs", default="build/runs/size", help="run folders of the injector transients")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
 
 
 def grid(value):
@@ -157,26 +166,38 @@ def white_noise_figure(kelvin, source_ohm, termination_ohm, branch, pair_pin, lo
     return 10 * math.log10(total / source_pin)
 
 
-class CoreModel:
-    """rxmix_core_plain from the tables: sizes at the sizing corner, predictions everywhere."""
+def even_fingers(width, finger):
+    """Even finger count at the tables' finger width, so both ends of a device are its source."""
+    count = max(2, 2 * round(width / (2 * finger)))
+    return {"w": round(count * finger, 2), "wf": round(finger, 2), "ng": count}
 
-    def __init__(self, design, spec, lut_dir):
+
+class CoreModel:
+    """rxmix_core_plain and rxmix_core from the tables: sizes at the sizing corner, predictions everywhere."""
+
+    def __init__(self, design, spec, lut_dir, runs="build/runs/size", jobs=1):
         self.design = design
         self.spec = spec
         self.lut_dir = lut_dir
+        self.runs = Path(runs)
+        self.jobs = jobs
         self.reference = spec.corner(design.sizing_corner)
         self.tables = {}
         self.sizes = {}
+        self.injector_runs = {}
         self.notes = []
 
-    def table(self, corner):
-        key = (corner.process, corner.temp)
+    def table(self, corner, device=NMOS):
+        key = (device, corner.process, corner.temp)
         if key not in self.tables:
-            self.tables[key] = load_table(NMOS, corner.process, int(corner.temp), lut_dir=self.lut_dir)
+            self.tables[key] = load_table(device, corner.process, int(corner.temp), lut_dir=self.lut_dir)
         return self.tables[key]
 
     def signal(self, name):
         return self.design.field(f"signals.{name}")
+
+    def supplies(self, corner):
+        return sorted(set(self.design.field("headroom.supply", kind=list) + [corner.vdd]))
 
     # sizing
 
@@ -207,10 +228,10 @@ class CoreModel:
         if parts != int(parts):
             raise InputError(f"{d.path}: loads.parts must be a whole number")
         self.load_parts = int(parts)
-        load_width = d.field("loads.width")
+        self.load_width = d.field("loads.width")
         load_ohm = drop / (current / 2)
-        self.rl = Device("RL_plain", w=load_width,
-                         l=round(grid(length_for("rppd", load_ohm * parts, load_width)), 2))
+        self.rl_plain = Device("RL_plain", w=self.load_width,
+                               l=round(grid(length_for("rppd", load_ohm * parts, self.load_width)), 2))
 
         width = d.field("termination.width")
         self.rt = Device("RT", w=width, l=round(grid(length_for("rppd", d.field("termination.ohm_per_half"), width)), 2))
@@ -223,12 +244,27 @@ class CoreModel:
         self.crf = self.square_mim("CRF", d.field("coupling.rf_ratio") * mg["cgg"])
         self.clo = self.square_mim("CLO", d.field("coupling.lo_ratio") * 2 * ms["cgg"])
 
+        self.size_injector()
+        self.check_injectors()
+
+        # the core's loads keep the plain core's output level at the sizing corner
+        share = self.injector_runs[ref.name, ref.vdd]["average"] / (current / 2)
+        load_ohm = drop / (current / 2 * (1 - share))
+        self.rl_core = Device("RL", w=self.load_width,
+                              l=round(grid(length_for("rppd", load_ohm * parts, self.load_width)), 2))
+
         self.sizes = {}
         for name, device in (("MT", self.mt), ("MG1", self.mg), ("MG2", self.mg),
                              ("MS1", self.ms), ("MS2", self.ms), ("MS3", self.ms), ("MS4", self.ms)):
             self.sizes[name] = {"kind": NMOS, "w": device.w, "wf": device.wf, "ng": device.ng, "l": device.l}
-        for device, kind in ((self.rl, "rppd"), (self.rt, "rppd"), (self.crf, "cap_cmim"),
+        for device, kind in ((self.rl_plain, "rppd"), (self.rt, "rppd"), (self.crf, "cap_cmim"),
                              (self.clo, "cap_cmim"), (self.rb, "rhigh")):
+            self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
+        stack = self.stack
+        for name, width in (("MP1", stack.limit_w), ("MP2", stack.limit_w), ("MP3", stack.top_w),
+                            ("MP4", stack.bottom_w), ("MP5", stack.top_w), ("MP6", stack.bottom_w)):
+            self.sizes[name] = {"kind": PMOS, "l": stack.l, **even_fingers(width, stack.finger_w)}
+        for device, kind in ((self.rl_core, "rppd"), (self.cinj, "cap_cmim")):
             self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
         return self.sizes
 
@@ -241,13 +277,12 @@ class CoreModel:
         """Largest drop at the sizing corner that keeps the switches saturated everywhere."""
         d = self.design
         margin = d.field("headroom.saturation_margin")
-        supplies = d.field("headroom.supply", kind=list)
         allowed_drop = d.field("headroom.load_drop_max")
         self.drop_limits = []
         for corner in self.spec.corners:
             bias = bias_factor(corner, self.reference)
             scale = bias * self.load_factor(corner)
-            for supply in sorted(set(supplies + [corner.vdd])):
+            for supply in self.supplies(corner):
                 _, source = d.headroom(supply)
                 vds = max(supply - drop * scale - source, 0.05)
                 full = Operating(self.table(corner), self.ms, current / 2 * bias, vds, source)
@@ -262,18 +297,124 @@ class CoreModel:
         ref = self.reference
         return resistance("rppd", 4.0, 10.0, corner.res, corner.temp) / resistance("rppd", 4.0, 10.0, ref.res, ref.temp)
 
+    # injectors
+
+    def injector_choice(self, name):
+        return self.design.field(f"injector.{name}")
+
+    def make_stack(self, top_width):
+        finger = self.table(self.reference, PMOS).record["width_um"]
+        if top_width is None:
+            top_width = self.injector_choice("start_width")
+        top = even_fingers(top_width, finger)["w"]
+        return Stack(top_w=top,
+                     bottom_w=even_fingers(top * self.injector_choice("bottom_ratio"), finger)["w"],
+                     limit_w=even_fingers(top * self.injector_choice("limit_ratio"), finger)["w"],
+                     finger_w=finger, l=self.injector_choice("l"))
+
+    def injector_bias(self, corner, supply):
+        """VCMINJ and VB from diode replicas at VDDM, as the bias cell will set them."""
+        table = self.table(corner, PMOS)
+        l = self.injector_choice("l")
+        vcminj = supply - diode_vsg(table, self.injector_choice("crossing_density") * 1e-6, l, supply)
+        vb = supply - diode_vsg(table, self.injector_choice("limit_density") * 1e-6, l, supply)
+        return vcminj, vb
+
+    def pmos_gates(self, corner, stack, supply, vcminj):
+        """Gate capacitance of the two LO devices on one LO side, at the crossing."""
+        table = self.table(corner, PMOS)
+        vsg = supply - vcminj
+        top = stack.top_w * table.look("cgg", L=stack.l, VGS=vsg, VDS=0.1, VSB=0.0)
+        bottom = stack.bottom_w * table.look("cgg", L=stack.l, VGS=max(vsg - 0.1, 0.0), VDS=0.1, VSB=0.1)
+        return float(top + bottom)
+
+    def switch_gates(self, corner, supply):
+        """Gate capacitance of the two switches on one LO side, at the crossing."""
+        _, source = self.design.headroom(supply)
+        current = self.design.field("tail.current_ma") * 1e-3 * bias_factor(corner, self.reference)
+        return 2 * Operating(self.table(corner), self.ms, current / 4, supply - self.drop - source, source)["cgg"]
+
+    def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None):
+        """Peak LO per side at the switch gates, and at the injector gates for rxmix_core."""
+        branches = {"switch": (mim_capacitance(self.clo.w, self.clo.l, corner.cap), switch_gates)}
+        if cell == CORE:
+            stack = stack or self.stack
+            vcminj, _ = self.injector_bias(corner, supply)
+            gates = self.pmos_gates(corner, stack, supply, vcminj)
+            coupling = cinj if cinj is not None else mim_capacitance(self.cinj.w, self.cinj.l, corner.cap)
+            branches["injector"] = (coupling, gates)
+        return lo_amplitudes(self.signal("source_ohm"), self.signal("lo_open_circuit_v"),
+                             self.signal("lo_ghz"), branches)
+
+    def drive(self, corner, supply, stack, cinj=None):
+        _, source = self.design.headroom(supply)
+        vcminj, vb = self.injector_bias(corner, supply)
+        amplitude = self.lo_levels(corner, supply, CORE, self.switch_gates(corner, supply), stack, cinj)["injector"]
+        return Drive(supply=supply, tail=source, vcminj=vcminj, vb=vb, amplitude=amplitude,
+                     lo_ghz=self.signal("lo_ghz"))
+
+    def cinj_for(self, stack):
+        ref = self.reference
+        vcminj, _ = self.injector_bias(ref, ref.vdd)
+        return self.square_mim("CINJ", self.injector_choice("coupling_ratio")
+                               * self.pmos_gates(ref, stack, ref.vdd, vcminj))
+
+    def size_injector(self):
+        """Widths for the charge per crossing at the sizing corner, with CINJ following the gates."""
+        ref = self.reference
+
+        def drive(stack):
+            cinj = self.cinj_for(stack)
+            return self.drive(ref, ref.vdd, stack, mim_capacitance(cinj.w, cinj.l, ref.cap))
+
+        charge = self.injector_choice("charge_fc") * 1e-15
+        self.stack, _ = size_stack(self.make_stack, drive, ref, self.runs / "sizing", charge)
+        self.cinj = self.cinj_for(self.stack)
+
+    def check_injectors(self):
+        """The 2 ns check of one injector into a fixed tail node at every corner and supply."""
+        tasks = []
+        keys = []
+        for corner in self.spec.corners:
+            for supply in self.supplies(corner):
+                keys.append((corner.name, supply))
+                tasks.append((self.stack, self.drive(corner, supply, self.stack), corner,
+                              self.runs / f"check_{corner.name}_{supply:g}"))
+        for key, task, result in zip(keys, tasks, simulate_all(tasks, self.jobs)):
+            corner = task[2]
+            upper, lower = internal_nodes(self.table(corner, PMOS), self.stack, task[1], result)
+            result.update(upper_pf=upper * 1e12, lower_pf=lower * 1e12, vcminj=task[1].vcminj,
+                          vb=task[1].vb, amplitude=task[1].amplitude)
+            self.injector_runs[key] = result
+
     # predictions
 
-    def predict(self, corner, supply):
+    def predict(self, corner, supply, cell=PLAIN):
         d = self.design
         table = self.table(corner)
         tail, source = d.headroom(supply)
         current = d.field("tail.current_ma") * 1e-3 * bias_factor(corner, self.reference)
-        rl = resistance("rppd", self.rl.w, self.rl.l, corner.res, corner.temp) / self.load_parts
-        drop = rl * current / 2
-        level = supply - drop
+        loads = self.rl_core if cell == CORE else self.rl_plain
+        rl = resistance("rppd", loads.w, loads.l, corner.res, corner.temp) / self.load_parts
         p = Prediction(corner.name, supply)
         v = p.values
+        v["cell"] = cell
+
+        # injector currents from the transient at this corner and supply
+        injected = crossing = between = 0.0
+        if cell == CORE:
+            run = self.injector_runs[corner.name, supply]
+            injected, crossing, between = run["average"], run["crossing"], run["between"]
+            v["injector_ma"] = injected * 1e3
+            v["injector_peak_ma"] = run["peak"] * 1e3
+            v["injector_crossing_ma"] = crossing * 1e3
+            v["injector_between_ma"] = between * 1e3
+            v["injector_share"] = injected / (current / 2)
+            v["injector_accepted"] = run["accepted"]
+            v["vcminj"], v["vb"] = run["vcminj"], run["vb"]
+
+        drop = rl * (current / 2 - injected)
+        level = supply - drop
         v["current_ma"] = current * 1e3
         v["load_ohm"] = rl
         v["load_drop"] = drop
@@ -281,8 +422,8 @@ class CoreModel:
 
         mt = Operating(table, self.mt, current, tail, 0.0)
         mg = Operating(table, self.mg, current / 2, source - tail, tail)
-        ms = Operating(table, self.ms, current / 4, level - source, source)
-        ms_full = Operating(table, self.ms, current / 2, level - source, source)
+        ms = Operating(table, self.ms, (current / 2 - crossing) / 2, level - source, source)
+        ms_full = Operating(table, self.ms, current / 2 - between, level - source, source)
         v["vtail"] = mt.vgs
         v["vcmrf"] = tail + mg.vgs
         v["vcmlo"] = source + ms.vgs
@@ -292,28 +433,32 @@ class CoreModel:
         v["gmid_mg"] = mg["gm"] / mg["id"]
 
         rf = 2 * math.pi * self.signal("rf_ghz") * 1e9
-        lo = 2 * math.pi * self.signal("lo_ghz") * 1e9
         intermediate = 2 * math.pi * self.signal("if_mhz") * 1e6
 
         # ideal commutating gain
         ideal = 2 / math.pi * mg["gm"] * rl
 
-        # switch-source node: MG drain and two switch sources against the switches' input conductance
+        # switch-source node: MG drain, two switch sources and the limit device's drain against
+        # the switches' input conductance
         wiring = d.field("wiring.switch_source_ff") * 1e-15
         node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"]) + wiring
         node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
-        node = abs(node_g / (node_g + mg["gds"] + 1j * rf * node_c))
+        shunt_g = mg["gds"]
+        if cell == CORE:
+            limit = self.limit_operating(corner, supply, run)
+            node_c += limit["cdd"] + limit["cjd"]
+            shunt_g += limit["gds"]
+        node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
         v["node_pf"] = node_c * 1e12
 
         # LO amplitude at the switch gates, and how sharply the pairs commutate
-        c_lo = mim_capacitance(self.clo.w, self.clo.l, corner.cap)
-        gate_c = 2 * ms["cgg"]
-        gate_z = 1 / (1j * lo * gate_c)
-        source_half = self.signal("source_ohm") / 2
-        lo_gate = self.signal("lo_open_circuit_v") * abs(gate_z / (gate_z + source_half + 1 / (1j * lo * c_lo)))
+        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"])
+        lo_gate = 2 * levels["switch"]
         window = 2 * ms["id"] / ms["gm"]
         switching = commutation(lo_gate, window)
         v["lo_gate_v"] = lo_gate
+        if cell == CORE:
+            v["lo_injector_v"] = 2 * levels["injector"]
 
         # IF pole on the loads
         if_c = self.signal("if_load_pf") * 1e-12 + 2 * (ms["cdd"] + ms["cjd"])
@@ -344,25 +489,34 @@ class CoreModel:
         source_ip3 = gate_ip3 / coupling / pin_share
         v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
 
-        # white-noise floor of the single-sideband noise figure, flicker left out
+        # white-noise floor of the single-sideband noise figure, flicker and injectors left out
         kelvin = corner.temp + KELVIN
         pair_pin = 2 * mg["sid"] / mg["gm"]**2 / coupling**2
-        crossing = 2 * math.asin(min(1.0, window / lo_gate)) / math.pi
+        conducting = 2 * math.asin(min(1.0, window / lo_gate)) / math.pi
         v["nf_white_db"] = white_noise_figure(kelvin, source_ohm, rt, branch, pair_pin, rl,
-                                              2 * ms["sid"] * crossing, gain)
+                                              2 * ms["sid"] * conducting, gain)
         v["gamma_mg"] = mg["sid"] / (4 * BOLTZMANN * kelvin * mg["gm"])
         return p
 
+    def limit_operating(self, corner, supply, run):
+        """Drain capacitance and conductance of the limit device at the run's mean node voltage."""
+        table = self.table(corner, PMOS)
+        _, source = self.design.headroom(supply)
+        stack = self.stack
+        point = dict(L=stack.l, VGS=min(max(run["n2"] - run["vb"], 0.0), 1.5),
+                     VDS=min(max(run["n2"] - source, 0.0), 1.5), VSB=min(max(supply - run["n2"], 0.0), 0.8))
+        return {name: stack.limit_w * float(table.look(name, **point)) for name in ("cdd", "cjd", "gds")}
+
     def predictions(self):
         result = []
-        supplies = self.design.field("headroom.supply", kind=list)
-        for corner in self.spec.corners:
-            result.append(self.predict(corner, corner.vdd))
-        for name in ("ss_cold", "ff_hot"):
-            corner = self.spec.corner(name)
-            for supply in supplies:
-                if supply != corner.vdd:
-                    result.append(self.predict(corner, supply))
+        for cell in CELLS:
+            for corner in self.spec.corners:
+                result.append(self.predict(corner, corner.vdd, cell))
+            for name in ("ss_cold", "ff_hot"):
+                corner = self.spec.corner(name)
+                for supply in self.supplies(corner):
+                    if supply != corner.vdd:
+                        result.append(self.predict(corner, supply, cell))
         return result
 
 
@@ -389,24 +543,24 @@ def report(model, predictions, design_path):
     spec = model.spec
     lines = ["# rxmix sizing report", "",
              f"Written by `ascsize size {design_path}` from the tables in {model.lut_dir}. "
-             "Figures are predictions from the tables, not simulations; the rows are judged by sign-off.",
+             "Figures are predictions from the tables and from the injector transients, not simulations "
+             "of the cells; the rows are judged by sign-off.",
              "", "## Sizes", "", "| Device | Kind | w (um) | wf (um) | ng | l (um) |", "|---|---|---|---|---|---|"]
     for name, entry in model.sizes.items():
         lines.append(f"| {name} | {entry['kind']} | {entry['w']:g} | {entry.get('wf', '')} | "
                      f"{entry.get('ng', '')} | {entry['l']:g} |")
     misses = []
+    nominal = [p for p in predictions if p.supply == spec.corner(p.corner).vdd]
     rows = [("gain", "gain_db", "dB"), ("iip3", "iip3_dbm", "dBm"), ("s11", "s11_db", "dB"),
-            ("nf_ssb", "nf_white_db", "dB")]
+            ("nf_ssb", "nf_white_db", "dB"), ("current", "current_ma", "mA")]
     lines += ["", "## Rows at 1.2 V", "",
               "Current is the core's alone; the bias cell is not sized yet. The noise figure is the "
               "white-noise floor (source, termination, transconductor, switches at the crossing and "
-              "loads) without flicker noise, so it can only read low.", "",
-              "| Corner | Row | Predicted | Limit | Margin |", "|---|---|---|---|---|"]
-    for p in predictions:
-        if p.supply != spec.corner(p.corner).vdd:
-            continue
-        entries = [(name, key, unit) for name, key, unit in rows] + [("current", "current_ma", "mA")]
-        for name, key, unit in entries:
+              "loads) without flicker noise and without the injectors' own noise, so it can only read low.", "",
+              "| Cell | Corner | Row | Predicted | Limit | Margin |", "|---|---|---|---|---|---|"]
+    for p in nominal:
+        cell = p.values["cell"]
+        for name, key, unit in rows:
             row = spec.rows.get(name)
             if row is not None and row.corners and p.corner not in row.corners:
                 continue
@@ -414,27 +568,26 @@ def report(model, predictions, design_path):
             mark = ""
             if margin is not None and margin < 0:
                 mark = " MISS"
-                misses.append(f"{name} at {p.corner}: {p.values[key]:.2f} {unit}")
-            lines.append(f"| {p.corner} | {name} | {p.values[key]:.2f} {unit} | {limit_text(row)} | "
+                misses.append(f"{cell}: {name} at {p.corner}: {p.values[key]:.2f} {unit}")
+            lines.append(f"| {cell} | {p.corner} | {name} | {p.values[key]:.2f} {unit} | {limit_text(row)} | "
                          f"{'' if margin is None else f'{margin:.2f}'}{mark} |")
     lines += ["", "## Gain and its losses at 1.2 V", "",
-              "| Corner | Ideal (dB) | Switch-source node (dB) | Node (pF) | LO at gates (V pk diff) | "
+              "| Cell | Corner | Ideal (dB) | Switch-source node (dB) | Node (pF) | LO at switch gates (V pk diff) | "
               "Switching (dB) | IF pole (dB) | RF coupling (dB) | Gain (dB) | gm/ID of MG |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for p in predictions:
-        if p.supply != spec.corner(p.corner).vdd:
-            continue
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in nominal:
         v = p.values
-        lines.append(f"| {p.corner} | {v['gain_ideal_db']:.2f} | {v['gain_node_db']:.2f} | {v['node_pf']:.3f} | "
-                     f"{v['lo_gate_v']:.3f} | {v['gain_switching_db']:.2f} | {v['gain_pole_db']:.2f} | "
-                     f"{v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | {v['gmid_mg']:.1f} |")
+        lines.append(f"| {v['cell']} | {p.corner} | {v['gain_ideal_db']:.2f} | {v['gain_node_db']:.2f} | "
+                     f"{v['node_pf']:.3f} | {v['lo_gate_v']:.3f} | {v['gain_switching_db']:.2f} | "
+                     f"{v['gain_pole_db']:.2f} | {v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | {v['gmid_mg']:.1f} |")
     margin = model.design.field("headroom.saturation_margin")
     lines += ["", "## Headroom", "",
               f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V. The switch "
-              "margin is taken with one switch carrying its pair's whole current.", "",
-              "| Corner | Supply (V) | Tail current (mA) | Load drop (V) | IF level (V) | VTAIL (V) | "
+              "margin is taken with one switch carrying its pair's whole current, less the injector's "
+              "current between crossings in rxmix_core.", "",
+              "| Cell | Corner | Supply (V) | Tail current (mA) | Load drop (V) | IF level (V) | VTAIL (V) | "
               "VCMRF (V) | VCMLO (V) | MT margin | MG margin | MS margin |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in predictions:
         v = p.values
         flags = []
@@ -442,20 +595,64 @@ def report(model, predictions, design_path):
             flag = f"{v[key]:.3f}"
             if v[key] < 0:
                 flag += " MISS"
-                misses.append(f"{key[7:].upper()} out of saturation at {p.corner}, {p.supply:g} V")
+                misses.append(f"{v['cell']}: {key[7:].upper()} out of saturation at {p.corner}, {p.supply:g} V")
             flags.append(flag)
-        lines.append(f"| {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
+        lines.append(f"| {v['cell']} | {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
                      f"{v['if_level']:.3f} | {v['vtail']:.3f} | {v['vcmrf']:.3f} | {v['vcmlo']:.3f} | "
                      + " | ".join(flags) + " |")
+    text, injector_misses = injector_section(model)
+    lines += text
+    misses += injector_misses
     lines += ["", "## Predicted misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     return "\n".join(lines) + "\n", misses
 
 
+def injector_section(model):
+    stack = model.stack
+    ref = model.reference
+    sizing = model.injector_runs[ref.name, ref.vdd]
+    lines = ["", "## Injectors", "",
+             f"Each injector is a {stack.top_w:g} um and a {stack.bottom_w:g} um LO device and a "
+             f"{stack.limit_w:g} um limit device (L = {stack.l:g} um), sized for "
+             f"{model.injector_choice('charge_fc'):g} fC per crossing at {ref.name}, which gave "
+             f"{sizing['charge'] * 1e15:.1f} fC. Each row is a {STOP_NS:g} ns transient of one injector into "
+             "the tail node held at its tabled voltage, with the LO at the injector gates as predicted and "
+             "VCMINJ and VB from diode replicas at the supply. The current between crossings is the largest "
+             "current in the middle quarter of each interval between crossings; an injector whose current "
+             f"there exceeds {BETWEEN_LIMIT:.0%} of its peak is refused. The internal nodes are the node "
+             "under the top LO device and the node above the limit device, from the tables at the run's "
+             f"mean node voltages, against {INTERNAL_LIMIT_PF:g} pF.", "",
+             "| Corner | Supply (V) | VCMINJ (V) | VB (V) | LO at injector gates (V pk per side) | "
+             "Average (mA) | Share of pair current | Peak (mA) | At crossing (mA) | Between crossings (mA) | "
+             "Between / peak | Internal nodes (pF) | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for corner in model.spec.corners:
+        current = model.design.field("tail.current_ma") * 1e-3 * bias_factor(corner, model.reference)
+        for supply in model.supplies(corner):
+            run = model.injector_runs[corner.name, supply]
+            verdict = "accepted" if run["accepted"] else "REFUSED"
+            if not run["accepted"]:
+                misses.append(f"rxmix_core: injector refused at {corner.name}, {supply:g} V: between crossings "
+                              f"{run['between'] / run['peak']:.0%} of the peak")
+            nodes = f"{run['upper_pf']:.3f} / {run['lower_pf']:.3f}"
+            if max(run["upper_pf"], run["lower_pf"]) > INTERNAL_LIMIT_PF:
+                nodes += " MISS"
+                misses.append(f"rxmix_core: injector internal node over {INTERNAL_LIMIT_PF:g} pF at "
+                              f"{corner.name}, {supply:g} V")
+            lines.append(f"| {corner.name} | {supply:g} | {run['vcminj']:.3f} | {run['vb']:.3f} | "
+                         f"{run['amplitude']:.3f} | {run['average'] * 1e3:.3f} | "
+                         f"{run['average'] / (current / 2):.3f} | {run['peak'] * 1e3:.3f} | "
+                         f"{run['crossing'] * 1e3:.3f} | {run['between'] * 1e3:.3f} | "
+                         f"{run['between'] / run['peak']:.2f} | {nodes} | {verdict} |")
+    return lines, misses
+
+
 def run(args):
     design = Design(args.design)
     spec = read_spec(design.specification)
-    model = CoreModel(design, spec, args.lut)
+    model = CoreModel(design, spec, args.lut, runs=args.runs, jobs=args.jobs)
     sizes = model.size()
     predictions = model.predictions()
     out = Path(args.out)
