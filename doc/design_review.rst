@@ -26,16 +26,22 @@ Findings of the first review
        0.5 pF, and a gain prediction that carries the node, switching, IF-pole and RF-coupling
        losses at every corner. With the 100 fF per side of wiring that extraction of the first
        layout found, the node is predicted at 0.54 pF at tt, over the plan's 0.5 pF.
-     - ``tests/test_gain_prediction.py`` against the conv bench on the schematic of
-       rxmix_core_plain at tt and at the worst predicted corner. The conv bench after extraction
-       at five corners is not yet covered.
+     - ``tests/test_gain_prediction.py`` against the conv bench on the schematics of
+       rxmix_core_plain and rxmix_core at all five corners, with five misses over 1 dB listed.
+       The conv bench after extraction at five corners is not yet covered.
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.
      - high
-     - LO pair at VDDM, limit device at the tail node, inner nodes below about 0.3 pF, a 2 ns
-       check per corner.
-     - Not yet covered (injectors not built).
+     - LO pair at VDDM, limit device at the tail node, inner nodes of 0.21 to 0.23 pF, and a 2 ns
+       check of one injector at every corner at 1.2 V and 1.08 V that refuses a current between
+       crossings above 10 % of the peak. The check refuses the sized injector everywhere (65 to
+       76 %): the stack is dynamic at a few hundred MHz but not at 5.1 GHz with the kit's lv PMOS,
+       whatever its bias, size or LO swing. Listed as ascsize:sizing:injector_dynamic.
+     - ``tests/test_injector.py`` (a stack at a 100 MHz LO is accepted and refused with 1.5 pF on
+       its inner nodes, and the check's reading of pulses, lag and smear);
+       ``tests/test_gain_prediction.py`` (the check's average and peak against MP1's current in the
+       conv bench of rxmix_core at tt); ``doc/study/injector_reach.py``.
    * - R3
      - A size fault in the committed sizes never reaches the netlist and the layout.
      - high
@@ -47,8 +53,14 @@ Findings of the first review
      - An open injector may leave the IIP3 row passing.
      - high
      - The fault cuts the single via of one injector's drain bus, and the open injector is first
-       run on a schematic copy at five corners.
-     - Not yet covered (injectors not built).
+       run on a schematic copy at five corners. That run held the case: with MP1's drain open the
+       IF common mode fell by 0.043 to 0.069 V, IIP3 moved by at most 0.44 dB and stayed at
+       0.56 dBm or above (ss_cold), 10.6 dB inside the row's limit at every corner. The design's
+       IIP3 is left as it is.
+     - ``doc/faults.rst`` (``doc/study/open_injector.py``) for the schematic run, and the
+       open_injector_lvs fault in sign-off. The open_injector_iip3 fault is not yet written (it
+       needs the two-tone bench in sign-off) and stays open in ``signoff/pending`` with these
+       figures.
    * - R5
      - A 200-point Fourier grid aliases 3·LO - RF2 onto the lower IM3 bin.
      - high
@@ -100,7 +112,8 @@ Findings of the first review
      - medium
      - The export carries total width, finger width and finger count, with the total their
        product.
-     - ``tests/test_export.py`` and the LVS of rxmix_core_plain.
+     - ``tests/test_export.py`` and the LVS of rxmix_core_plain and rxmix_core, whose PMOS
+       take their finger width from the same export.
    * - R13
      - An offset prediction from delvto alone reads low.
      - low

@@ -72,13 +72,148 @@ The gain prediction is the ideal commutating gain (2/pi) gm RL times four losses
 tables at that corner: the switch-source node (MG drain, two switch sources and a wiring
 estimate against the switches' input conductance at the crossing), the commutation of the pairs
 by the LO amplitude left at the gates after the 25 ohm source and the coupling capacitor, the IF
-pole, and the RF coupling into the MG gates. At tt the predicted gain of the plain core is 6.7 dB, against 6.5 dB from the conv bench on its
-schematic and 5.6 dB on its extracted netlist (``make compare`` and
-``doc/study/simulation_rate.py``). The lowest predicted gain is 5.5 dB at ff_cold, where the
-load drop is smallest, so the plain core alone does not hold the gain row, and the injectors of
-rxmix_core must add the rest. The report also predicts s11 from the termination
-and the gate branch, the transconductor's IIP3 from the tables' ID(VGS) of the pair with an ideal
-tail, and the white-noise floor of the SSB noise figure.
+pole, and the RF coupling into the MG gates. The LO amplitude comes from the 25 ohm source
+driving every branch on its side (the switch gates through CLO and, in rxmix_core, the injector
+gates through CINJ), with each branch's gate capacitance from the tables at the crossing. The
+report also predicts s11 from the termination and the gate branch, the transconductor's IIP3 from
+the tables' ID(VGS) of the pair with an ideal tail, and the white-noise floor of the SSB noise
+figure.
+
+``make compare`` runs the conv bench on the schematic netlists of both cores at all five corners,
+with the predicted bias as ideal bench sources, and adds the comparison to the sizing report. The
+run of this sizing gave:
+
+.. list-table:: Conv bench on the schematic against the prediction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - rxmix_core_plain predicted (dB)
+     - rxmix_core_plain simulated (dB)
+     - rxmix_core predicted (dB)
+     - rxmix_core simulated (dB)
+   * - tt
+     - 6.74
+     - 6.52
+     - 7.98
+     - 8.07
+   * - ss_hot
+     - 7.53
+     - 6.41
+     - 8.90
+     - 7.79
+   * - ss_cold
+     - 6.16
+     - 6.55
+     - 7.02
+     - 8.05
+   * - ff_hot
+     - 6.82
+     - 5.41
+     - 8.43
+     - 6.75
+   * - ff_cold
+     - 5.47
+     - 5.63
+     - 6.59
+     - 7.21
+
+The prediction reads more than 1 dB high at the hot corners, where MT and MG sit at the edge of
+saturation, and 1.0 dB low for rxmix_core at ss_cold. Each of these five cases is a listed miss in
+``signoff/pending``. The extracted plain core gave 5.6 dB at tt
+(``doc/study/simulation_rate.py``).
+
+Core with injectors (rxmix_core)
+--------------------------------
+
+rxmix_core is the plain core with one PMOS current injector on each switch-source node. From VDDM
+down, the injector of XP is MP3 (gate GIP), MP4 (gate GIN) and the limit device MP1 (gate VB),
+whose drain is XP. The injector of XN is its mirror image, MP5 (gate GIN), MP6 (gate GIP) and MP2.
+Current flows only while both LO devices conduct, which is near each LO crossing. CINJ1 and CINJ2
+couple LOP and LON to GIP and GIN, and rhigh resistors of the gate-bias size set their level from
+VCMINJ. The loads are rppd resistors like the plain core's, longer by the share of the pair
+current that the injector supplies, so that the IF level at tt equals the plain core's. Both
+cores come from one device list in ``xschem/gen_core.py`` and differ only in the injectors and
+the load length.
+
+.. list-table:: Ports added to those of the plain core
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VB
+     - input
+     - gate of the limit devices MP1 and MP2
+   * - VCMINJ
+     - input
+     - injector gate level, through the injector bias resistors
+
+The injector is sized by its charge per crossing. ``design/rxmix.toml`` asks for 49 fC at tt,
+which is a quarter of the 2 mA pair current over the 98 ps between crossings. The three devices
+of a stack have equal widths at L = 0.13 um. ``ascsize size`` runs the 2 ns check below at tt,
+scales the widths by the ratio of the asked to the simulated charge, rounds them to even counts
+of 5 um fingers and runs again, at most six times. The result is 100 um (20 fingers) each, which
+gives 47.6 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
+VCMINJ and VB are predicted as the bias cell will set them, from a diode-connected LO device at
+VDDM carrying 30 uA/um, so they follow the PMOS threshold over the corners and the supply (0.497 V
+at tt and 1.2 V).
+
+That level puts 0.70 V across the LO devices at the crossing, so the device that turns off reaches
+its threshold only near the LO peak, not after a quarter of the LO swing. A quarter-swing level
+(VCMINJ near 0.60 V at tt) was rejected: at the same width it gives less than half the charge
+(0.227 mA against 0.472 mA average), so a stack sized for 49 fC would take its internal nodes to
+about 0.45 pF and double the injector's load on the LO, and its current between crossings at
+5.1 GHz is higher still (80 % of the peak against 70 %, ``doc/study/injector_reach.py``).
+
+Injector check
+--------------
+
+For each corner at 1.2 V and 1.08 V, ``ascsize size`` runs a 2 ns transient of one stack into a
+tail node held at its tabled voltage, with its own run folder, one ngspice thread and a fixed
+seed. The LO devices' gates swing about VCMINJ by the amplitude that the sizing predicts at the
+injector gates. Over the last two LO periods the check takes the average current, the peak, the
+current at the crossings and the current between crossings, which is the largest current in the
+middle quarter of each interval between two crossings. A pulse that lags its crossing by a
+quarter period lands in that window. An injector whose current between crossings exceeds 10 % of
+its peak is refused, and the sizing report marks it as a predicted miss. The report also gives
+the two internal nodes from the tables at the run's mean node voltages against 0.3 pF.
+
+The average current sets the share f of the pair current, the load length and the switch current
+at the crossing in the gain prediction. In the conv bench of rxmix_core at tt the drain current of
+MP1 averaged 0.465 mA with a peak of 0.878 mA, against 0.486 mA and 0.869 mA from the check.
+
+The check refuses the injector at every corner and both supplies. The current between crossings
+is 65 % (cold corners) to 76 % (ss_hot) of the peak, the average share is 0.21 to 0.27, and the
+internal nodes are 0.21 to 0.23 pF. ``python3 doc/study/injector_reach.py`` records three further
+attempts at tt, each on the sized stack unless stated:
+
+.. list-table:: Lowest current between crossings over each attempt, as a share of the peak
+   :header-rows: 1
+
+   * - Attempt
+     - Range
+     - Lowest share
+   * - Bias
+     - VCMINJ 0.40 to 0.65 V, VB 0.30 to 0.60 V, 0.243 V LO per side
+     - 0.68
+   * - LO swing
+     - 0.30, 0.45 and 0.60 V per side at three VCMINJ levels, against 0.243 V from the 0 dBm port
+     - 0.56
+   * - Stack size
+     - 20, 50 and 100 um per device
+     - 0.70
+   * - LO frequency
+     - 0.1 to 5.1 GHz, quarter-swing level and 0.30 V per side
+     - 0.03 at 0.1 GHz, 0.10 at 0.5 GHz, 0.47 at 2 GHz, 0.79 at 5.1 GHz
+
+The same stack is dynamic at a few hundred MHz and not at 5.1 GHz, and neither a larger LO nor a
+smaller stack changes that. The kit's lv PMOS at L = 0.13 um reaches an fT of about 19 GHz at
+high current density and 11 GHz at 0.6 V across it (the tables at tt), and the charge on the
+internal nodes drains through the limit device over much of the 98 ps between crossings. The
+10 % limit is therefore out of reach with this stack at 5.1 GHz, and the miss is listed in
+``signoff/pending`` (ascsize:sizing:injector_dynamic). At 5.1 GHz the injector works as a static
+injector with a ripple at twice the LO frequency. Its average share still relieves the loads and
+raises the conv gain on the schematic by 1.3 to 1.6 dB at every corner over the plain core.
 
 Noise budget
 ------------

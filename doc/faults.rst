@@ -1,0 +1,311 @@
+Faults
+======
+
+A fault is a defect planted in a copy of the repository to show that a check of rxmix catches it,
+or to record that none does. Each fault is a patch in ``tests/faults`` that is applied with
+``patch -p1`` to a copy and never to the working tree, and its first lines state that it is a
+deliberate test bug. No fault is a switch in the product.
+
+Open injector on the schematic
+------------------------------
+
+In rxmix_core the injector of the switch-source node XP is the stack MP3 (gate GIP), MP4 (gate
+GIN) and the limit device MP1 (gate VB), whose drain is XP. The patch
+``tests/faults/open_injector_schematic.patch`` renames the label at the drain of MP1 in the
+rxmix_core schematic from XP to MP1_OPEN, a net with no other connection, so that injector no
+longer reaches XP. The injector of XN (MP5, MP6 and MP2) and the rest of the core are unchanged.
+The layout form of the fault, which cuts the via between the injector's drain bus and the
+tail-node wire, needs the injector layout and is not written yet.
+
+The figures below were made by ``python3 doc/study/open_injector.py``. The script copies
+``xschem`` twice into ``build/study/open_injector``, writes the sizes of
+``design/sizes/rxmix.toml`` into each copy as the Tcl dictionary of ``ascsize export``, applies
+the patch to the second copy and netlists both with xschem as ``make netlist`` does. It stops
+when a netlist holds an unevaluated size or when the two netlists differ anywhere but in the
+drain of MP1. It then runs the conv bench and the two-tone bench on both netlists at the five
+corners of the specification, 20 ngspice runs of one thread and one folder each, six at a time.
+A failed run or a missing output stops the study. The last run took 9.5 CPU-minutes, with 47 to
+52 CPU-seconds for each two-tone run and 7 to 9 for each conv run.
+
+The run is on the schematic netlist, without layout parasitics, and the bias ports are ideal
+bench sources. The sizes were those of ``design/sizes/rxmix.toml`` with a SHA-256 beginning
+978ff47d584b6975, which has MP1 to MP6 at 100 um in 20 fingers and L = 0.13 um, RL of 4 by
+7.01 um and CINJ of 30.53 um square. The bias is the sizing's prediction for rxmix_core at 1.2 V:
+
+.. list-table:: Bench bias (V)
+   :header-rows: 1
+
+   * - Corner
+     - VTAIL
+     - VCMRF
+     - VCMLO
+     - VB
+     - VCMINJ
+   * - tt
+     - 0.360
+     - 0.754
+     - 0.960
+     - 0.497
+     - 0.497
+   * - ss_hot
+     - 0.375
+     - 0.771
+     - 0.988
+     - 0.460
+     - 0.460
+   * - ss_cold
+     - 0.424
+     - 0.817
+     - 1.017
+     - 0.415
+     - 0.415
+   * - ff_hot
+     - 0.294
+     - 0.675
+     - 0.898
+     - 0.608
+     - 0.608
+   * - ff_cold
+     - 0.338
+     - 0.725
+     - 0.926
+     - 0.545
+     - 0.545
+
+Two-tone bench
+~~~~~~~~~~~~~~
+
+The two-tone bench (``ascsize.twotone``) holds both tones at -25 dBm for 150 ns, ramps them to
+-20 dBm in 1 ns and stops at 260 ns. The windows are 50 to 150 ns and 160 to 260 ns. The IIP3 of
+the lower side comes from the 100 and 90 MHz products, that of the upper side from the 110 and
+120 MHz products, both at -25 dBm. The measurement refuses a run in which either tone at the RF
+pins did not rise by the 5 dB step within 0.1 dB.
+
+``python3 doc/study/open_injector.py --settling`` runs the same bench with 100 ns of settling at
+each level on both netlists at tt, ss_cold and ff_hot, and prints the IIP3 of each side for
+window starts of 0 to 100 ns after each level change. From 10 ns after the step, the -20 dBm
+figures stayed within 0.01 dB of those for a window start of 100 ns. The -25 dBm figures, whose
+third-order products lie 51 to 56 dB below the IF tones, still moved by up to 0.22 dB for window
+starts between 50 and 100 ns, which is about 0.04 dB/dB in the IM3 slope. In the study the IIP3
+taken from the -20 dBm window agrees with the -25 dBm figure within 0.11 dB at every corner and
+side.
+
+Results
+~~~~~~~
+
+.. list-table:: tt (1.2 V, 27 C)
+   :header-rows: 1
+
+   * - Figure
+     - Intact
+     - Open
+     - Limit
+   * - Conversion gain (dB)
+     - 8.07
+     - 8.19
+     - at least 6
+   * - IIP3, lower side (dBm)
+     - 2.22
+     - 2.19
+     - at least -10
+   * - IIP3, upper side (dBm)
+     - 2.16
+     - 2.13
+     - at least -10
+   * - IM3 slope, lower side (dB/dB)
+     - 2.973
+     - 2.983
+     - 2.5 to 3.5
+   * - IM3 slope, upper side (dB/dB)
+     - 2.948
+     - 2.953
+     - 2.5 to 3.5
+   * - Supply current (mA)
+     - 4.031
+     - 4.027
+     - at most 8
+   * - IF common mode (V)
+     - 0.834
+     - 0.780
+     -
+
+.. list-table:: ss_hot (1.2 V, 125 C)
+   :header-rows: 1
+
+   * - Figure
+     - Intact
+     - Open
+     - Limit
+   * - Conversion gain (dB)
+     - 7.79
+     - 7.19
+     - at least 6
+   * - IIP3, lower side (dBm)
+     - 1.56
+     - 1.36
+     - at least -10
+   * - IIP3, upper side (dBm)
+     - 1.51
+     - 1.31
+     - at least -10
+   * - IM3 slope, lower side (dB/dB)
+     - 2.966
+     - 2.981
+     - 2.5 to 3.5
+   * - IM3 slope, upper side (dB/dB)
+     - 2.936
+     - 2.948
+     - 2.5 to 3.5
+   * - Supply current (mA)
+     - 4.772
+     - 4.763
+     - at most 8
+   * - IF common mode (V)
+     - 0.714
+     - 0.645
+     -
+
+.. list-table:: ss_cold (1.2 V, -40 C)
+   :header-rows: 1
+
+   * - Figure
+     - Intact
+     - Open
+     - Limit
+   * - Conversion gain (dB)
+     - 8.05
+     - 8.31
+     - at least 6
+   * - IIP3, lower side (dBm)
+     - 0.48
+     - 0.67
+     - at least -10
+   * - IIP3, upper side (dBm)
+     - 0.43
+     - 0.56
+     - at least -10
+   * - IM3 slope, lower side (dB/dB)
+     - 2.948
+     - 2.967
+     - 2.5 to 3.5
+   * - IM3 slope, upper side (dB/dB)
+     - 2.933
+     - 2.925
+     - 2.5 to 3.5
+   * - Supply current (mA)
+     - 2.886
+     - 2.885
+     - at most 8
+   * - IF common mode (V)
+     - 0.925
+     - 0.878
+     -
+
+.. list-table:: ff_hot (1.2 V, 125 C)
+   :header-rows: 1
+
+   * - Figure
+     - Intact
+     - Open
+     - Limit
+   * - Conversion gain (dB)
+     - 6.75
+     - 6.01
+     - at least 6
+   * - IIP3, lower side (dBm)
+     - 2.98
+     - 2.54
+     - at least -10
+   * - IIP3, upper side (dBm)
+     - 2.98
+     - 2.55
+     - at least -10
+   * - IM3 slope, lower side (dB/dB)
+     - 2.980
+     - 2.982
+     - 2.5 to 3.5
+   * - IM3 slope, upper side (dB/dB)
+     - 2.970
+     - 2.975
+     - 2.5 to 3.5
+   * - Supply current (mA)
+     - 5.828
+     - 5.815
+     - at most 8
+   * - IF common mode (V)
+     - 0.694
+     - 0.633
+     -
+
+.. list-table:: ff_cold (1.2 V, -40 C)
+   :header-rows: 1
+
+   * - Figure
+     - Intact
+     - Open
+     - Limit
+   * - Conversion gain (dB)
+     - 7.21
+     - 7.43
+     - at least 6
+   * - IIP3, lower side (dBm)
+     - 2.10
+     - 2.29
+     - at least -10
+   * - IIP3, upper side (dBm)
+     - 2.04
+     - 2.24
+     - at least -10
+   * - IM3 slope, lower side (dB/dB)
+     - 2.963
+     - 2.969
+     - 2.5 to 3.5
+   * - IM3 slope, upper side (dB/dB)
+     - 2.944
+     - 2.949
+     - 2.5 to 3.5
+   * - Supply current (mA)
+     - 3.520
+     - 3.517
+     - at most 8
+   * - IF common mode (V)
+     - 0.916
+     - 0.872
+     -
+
+.. list-table:: iip3 row on the open injector
+   :header-rows: 1
+
+   * - Corner
+     - Lowest IIP3 of both sides, open (dBm)
+     - Limit (dBm)
+     - Row
+   * - tt
+     - 2.13
+     - at least -10
+     - passes
+   * - ss_hot
+     - 1.31
+     - at least -10
+     - passes
+   * - ss_cold
+     - 0.56
+     - at least -10
+     - passes
+   * - ff_hot
+     - 2.54
+     - at least -10
+     - passes
+   * - ff_cold
+     - 2.24
+     - at least -10
+     - passes
+
+The iip3 row (at least -10 dBm) does not catch the open injector at any corner. The lowest IIP3
+of the opened core is 0.56 dBm at ss_cold, 10.6 dB above the limit, and opening the injector
+moves the IIP3 by -0.44 dB (ff_hot) to +0.19 dB (ss_cold and ff_cold). The IM3 slopes of both
+cores lie between 2.925 and 2.983. The supply current changes by less than 0.02 mA, because the
+tail device sets it. The IF common mode falls by 0.043 to 0.069 V. The conversion gain falls by
+0.60 dB at ss_hot and 0.74 dB at ff_hot and rises by 0.12 to 0.26 dB at the other corners. At
+ff_hot the opened core keeps 6.01 dB, so the gain row (at least 6 dB) does not catch it on the
+schematic either.
