@@ -27,17 +27,18 @@ Findings of the first review
        losses at every corner. With the 100 fF per side of wiring that extraction of the first
        layout found, the node is predicted at 0.54 pF at tt, over the plan's 0.5 pF.
      - ``tests/test_gain_prediction.py`` against the conv bench on the schematics of
-       rxmix_core_plain and rxmix_core at all five corners, with five misses over 1 dB listed.
+       rxmix_core_plain and rxmix_core at all five corners, with four misses over 1 dB listed.
        The conv bench after extraction at five corners is not yet covered.
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.
      - high
-     - LO pair at VDDM, limit device at the tail node, inner nodes of 0.21 to 0.23 pF, and a 2 ns
-       check of one injector at every corner at 1.2 V and 1.08 V that refuses a current between
-       crossings above 10 % of the peak. The check refuses the sized injector everywhere (65 to
-       76 %): the stack is dynamic at a few hundred MHz but not at 5.1 GHz with the kit's lv PMOS,
-       whatever its bias, size or LO swing. Listed as ascsize:sizing:injector_dynamic.
+     - LO pair at VDDM, limit device at the tail node, inner nodes of 0.25 to 0.28 pF with their
+       wiring, and a 2 ns check of one injector at every corner at 1.2 V and 1.08 V that refuses a
+       current between crossings above 10 % of the peak. The check refuses the sized injector
+       everywhere (73 to 81 %): the stack meets the limit with a 100 MHz LO but not at 5.1 GHz with
+       the kit's lv PMOS, whatever its bias, size or LO swing. Listed as
+       ascsize:sizing:injector_dynamic.
      - ``tests/test_injector.py`` (a stack at a 100 MHz LO is accepted and refused with 1.5 pF on
        its inner nodes, and the check's reading of pulses, lag and smear);
        ``tests/test_gain_prediction.py`` (the check's average and peak against MP1's current in the
@@ -54,8 +55,8 @@ Findings of the first review
      - high
      - The fault cuts the single via of one injector's drain bus, and the open injector is first
        run on a schematic copy at five corners. That run held the case: with MP1's drain open the
-       IF common mode fell by 0.043 to 0.069 V, IIP3 moved by at most 0.44 dB and stayed at
-       0.56 dBm or above (ss_cold), 10.6 dB inside the row's limit at every corner. The design's
+       IF common mode fell by 0.044 to 0.070 V, IIP3 moved by at most 0.45 dB and stayed at
+       0.55 dBm or above (ss_cold), 10.6 dB inside the row's limit at every corner. The design's
        IIP3 is left as it is.
      - ``doc/faults.rst`` (``doc/study/open_injector.py``) for the schematic run, and the
        open_injector_lvs fault in sign-off. The open_injector_iip3 fault is not yet written (it

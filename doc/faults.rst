@@ -14,8 +14,7 @@ GIN) and the limit device MP1 (gate VB), whose drain is XP. The patch
 ``tests/faults/open_injector_schematic.patch`` renames the label at the drain of MP1 in the
 rxmix_core schematic from XP to MP1_OPEN, a net with no other connection, so that injector no
 longer reaches XP. The injector of XN (MP5, MP6 and MP2) and the rest of the core are unchanged.
-The layout form of the fault, which cuts the via between the injector's drain bus and the
-tail-node wire, needs the injector layout and is not written yet.
+The layout form of the fault is described under Open injector in the layout.
 
 The figures below were made by ``python3 doc/study/open_injector.py``. The script copies
 ``xschem`` twice into ``build/study/open_injector``, writes the sizes of
@@ -24,13 +23,13 @@ the patch to the second copy and netlists both with xschem as ``make netlist`` d
 when a netlist holds an unevaluated size or when the two netlists differ anywhere but in the
 drain of MP1. It then runs the conv bench and the two-tone bench on both netlists at the five
 corners of the specification, 20 ngspice runs of one thread and one folder each, six at a time.
-A failed run or a missing output stops the study. The last run took 9.5 CPU-minutes, with 47 to
-52 CPU-seconds for each two-tone run and 7 to 9 for each conv run.
+A failed run or a missing output stops the study. The last run took 10.1 CPU-minutes, with 48 to
+59 CPU-seconds for each two-tone run and 7 to 8 for each conv run.
 
 The run is on the schematic netlist, without layout parasitics, and the bias ports are ideal
 bench sources. The sizes were those of ``design/sizes/rxmix.toml`` with a SHA-256 beginning
-978ff47d584b6975, which has MP1 to MP6 at 100 um in 20 fingers and L = 0.13 um, RL of 4 by
-7.01 um and CINJ of 30.53 um square. The bias is the sizing's prediction for rxmix_core at 1.2 V:
+8d1e8d945566c0f1, which has MP1 to MP6 at 100 um in 20 fingers and L = 0.13 um, RL of 4 by
+7.08 um and CINJ of 30.53 um square. The bias is the sizing's prediction for rxmix_core at 1.2 V:
 
 .. list-table:: Bench bias (V)
    :header-rows: 1
@@ -44,31 +43,31 @@ bench sources. The sizes were those of ``design/sizes/rxmix.toml`` with a SHA-25
    * - tt
      - 0.360
      - 0.754
-     - 0.960
+     - 0.961
      - 0.497
      - 0.497
    * - ss_hot
      - 0.375
      - 0.771
-     - 0.988
+     - 0.989
      - 0.460
      - 0.460
    * - ss_cold
      - 0.424
      - 0.817
-     - 1.017
+     - 1.018
      - 0.415
      - 0.415
    * - ff_hot
      - 0.294
      - 0.675
-     - 0.898
+     - 0.900
      - 0.608
      - 0.608
    * - ff_cold
      - 0.338
      - 0.725
-     - 0.926
+     - 0.927
      - 0.545
      - 0.545
 
@@ -101,19 +100,19 @@ Results
      - Open
      - Limit
    * - Conversion gain (dB)
-     - 8.07
-     - 8.19
+     - 8.13
+     - 8.24
      - at least 6
    * - IIP3, lower side (dBm)
-     - 2.22
      - 2.19
+     - 2.14
      - at least -10
    * - IIP3, upper side (dBm)
-     - 2.16
      - 2.13
+     - 2.07
      - at least -10
    * - IM3 slope, lower side (dB/dB)
-     - 2.973
+     - 2.974
      - 2.983
      - 2.5 to 3.5
    * - IM3 slope, upper side (dB/dB)
@@ -122,11 +121,11 @@ Results
      - 2.5 to 3.5
    * - Supply current (mA)
      - 4.031
-     - 4.027
+     - 4.028
      - at most 8
    * - IF common mode (V)
-     - 0.834
-     - 0.780
+     - 0.831
+     - 0.776
      -
 
 .. list-table:: ss_hot (1.2 V, 125 C)
@@ -137,32 +136,32 @@ Results
      - Open
      - Limit
    * - Conversion gain (dB)
-     - 7.79
-     - 7.19
+     - 7.80
+     - 7.14
      - at least 6
    * - IIP3, lower side (dBm)
-     - 1.56
-     - 1.36
-     - at least -10
-   * - IIP3, upper side (dBm)
-     - 1.51
+     - 1.47
      - 1.31
      - at least -10
+   * - IIP3, upper side (dBm)
+     - 1.43
+     - 1.27
+     - at least -10
    * - IM3 slope, lower side (dB/dB)
-     - 2.966
-     - 2.981
+     - 2.964
+     - 2.982
      - 2.5 to 3.5
    * - IM3 slope, upper side (dB/dB)
-     - 2.936
-     - 2.948
+     - 2.934
+     - 2.950
      - 2.5 to 3.5
    * - Supply current (mA)
      - 4.772
-     - 4.763
+     - 4.762
      - at most 8
    * - IF common mode (V)
-     - 0.714
-     - 0.645
+     - 0.710
+     - 0.640
      -
 
 .. list-table:: ss_cold (1.2 V, -40 C)
@@ -173,16 +172,16 @@ Results
      - Open
      - Limit
    * - Conversion gain (dB)
-     - 8.05
-     - 8.31
+     - 8.12
+     - 8.38
      - at least 6
    * - IIP3, lower side (dBm)
-     - 0.48
-     - 0.67
+     - 0.47
+     - 0.66
      - at least -10
    * - IIP3, upper side (dBm)
      - 0.43
-     - 0.56
+     - 0.55
      - at least -10
    * - IM3 slope, lower side (dB/dB)
      - 2.948
@@ -197,8 +196,8 @@ Results
      - 2.885
      - at most 8
    * - IF common mode (V)
-     - 0.925
-     - 0.878
+     - 0.922
+     - 0.875
      -
 
 .. list-table:: ff_hot (1.2 V, 125 C)
@@ -210,31 +209,31 @@ Results
      - Limit
    * - Conversion gain (dB)
      - 6.75
-     - 6.01
+     - 5.95
      - at least 6
    * - IIP3, lower side (dBm)
-     - 2.98
-     - 2.54
+     - 2.90
+     - 2.45
      - at least -10
    * - IIP3, upper side (dBm)
-     - 2.98
-     - 2.55
+     - 2.90
+     - 2.46
      - at least -10
    * - IM3 slope, lower side (dB/dB)
-     - 2.980
-     - 2.982
+     - 2.979
+     - 2.981
      - 2.5 to 3.5
    * - IM3 slope, upper side (dB/dB)
      - 2.970
-     - 2.975
+     - 2.974
      - 2.5 to 3.5
    * - Supply current (mA)
      - 5.828
      - 5.815
      - at most 8
    * - IF common mode (V)
-     - 0.694
-     - 0.633
+     - 0.689
+     - 0.628
      -
 
 .. list-table:: ff_cold (1.2 V, -40 C)
@@ -245,8 +244,8 @@ Results
      - Open
      - Limit
    * - Conversion gain (dB)
-     - 7.21
-     - 7.43
+     - 7.28
+     - 7.50
      - at least 6
    * - IIP3, lower side (dBm)
      - 2.10
@@ -254,7 +253,7 @@ Results
      - at least -10
    * - IIP3, upper side (dBm)
      - 2.04
-     - 2.24
+     - 2.23
      - at least -10
    * - IM3 slope, lower side (dB/dB)
      - 2.963
@@ -266,11 +265,11 @@ Results
      - 2.5 to 3.5
    * - Supply current (mA)
      - 3.520
-     - 3.517
+     - 3.518
      - at most 8
    * - IF common mode (V)
-     - 0.916
-     - 0.872
+     - 0.913
+     - 0.869
      -
 
 .. list-table:: iip3 row on the open injector
@@ -281,31 +280,43 @@ Results
      - Limit (dBm)
      - Row
    * - tt
-     - 2.13
+     - 2.07
      - at least -10
      - passes
    * - ss_hot
-     - 1.31
+     - 1.27
      - at least -10
      - passes
    * - ss_cold
-     - 0.56
+     - 0.55
      - at least -10
      - passes
    * - ff_hot
-     - 2.54
+     - 2.45
      - at least -10
      - passes
    * - ff_cold
-     - 2.24
+     - 2.23
      - at least -10
      - passes
 
 The iip3 row (at least -10 dBm) does not catch the open injector at any corner. The lowest IIP3
-of the opened core is 0.56 dBm at ss_cold, 10.6 dB above the limit, and opening the injector
-moves the IIP3 by -0.44 dB (ff_hot) to +0.19 dB (ss_cold and ff_cold). The IM3 slopes of both
+of the opened core is 0.55 dBm at ss_cold, 10.6 dB above the limit, and opening the injector
+moves the IIP3 by -0.45 dB (ff_hot) to +0.19 dB (ss_cold and ff_cold). The IM3 slopes of both
 cores lie between 2.925 and 2.983. The supply current changes by less than 0.02 mA, because the
-tail device sets it. The IF common mode falls by 0.043 to 0.069 V. The conversion gain falls by
-0.60 dB at ss_hot and 0.74 dB at ff_hot and rises by 0.12 to 0.26 dB at the other corners. At
-ff_hot the opened core keeps 6.01 dB, so the gain row (at least 6 dB) does not catch it on the
-schematic either.
+tail device sets it. The IF common mode falls by 0.044 to 0.070 V. The conversion gain falls by
+0.65 dB at ss_hot and 0.79 dB at ff_hot and rises by 0.11 to 0.26 dB at the other corners. At
+ff_hot the opened core keeps 5.95 dB on the schematic, 0.05 dB under the gain row's 6 dB, which
+is too close to the limit to serve as the catch after extraction.
+
+Open injector in the layout
+---------------------------
+
+In the layout of rxmix_core each injector's drain bus meets its switch-source bus through one
+via, drawn by one line of ``layout/rxmix_core.tcl``. The patch ``tests/faults/open_injector.patch``
+deletes the line of injector A (MP1 to XP). Sign-off runs it as the [[fault]] open_injector_lvs,
+whose build is ``make layout`` and which must fail LVS. ``signoff run signoff/rxmix.toml`` caught
+it: LVS of rxmix_core found 27 nets in the layout against 26 in the schematic, with the drain of
+MP1 on a net of its own. The same fault judged on the iip3 row (open_injector_iip3) needs the
+two-tone bench in sign-off and is not written yet. From the schematic run above it is expected
+not to be caught by that row.

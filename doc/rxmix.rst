@@ -94,32 +94,32 @@ run of this sizing gave:
    * - tt
      - 6.74
      - 6.52
-     - 7.98
-     - 8.07
+     - 8.10
+     - 8.13
    * - ss_hot
      - 7.53
      - 6.41
-     - 8.90
-     - 7.79
+     - 9.01
+     - 7.80
    * - ss_cold
      - 6.16
      - 6.55
-     - 7.02
-     - 8.05
+     - 7.15
+     - 8.12
    * - ff_hot
      - 6.82
      - 5.41
-     - 8.43
+     - 8.54
      - 6.75
    * - ff_cold
      - 5.47
      - 5.63
-     - 6.59
-     - 7.21
+     - 6.72
+     - 7.28
 
 The prediction reads more than 1 dB high at the hot corners, where MT and MG sit at the edge of
-saturation, and 1.0 dB low for rxmix_core at ss_cold. Each of these five cases is a listed miss in
-``signoff/pending``. The extracted plain core gave 5.6 dB at tt
+saturation, and these four cases are listed misses in ``signoff/pending``. It reads 0.97 dB low
+for rxmix_core at ss_cold, just inside the 1 dB that the comparison allows. The extracted plain core gave 5.6 dB at tt
 (``doc/study/simulation_rate.py``).
 
 Core with injectors (rxmix_core)
@@ -152,8 +152,9 @@ The injector is sized by its charge per crossing. ``design/rxmix.toml`` asks for
 which is a quarter of the 2 mA pair current over the 98 ps between crossings. The three devices
 of a stack have equal widths at L = 0.13 um. ``ascsize size`` runs the 2 ns check below at tt,
 scales the widths by the ratio of the asked to the simulated charge, rounds them to even counts
-of 5 um fingers and runs again, at most six times. The result is 100 um (20 fingers) each, which
-gives 47.6 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
+of 5 um fingers and runs again, at most six times. The run carries the 45 fF of wiring that
+extraction of the layout found on each inner node of a stack. The result is 100 um (20 fingers)
+each, which gives 49.0 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
 VCMINJ and VB are predicted as the bias cell will set them, from a diode-connected LO device at
 VDDM carrying 30 uA/um, so they follow the PMOS threshold over the corners and the supply (0.497 V
 at tt and 1.2 V).
@@ -161,9 +162,19 @@ at tt and 1.2 V).
 That level puts 0.70 V across the LO devices at the crossing, so the device that turns off reaches
 its threshold only near the LO peak, not after a quarter of the LO swing. A quarter-swing level
 (VCMINJ near 0.60 V at tt) was rejected: at the same width it gives less than half the charge
-(0.227 mA against 0.472 mA average), so a stack sized for 49 fC would take its internal nodes to
-about 0.45 pF and double the injector's load on the LO, and its current between crossings at
-5.1 GHz is higher still (80 % of the peak against 70 %, ``doc/study/injector_reach.py``).
+(0.255 mA against 0.487 mA average), so a stack sized for 49 fC would take its internal nodes to
+about 0.5 pF and double the injector's load on the LO, and its current between crossings at
+5.1 GHz is higher still (81 % of the peak against 77 %, ``doc/study/injector_reach.py``).
+
+The layout of rxmix_core (``layout/rxmix_core.tcl``) sets the injector's procedures and then runs
+the plain core's script, so both cores are drawn by the same code. The injectors sit in one row
+between the switch-source buses and the quad, in the order DPa, MP3, MP4, MP1, MP2, MP6, MP5, DPb,
+with injector B mirrored about the centre line. The row lies in an N-well inside an N+ ring tied
+to VDDM, within the inner P+ ring of the core. The gate lines of GIP and GIN leave the row to the
+east, where CINJ1 and CINJ2 sit above and below the LO capacitors and the injector bias resistors
+and the VB and VCMINJ trunks share a channel with the LO feeds, away from the RF and IF wiring.
+Each injector's drain bus meets the XP or XN bus through a single via, drawn by one line of the
+script, which the open_injector_lvs fault removes. The cell is 201.25 by 147.88 um.
 
 Injector check
 --------------
@@ -176,15 +187,17 @@ current at the crossings and the current between crossings, which is the largest
 middle quarter of each interval between two crossings. A pulse that lags its crossing by a
 quarter period lands in that window. An injector whose current between crossings exceeds 10 % of
 its peak is refused, and the sizing report marks it as a predicted miss. The report also gives
-the two internal nodes from the tables at the run's mean node voltages against 0.3 pF.
+the two internal nodes, from the tables at the run's mean node voltages plus the wiring, against
+0.3 pF.
 
 The average current sets the share f of the pair current, the load length and the switch current
-at the crossing in the gain prediction. In the conv bench of rxmix_core at tt the drain current of
-MP1 averaged 0.465 mA with a peak of 0.878 mA, against 0.486 mA and 0.869 mA from the check.
+at the crossing in the gain prediction. In the conv bench of rxmix_core at tt, on the schematic
+without wiring, the drain current of MP1 averaged 0.465 mA with a peak of 0.878 mA, against
+0.500 mA and 0.801 mA from the check.
 
 The check refuses the injector at every corner and both supplies. The current between crossings
-is 65 % (cold corners) to 76 % (ss_hot) of the peak, the average share is 0.21 to 0.27, and the
-internal nodes are 0.21 to 0.23 pF. ``python3 doc/study/injector_reach.py`` records three further
+is 73 % (cold corners) to 81 % (hot corners) of the peak, the average share is 0.21 to 0.29, and
+the internal nodes are 0.25 to 0.28 pF. ``python3 doc/study/injector_reach.py`` records three further
 attempts at tt, each on the sized stack unless stated:
 
 .. list-table:: Lowest current between crossings over each attempt, as a share of the peak
@@ -195,25 +208,25 @@ attempts at tt, each on the sized stack unless stated:
      - Lowest share
    * - Bias
      - VCMINJ 0.40 to 0.65 V, VB 0.30 to 0.60 V, 0.243 V LO per side
-     - 0.68
+     - 0.74
    * - LO swing
      - 0.30, 0.45 and 0.60 V per side at three VCMINJ levels, against 0.243 V from the 0 dBm port
-     - 0.56
+     - 0.66
    * - Stack size
      - 20, 50 and 100 um per device
-     - 0.70
+     - 0.77
    * - LO frequency
      - 0.1 to 5.1 GHz, quarter-swing level and 0.30 V per side
-     - 0.03 at 0.1 GHz, 0.10 at 0.5 GHz, 0.47 at 2 GHz, 0.79 at 5.1 GHz
+     - 0.04 at 0.1 GHz, 0.13 at 0.5 GHz, 0.54 at 2 GHz, 0.81 at 5.1 GHz
 
-The same stack is dynamic at a few hundred MHz and not at 5.1 GHz, and neither a larger LO nor a
-smaller stack changes that. The kit's lv PMOS at L = 0.13 um reaches an fT of about 19 GHz at
+The same stack meets the limit with a 100 MHz LO and not at 5.1 GHz, and neither a larger LO nor
+a smaller stack changes that. The kit's lv PMOS at L = 0.13 um reaches an fT of about 19 GHz at
 high current density and 11 GHz at 0.6 V across it (the tables at tt), and the charge on the
 internal nodes drains through the limit device over much of the 98 ps between crossings. The
 10 % limit is therefore out of reach with this stack at 5.1 GHz, and the miss is listed in
 ``signoff/pending`` (ascsize:sizing:injector_dynamic). At 5.1 GHz the injector works as a static
 injector with a ripple at twice the LO frequency. Its average share still relieves the loads and
-raises the conv gain on the schematic by 1.3 to 1.6 dB at every corner over the plain core.
+raises the conv gain on the schematic by 1.3 to 1.7 dB at every corner over the plain core.
 
 Noise budget
 ------------

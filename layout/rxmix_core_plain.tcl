@@ -5,8 +5,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists cell]} {set cell rxmix_core_plain}
 if {![info exists sizes_file]} {set sizes_file [file join $root build sizes rxmix.tcl]}
 if {![info exists gds_dir]} {set gds_dir [file join $root build layout]}
-# rxmix_core sets these, and its own draw_injectors, before sourcing this script
+# rxmix_core sets these, and its own injector_plan and draw_injectors, before sourcing this script
 if {![info exists injector_height]} {set injector_height 0.0}
+if {![info exists load_key]} {set load_key RL_plain}
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
@@ -171,7 +172,7 @@ proc finger_x {k nf l} {return [expr {($k + 0.5 - $nf / 2.0) * [pitch $l]}]}
 # that source and drain strips do not run side by side and load the switch-source nodes.
 # upper is 1 when the generator's drains go to the upper strap, 0 for its sources, and empty
 # for a dummy.
-proc nmos {name w l nf x y {upper ""}} {
+proc mos {kind name w l nf x y {upper ""}} {
     if {$l < 0.42} {
         set params [list w $w l $l nf $nf m 1 conn_gates 1]
         set strip [expr {$w - 0.36}]
@@ -189,8 +190,10 @@ proc nmos {name w l nf x y {upper ""}} {
             lappend params viadrn $bottom viasrc $top
         }
     }
-    place $name [devcell sg13_lv_nmos $params] $x $y
+    place $name [devcell $kind $params] $x $y
 }
+
+proc nmos {args} {mos sg13_lv_nmos {*}$args}
 
 # the generator's drains are the even strips from the left
 proc upper_drain {item lowers} {
@@ -208,7 +211,7 @@ proc row_width {items l} {
     return [expr {$total - $gap_inst}]
 }
 
-proc row_draw {items x0 y w l lowers} {
+proc row_draw {items x0 y w l lowers {kind sg13_lv_nmos}} {
     global gap_inst
     set placed {}
     set x $x0
@@ -216,7 +219,7 @@ proc row_draw {items x0 y w l lowers} {
         set nf [dict get $item nf]
         set width [inst_w $nf $l]
         set cx [expr {$x + $width / 2.0}]
-        nmos [dict get $item name] $w $l $nf $cx $y [upper_drain $item $lowers]
+        mos $kind [dict get $item name] $w $l $nf $cx $y [upper_drain $item $lowers]
         dict set item x $cx
         lappend placed $item
         set x [expr {$x + $width + $gap_inst}]
@@ -367,7 +370,7 @@ proc with_nets {item nets} {return [dict merge $item $nets]}
 
 proc main {} {
     global root cell gap_inst dummy_fingers mt_max_fingers line_h ring_w ring_wb edge res_gap \
-        bus_h trunk_w tail_w tm1_w injector_height gds_dir
+        bus_h trunk_w tail_w tm1_w injector_height load_key gds_dir
 
     read_sizes
     set mt_w [size MT wf]
@@ -376,12 +379,17 @@ proc main {} {
     set mg_l [size MG1 l]
     set ms_w [size MS1 wf]
     set ms_l [size MS1 l]
-    set rl_w [size RL_plain w]
-    set rl_l [size RL_plain l]
+    set rl_w [size $load_key w]
+    set rl_l [size $load_key l]
     set rt_w [size RT w]
     set rt_l [size RT l]
     set rb_w [size RB w]
     set rb_l [size RB l]
+
+    # room for the injectors
+    set plan [dict create width 0.0 height $injector_height channel 0.0 trunks {} column 0.0 above 0.0 below 0.0]
+    if {[info procs injector_plan] ne ""} {set plan [dict merge $plan [injector_plan]]}
+    set injector_height [dict get $plan height]
 
     load $cell -silent
     select top cell
@@ -429,7 +437,7 @@ proc main {} {
     set dummy_ms [inst_w $dummy_fingers $ms_l]
     set quad_width [expr {4 * $column + 2 * ($dummy_ms + $gap_inst)}]
     set rl_width [expr {6 * $column}]
-    set inner [expr {max($mg_width, $quad_width, $rl_width) + 2.0}]
+    set inner [expr {max($mg_width + 2.0, $quad_width + 2.0, $rl_width + 2.0, [dict get $plan width])}]
 
     set x_crf [expr {$edge + $ring_w + 1.5}]
     set x_vcmrf [expr {$x_crf + $crf_w + 1.5}]
@@ -437,11 +445,12 @@ proc main {} {
     set x_feedrf [expr {$x_rbrf + $rb_len / 2.0 + 1.0 + $tm1_w / 2.0}]
     set x_in0 [expr {$x_feedrf + $tm1_w / 2.0 + 1.0 + $ring_w}]
     set x_in1 [expr {$x_in0 + $inner}]
-    set x_glp [expr {$x_in1 + $ring_w + 1.0 + $tm1_w / 2.0}]
+    set x_channel [expr {$x_in1 + $ring_w + 1.0}]
+    set x_glp [expr {$x_channel + [dict get $plan channel] + $tm1_w / 2.0}]
     set x_gln [expr {$x_glp + $tm1_w + 1.0}]
     set x_rblo [expr {$x_gln + $tm1_w / 2.0 + 1.0 + $rb_len / 2.0}]
     set x_vcmlo [expr {$x_rblo + $rb_len / 2.0 + 1.0 + $trunk_w / 2.0}]
-    set x_clo [expr {$x_vcmlo + $trunk_w / 2.0 + 1.5}]
+    set x_clo [expr {$x_vcmlo + $trunk_w / 2.0 + 1.5 + max(0.0, [dict get $plan column] - $clo_w)}]
     set width [expr {$x_clo + $clo_w + 1.5 + $ring_w + $edge}]
     set xc [expr {($x_in0 + $x_in1) / 2.0}]
 
@@ -490,9 +499,15 @@ proc main {} {
     set y_ifn [expr {$y_vdd + 1.0 + 0.6 + 0.4}]
     set y_ifp [expr {$y_ifn + 0.8 + 0.6}]
     set gap_lo 2.0
-    set top [expr {max($y_ifp + 0.4, $y_mg + $gap_rf / 2.0 + $crf_h, $y_lo + $gap_lo / 2.0 + $clo_h)}]
+    # The LO capacitors sit beside the quad rows. A column that also holds the injectors'
+    # capacitors moves down towards the tail rows, but only as far as the height needs.
+    set top [expr {max($y_ifp + 0.4, $y_mg + $gap_rf / 2.0 + $crf_h)}]
+    set above [expr {$gap_lo / 2.0 + $clo_h + [dict get $plan above]}]
+    set below [expr {$gap_lo / 2.0 + $clo_h + [dict get $plan below]}]
+    set y_lo [expr {min($y_lo, max($y_cap0 + $below, $top - $above))}]
+    if {$y_lo - $below < $y_cap0 - 0.001} {error "the LO capacitor column reaches into the tail row"}
+    set top [expr {max($top, $y_lo + $above)}]
     set height [expr {$top + 1.5 + $ring_w + $edge}]
-    if {$y_lo - $gap_lo / 2.0 - $clo_h < $y_cap0} {error "the LO capacitors reach into the tail row"}
 
     # outer P+ ring, wide on the south
     tie $edge $edge [- $width $edge] $y_ringb
@@ -511,7 +526,8 @@ proc main {} {
     set mg [row_draw $mg_items $mg_x0 $y_mg $mg_w $mg_l {T}]
     set mg_dev [lrange $mg 1 end-1]
     set mg_straps [straps $mg $y_mg $mg_w $mg_l {T}]
-    set mg_end [expr {$x_in1 - 0.5}]
+    # the RF lines end with the row, short of a ring widened for the injectors
+    set mg_end [expr {min($x_in1, $mg_x0 + $mg_width + 1.0) - 0.5}]
     # Each RF net takes the top line over one half of the row and the bottom line over the
     # other, so that both see the drain and tail straps alike. They cross at the centre.
     set mg_start [- [+ $x_rbrf $rb_term] 0.3]
@@ -557,6 +573,7 @@ proc main {} {
         [expr {min($dev1, $mg_dev1) - $tail_tw / 2.0 - 0.2}] $tail_tw $centre 0.6 [* 3 $tail_w]]
     if {[llength $tail_x] < 2} {error "no room for the tail trunks between the tail and transconductor rows"}
     set pins_up [list [list $x_vcmrf [/ $trunk_w 2]] [list $x_vcmlo [/ $trunk_w 2]] [list $xc [/ $trunk_w 2]]]
+    foreach dx [dict get $plan trunks] {lappend pins_up [list [+ $x_channel $dx] [/ $trunk_w 2]]}
     set tail_keep [lmap x $tail_x {list $x [/ $tail_tw 2]}]
     set vss_pin ""
     set vtail_y {}
@@ -682,11 +699,6 @@ proc main {} {
     # both buses span the same length, for equal wiring on the two sides
     r m3 [- $bus_x0 0.2] [- $y_xp [/ $bus_h 2]] [+ $bus_x1 0.2] [+ $y_xp [/ $bus_h 2]]
     r m3 [- $bus_x0 0.2] [- $y_xn [/ $bus_h 2]] [+ $bus_x1 0.2] [+ $y_xn [/ $bus_h 2]]
-    if {[info procs draw_injectors] ne ""} {
-        draw_injectors [dict create y0 $y_inj y1 [+ $y_inj $injector_height] x0 $x_in0 x1 $x_in1 \
-            xp_bus [list [- $bus_x0 0.2] $y_xp [+ $bus_x1 0.2]] xn_bus [list [- $bus_x0 0.2] $y_xn [+ $bus_x1 0.2]] \
-            bus_h $bus_h trunks $quad_trunks]
-    }
 
     # load row, D A B B A D
     set rl_term [expr {$rl_l / 2.0 + 0.24}]
@@ -838,6 +850,16 @@ proc main {} {
     pin VDDM 1 m4 [- $xc [/ $tail_w 2]] [- $y_n $ring_w] [+ $xc [/ $tail_w 2]] $y_n
     pin IFP 7 m4 [- $x_ifp [/ $if_tw 2]] [- $y_n $ring_w] [+ $x_ifp [/ $if_tw 2]] $y_n
     pin IFN 8 m4 [- $x_ifn [/ $if_tw 2]] [- $y_n $ring_w] [+ $x_ifn [/ $if_tw 2]] $y_n
+
+    if {[info procs draw_injectors] ne ""} {
+        set mg_trunks [lmap item $mg_dev {list [dict get $item even] [- [dict get $item x] [/ $trunk_w 2]] [+ [dict get $item x] [/ $trunk_w 2]]}]
+        draw_injectors [dict create y0 $y_inj y1 [+ $y_inj $injector_height] x0 $x_in0 x1 $x_in1 \
+            xp_bus [list [- $bus_x0 0.2] $y_xp [+ $bus_x1 0.2]] xn_bus [list [- $bus_x0 0.2] $y_xn [+ $bus_x1 0.2]] \
+            bus_h $bus_h trunks $quad_trunks mg_trunks $mg_trunks xc $xc \
+            channel $x_channel lo_lines [list $y_l1b $y_l2t] vdd [list $vdd_x0 $y_vdd] \
+            west [expr {min($lo_start, $q_x0 - 0.5 * $column - $rl_w / 2.0 - 0.2)}] \
+            x_e $x_e clo [list $y_clo1 $y_clo2 $clo_h] y_pin $y_ringb]
+    }
 
     # output
     select top cell

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Between-crossing current of one injector over its bias, its LO swing, its size and the LO
-frequency, at tt and 1.2 V with the tail node at 0.40 V; run after make size:
+frequency, at tt and 1.2 V with the tail node at 0.40 V and the design's wiring on the inner
+nodes; run after make size:
     python3 doc/study/injector_reach.py
 """
 import itertools
@@ -8,6 +9,7 @@ import json
 import sys
 from pathlib import Path
 
+from ascsize.design import Design
 from ascsize.injector import Drive, Stack, simulate_all
 from ascsize.sizes import read_sizes
 from ascsize.spec import read_spec
@@ -17,8 +19,9 @@ JOBS = 6
 
 corner = read_spec("signoff/rxmix.limits.toml").corner("tt")
 sizes = read_sizes("design/sizes/rxmix.toml")
+wiring = Design("design/rxmix.toml").field("wiring.injector_node_ff") * 1e-3
 design = Stack(top_w=sizes["MP3"]["w"], bottom_w=sizes["MP4"]["w"], limit_w=sizes["MP1"]["w"],
-               finger_w=sizes["MP1"]["wf"], l=sizes["MP1"]["l"])
+               finger_w=sizes["MP1"]["wf"], l=sizes["MP1"]["l"], internal_pf=wiring)
 prediction = next(row for row in json.load(open("build/sizes/rxmix_predictions.json"))
                   if row["cell"] == "rxmix_core" and row["corner"] == "tt" and row["supply"] == 1.2)
 swing = prediction["lo_injector_v"] / 2
@@ -27,7 +30,8 @@ swing = prediction["lo_injector_v"] / 2
 def scaled(stack, factor):
     def width(value):
         return max(2, 2 * round(value * factor / (2 * stack.finger_w))) * stack.finger_w
-    return Stack(width(stack.top_w), width(stack.bottom_w), width(stack.limit_w), stack.finger_w, stack.l)
+    return Stack(width(stack.top_w), width(stack.bottom_w), width(stack.limit_w), stack.finger_w, stack.l,
+                 stack.internal_pf)
 
 
 cases = []

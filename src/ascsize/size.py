@@ -310,7 +310,8 @@ class CoreModel:
         return Stack(top_w=top,
                      bottom_w=even_fingers(top * self.injector_choice("bottom_ratio"), finger)["w"],
                      limit_w=even_fingers(top * self.injector_choice("limit_ratio"), finger)["w"],
-                     finger_w=finger, l=self.injector_choice("l"))
+                     finger_w=finger, l=self.injector_choice("l"),
+                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3)
 
     def injector_bias(self, corner, supply):
         """VCMINJ and VB from diode replicas at VDDM, as the bias cell will set them."""
@@ -383,7 +384,8 @@ class CoreModel:
         for key, task, result in zip(keys, tasks, simulate_all(tasks, self.jobs)):
             corner = task[2]
             upper, lower = internal_nodes(self.table(corner, PMOS), self.stack, task[1], result)
-            result.update(upper_pf=upper * 1e12, lower_pf=lower * 1e12, vcminj=task[1].vcminj,
+            wiring = self.stack.internal_pf
+            result.update(upper_pf=upper * 1e12 + wiring, lower_pf=lower * 1e12 + wiring, vcminj=task[1].vcminj,
                           vb=task[1].vb, amplitude=task[1].amplitude)
             self.injector_runs[key] = result
 
@@ -622,7 +624,8 @@ def injector_section(model):
              "current in the middle quarter of each interval between crossings; an injector whose current "
              f"there exceeds {BETWEEN_LIMIT:.0%} of its peak is refused. The internal nodes are the node "
              "under the top LO device and the node above the limit device, from the tables at the run's "
-             f"mean node voltages, against {INTERNAL_LIMIT_PF:g} pF.", "",
+             f"mean node voltages with {stack.internal_pf * 1e3:g} fF of wiring on each, which the transient "
+             f"carries too, against {INTERNAL_LIMIT_PF:g} pF.", "",
              "| Corner | Supply (V) | VCMINJ (V) | VB (V) | LO at injector gates (V pk per side) | "
              "Average (mA) | Share of pair current | Peak (mA) | At crossing (mA) | Between crossings (mA) | "
              "Between / peak | Internal nodes (pF) | Verdict |",

@@ -28,10 +28,10 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 | Target | Result |
 |---|---|
 | `make lut` | lookup tables in `build/lut` for the specification's corners |
-| `make size` | `build/sizes/rxmix.toml` and the report `build/sizes/rxmix_report.md` |
+| `make size` | `build/sizes/rxmix.toml` and the report `build/sizes/rxmix_report.md`, with the injector check |
 | `make export` | `build/sizes/rxmix.tcl` from the accepted sizes in `design/sizes/rxmix.toml` |
 | `make netlist` | schematic netlists in `build/netlist` |
-| `make compare` | the conv bench on the schematic beside the predicted gain, added to the report |
+| `make compare` | the conv bench of both cores on their schematics at five corners beside the prediction, added to the report |
 | `make layout` | GDS in `build/gds` |
 | `make checks` | the guard-ring check in `build/checks` |
 | `make signoff` | `build/signoff/rxmix/report.json` and the verdict |
