@@ -59,10 +59,14 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - Wall time (s)
    * - install
      - ``python3 -m pip install -q -e ".[test]"``
-     - 5
+     - 6
    * - test
-     - ``make test`` (tables, sizing, netlist, then pytest)
-     - 32
+     - ``make test`` (tables, sizing with the injector transients, netlists, then pytest)
+     - 58
    * - signoff
-     - ``make signoff`` (sizing, comparison, netlist, layout, ring check, ``signoff run``)
-     - 31
+     - ``make signoff`` (sizing, comparison of both cores at five corners, netlists, layouts,
+       ring checks, ``signoff run`` with the open_injector_lvs fault)
+     - 41
+
+The injector transients of ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a
+sizing. ``make compare`` runs ten conv benches on the schematics, 5 to 9 CPU-seconds each.
