@@ -21,6 +21,40 @@ def bias_ports(cell):
     return BIAS_PORTS[cell]
 
 
+def bias_lines(title, netlist, cell, corner, supply, bias, reltol):
+    """Title, models, supply and the bias ports of cell as ideal bench sources."""
+    ports = bias_ports(cell)
+    missing = [name for name in ports if name not in bias]
+    if missing:
+        raise InputError(f"{title} of {cell}: no bias for {', '.join(missing)}")
+    lines = [
+        f"{title} of {cell}",
+        f".include {Path(netlist).resolve()}",
+        corner_libraries(corner),
+        f".option reltol={reltol:g}",
+        f"vdd vddm 0 {supply:g}",
+        "vss vss 0 0",
+    ]
+    lines += [f"v{name.lower()} {name.lower()} 0 {bias[name]:.6f}" for name in ports]
+    return lines
+
+
+def port_lines(cell, source_ohm, lo_open_circuit, lo_ghz, load_pf):
+    """RF source resistors, the LO source, the IF loads and the cell, after the RF sources."""
+    half = source_ohm / 2
+    return [
+        f"rrfp srfp rfp {half:g}",
+        f"rrfn srfn rfn {half:g}",
+        f"vlop slop 0 sin(0 {lo_open_circuit / 2:.6g} {lo_ghz}g)",
+        f"vlon slon 0 sin(0 {-lo_open_circuit / 2:.6g} {lo_ghz}g)",
+        f"rlop slop lop {half:g}",
+        f"rlon slon lon {half:g}",
+        f"cifp ifp 0 {load_pf:g}p",
+        f"cifn ifn 0 {load_pf:g}p",
+        f"xdut {' '.join(name.lower() for name in SIGNAL_PORTS + bias_ports(cell))} {cell}",
+    ]
+
+
 def corner_libraries(corner):
     return "\n".join([
         f".lib cornerMOSlv.lib mos_{corner.process}",
@@ -34,33 +68,11 @@ def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_
               source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0, probes=()):
     """Conversion-gain deck: 50 ohm differential RF and LO sources, bench bias sources."""
     rf_open_circuit = math.sqrt(8 * source_ohm * 10 ** (rf_dbm / 10) * 1e-3)
-    half = source_ohm / 2
-    ports = bias_ports(cell)
-    missing = [name for name in ports if name not in bias]
-    if missing:
-        raise InputError(f"conv bench of {cell}: no bias for {', '.join(missing)}")
-    lines = [
-        f"conv bench of {cell}",
-        f".include {Path(netlist).resolve()}",
-        corner_libraries(corner),
-        ".option reltol=1e-4",
-        f"vdd vddm 0 {supply:g}",
-        "vss vss 0 0",
-    ]
-    for name in ports:
-        lines.append(f"v{name.lower()} {name.lower()} 0 {bias[name]:.6f}")
+    lines = bias_lines("conv bench", netlist, cell, corner, supply, bias, 1e-4)
     lines += [
         f"vrfp srfp 0 sin(0 {rf_open_circuit / 2:.6g} {rf_ghz}g)",
         f"vrfn srfn 0 sin(0 {-rf_open_circuit / 2:.6g} {rf_ghz}g)",
-        f"rrfp srfp rfp {half:g}",
-        f"rrfn srfn rfn {half:g}",
-        f"vlop slop 0 sin(0 {lo_open_circuit / 2:.6g} {lo_ghz}g)",
-        f"vlon slon 0 sin(0 {-lo_open_circuit / 2:.6g} {lo_ghz}g)",
-        f"rlop slop lop {half:g}",
-        f"rlon slon lon {half:g}",
-        f"cifp ifp 0 {load_pf:g}p",
-        f"cifn ifn 0 {load_pf:g}p",
-        f"xdut {' '.join(name.lower() for name in SIGNAL_PORTS + ports)} {cell}",
+        *port_lines(cell, source_ohm, lo_open_circuit, lo_ghz, load_pf),
         f".tran 2p {stop_ns:g}n 0 2p",
         *([f".save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {' '.join(probes)}"] if probes else []),
         ".control",

@@ -1,10 +1,9 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
 from . import InputError
-from .bench import SIGNAL_PORTS, bias_ports, corner_libraries, read_columns
+from .bench import bias_lines, port_lines, read_columns
 from .spectrum import GRID_POINTS, amplitude, db, resample
 
 COLUMNS = ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)")
@@ -48,24 +47,10 @@ def open_circuit(dbm, source_ohm):
 def twotone_deck(netlist, cell, corner, supply, bias, levels_dbm=LEVELS_DBM, rf_ghz=RF_GHZ,
                  lo_ghz=5.1, source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0,
                  settle_ns=SETTLE_NS, window_ns=WINDOW_NS):
-    ports = bias_ports(cell)
-    missing = [name for name in ports if name not in bias]
-    if missing:
-        raise InputError(f"two-tone bench of {cell}: no bias for {', '.join(missing)}")
+    lines = bias_lines("two-tone bench", netlist, cell, corner, supply, bias, 1e-5)
     step, _, stop = timing(settle_ns, window_ns)
-    half = source_ohm / 2
     first, second = (open_circuit(level, source_ohm) / 2 for level in levels_dbm)
     carrier = " + ".join(f"sin({2 * math.pi * ghz * 1e9:.15g}*time)" for ghz in rf_ghz)
-    lines = [
-        f"two-tone bench of {cell}",
-        f".include {Path(netlist).resolve()}",
-        corner_libraries(corner),
-        ".option reltol=1e-5",
-        f"vdd vddm 0 {supply:g}",
-        "vss vss 0 0",
-    ]
-    for name in ports:
-        lines.append(f"v{name.lower()} {name.lower()} 0 {bias[name]:.6f}")
 
     # the level step is a ramp on a B-source envelope, because a delayed sin source holds
     # VA*sin(phase) before its delay instead of zero
@@ -73,15 +58,7 @@ def twotone_deck(netlist, cell, corner, supply, bias, levels_dbm=LEVELS_DBM, rf_
         f"venv env 0 pwl(0 {first:.9g} {step:g}n {first:.9g} {step + RAMP_NS:g}n {second:.9g})",
         f"brfp srfp 0 v = v(env)*({carrier})",
         f"brfn srfn 0 v = -v(env)*({carrier})",
-        f"rrfp srfp rfp {half:g}",
-        f"rrfn srfn rfn {half:g}",
-        f"vlop slop 0 sin(0 {lo_open_circuit / 2:.6g} {lo_ghz}g)",
-        f"vlon slon 0 sin(0 {-lo_open_circuit / 2:.6g} {lo_ghz}g)",
-        f"rlop slop lop {half:g}",
-        f"rlon slon lon {half:g}",
-        f"cifp ifp 0 {load_pf:g}p",
-        f"cifn ifn 0 {load_pf:g}p",
-        f"xdut {' '.join(name.lower() for name in SIGNAL_PORTS + ports)} {cell}",
+        *port_lines(cell, source_ohm, lo_open_circuit, lo_ghz, load_pf),
         f".tran 2p {stop:g}n 0 2p",
         ".control",
         "set num_threads=1",
