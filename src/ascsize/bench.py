@@ -31,7 +31,7 @@ def bias_lines(title, netlist, cell, corner, supply, bias, reltol):
         f"{title} of {cell}",
         f".include {Path(netlist).resolve()}",
         corner_libraries(corner),
-        f".option reltol={reltol:g}",
+        f".option reltol={reltol}",
         f"vdd vddm 0 {supply:g}",
         "vss vss 0 0",
     ]
@@ -68,7 +68,7 @@ def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_
               source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0, probes=()):
     """Conversion-gain deck: 50 ohm differential RF and LO sources, bench bias sources."""
     rf_open_circuit = math.sqrt(8 * source_ohm * 10 ** (rf_dbm / 10) * 1e-3)
-    lines = bias_lines("conv bench", netlist, cell, corner, supply, bias, 1e-4)
+    lines = bias_lines("conv bench", netlist, cell, corner, supply, bias, "1e-4")
     lines += [
         f"vrfp srfp 0 sin(0 {rf_open_circuit / 2:.6g} {rf_ghz}g)",
         f"vrfn srfn 0 sin(0 {-rf_open_circuit / 2:.6g} {rf_ghz}g)",

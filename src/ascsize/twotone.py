@@ -47,7 +47,7 @@ def open_circuit(dbm, source_ohm):
 def twotone_deck(netlist, cell, corner, supply, bias, levels_dbm=LEVELS_DBM, rf_ghz=RF_GHZ,
                  lo_ghz=5.1, source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0,
                  settle_ns=SETTLE_NS, window_ns=WINDOW_NS):
-    lines = bias_lines("two-tone bench", netlist, cell, corner, supply, bias, 1e-5)
+    lines = bias_lines("two-tone bench", netlist, cell, corner, supply, bias, "1e-5")
     step, _, stop = timing(settle_ns, window_ns)
     first, second = (open_circuit(level, source_ohm) / 2 for level in levels_dbm)
     carrier = " + ".join(f"sin({2 * math.pi * ghz * 1e9:.15g}*time)" for ghz in rf_ghz)
