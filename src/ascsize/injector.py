@@ -194,14 +194,13 @@ def lo_amplitudes(source_ohm, open_circuit, lo_ghz, branches):
             for name in branches}
 
 
-def size_stack(make_stack, make_drive, corner, folder, charge, jobs=1, attempts=6):
+def size_stack(make_stack, make_drive, corner, folder, charge, attempts=6):
     """Scales the stack's widths to the target charge per crossing, at most attempts runs.
 
     The charge grows close to linearly with the width at a fixed bias, so each step scales the
     top width by the ratio of target to result and rounds it to whole fingers.
     """
-    width = None
-    stack = make_stack(width)
+    stack = make_stack(None)
     tried = {}
     for attempt in range(attempts):
         key = stack.top_w
