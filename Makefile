@@ -9,7 +9,7 @@ CELLS := rxmix_core_plain rxmix_core
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install lut size export netlist compare layout checks signoff test clean
+.PHONY: all install lut size export netlist compare layout checks extract signoff test clean
 
 all: signoff
 
@@ -49,10 +49,24 @@ checks: layout
 	  $(ASCSIZE) layoutcheck build/gds/$$cell.gds -o build/checks/$$cell.txt || exit 1; \
 	done
 
+# netlists with parallel devices merged, for the testbenches
+MERGED := $(CELLS:%=build/merged/%.spice)
+
+extract: $(MERGED)
+
+$(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlist/%.spice
+	rm -rf build/merged/$*
+	mkdir -p build/merged/$*
+	(cd build/merged/$* && EXTRACT_CELL=$* EXTRACT_GDS=$(CURDIR)/$< \
+	  EXTRACT_SCHEMATIC=$(CURDIR)/build/netlist/$*.spice EXTRACT_NETLIST=$(CURDIR)/$@ \
+	  $(MAGIC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1) \
+	  || { tail -20 build/merged/$*/extract.log; exit 1; }
+	grep '^extract:' build/merged/$*/extract.log
+
 compare: size netlist
 	$(ASCSIZE) compare design/rxmix.toml --jobs $(JOBS)
 
-signoff: size compare netlist layout checks
+signoff: size compare netlist layout checks extract
 	signoff run signoff/rxmix.toml
 
 test: size netlist

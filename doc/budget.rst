@@ -16,32 +16,133 @@ the last sweep.
 Simulation rate
 ---------------
 
-``python3 doc/study/simulation_rate.py NETLIST`` runs the 40 ns conv bench of rxmix_core_plain at
-tt with the predicted bias as ideal sources, after ``make size`` and ``signoff extract
-signoff/rxmix.toml rxmix_core_plain``.
+The benches of the specification run on the merged netlists that ``make extract`` writes into
+``build/merged`` (``layout/extract.tcl``). Magic flattens the cell and extracts it with capacitance
+to substrate and between nets, no capacitance threshold and no wire resistance, and writes the
+fingers of each device as one instance with m. Every MOS instance carries ``pre_layout=0`` and
+Magic's as, ad, ps and pd. ``make extract`` takes about 4 s for both cells.
+
+``python3 doc/study/simulation_rate.py CELL NETLIST ...`` runs the 40 ns conv bench of one cell at
+tt with the predicted bias as ideal sources, one netlist after the other. It was run after ``make
+size netlist layout extract`` and ``signoff extract`` on a copy of ``signoff/rxmix.toml`` without
+the ``extracted`` keys, which makes sign-off write its own extraction with every finger into
+``build/extracted`` (with the keys, ``signoff extract`` hands back the project's netlist). The
+netlists of sign-off were copied to ``build/own`` before the run:
+
+.. code-block:: sh
+
+   python3 doc/study/simulation_rate.py rxmix_core_plain build/merged/rxmix_core_plain.spice \
+       build/own/rxmix_core_plain.spice build/netlist/rxmix_core_plain.spice
+   python3 doc/study/simulation_rate.py rxmix_core build/merged/rxmix_core.spice \
+       build/own/rxmix_core.spice build/netlist/rxmix_core.spice
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - CPU-seconds
+   * - Cell
+     - Netlist
+     - Transistor instances
      - CPU-seconds per simulated ns
      - Gain (dB)
-   * - schematic (``build/netlist/rxmix_core_plain.spice``)
-     - 5.4
-     - 0.135
-     - 6.52
-   * - extracted (``build/extracted/rxmix_core_plain.spice``)
-     - 137.9
-     - 3.45
-     - 5.64
+     - Supply current (mA)
+   * - rxmix_core_plain
+     - merged
+     - 9
+     - 0.104
+     - 5.654
+     - 4.0327
+   * - rxmix_core_plain
+     - ``signoff extract``
+     - 428
+     - 3.305
+     - 5.639
+     - 4.0327
+   * - rxmix_core_plain
+     - schematic
+     - 15
+     - 0.139
+     - 6.520
+     - 4.0331
+   * - rxmix_core
+     - merged
+     - 16
+     - 0.169
+     - 7.086
+     - 4.0305
+   * - rxmix_core
+     - ``signoff extract``
+     - 552
+     - 4.417
+     - 7.063
+     - 4.0304
+   * - rxmix_core
+     - schematic
+     - 23
+     - 0.191
+     - 8.133
+     - 4.0314
 
-Magic's extraction keeps every finger as a device of its own: the extracted core holds 428
-sg13_lv_nmos instances of 5 um (20 of them dummies on VSS) and 132 capacitors. At 3.45 CPU-s/ns
-the extracted benches do not fit the budget of 60 CPU-minutes for five corners: the conv bench
-alone takes 11.5 CPU-minutes, and a two-tone run of about 250 ns takes 14 CPU-minutes a corner.
-The short forms of the benches, or a netlist with the fingers of each device merged, must be
-settled before the benches of the rxmix top are written.
+The merged netlist gives the gain of sign-off's own extraction within 0.015 dB (rxmix_core_plain)
+and 0.023 dB (rxmix_core), and the same supply current within 0.01 %, against the allowed 0.1 dB
+and 1 %. It runs 32 and 26 times faster. The as and ad of a merged instance are those of its
+first finger, so a net's junction area differs from the sum over its fingers, by about 4 % on
+XP and XN and up to 16.5 % on IFP and IFN. The comparison above shows that this moves the gain by
+less than the allowed 0.1 dB. A resistor body is a node of its own that holds only capacitance,
+which leaves ngspice with a singular matrix, so ``layout/extract.tcl`` ties each such node to
+ground through 1e15 ohm, as sign-off's own extraction does.
+
+Extraction costs rxmix_core 1.0 to 1.2 dB of conv gain against its schematic at every corner
+(``ascsize compare design/rxmix.toml --extracted``, below the schematic comparison in the sizing
+report).
+
+Bench budget
+------------
+
+The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The
+estimates below take the rate of the merged rxmix_core at tt (0.169 CPU-s/ns). The rxmix top adds
+the bias cell, so its rate will be somewhat higher. The two-tone bench runs at reltol 1e-5, and
+its cost is taken from the schematic runs of ``doc/study/open_injector.py`` (48 to 59 CPU-seconds
+for the 260 ns deck, seven times the conv bench), whose rate matches the merged one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time a corner
+     - CPU-seconds a corner
+     - Five corners (CPU-minutes)
+   * - conv
+     - 40 ns
+     - 7
+     - 0.6
+   * - two-tone
+     - 260 ns at reltol 1e-5
+     - 60
+     - 5.0
+   * - p1db
+     - nine steps of 40 ns at most
+     - 61
+     - 5.1
+   * - supply
+     - five supplies of about 30 ns with the LO running
+     - 25
+     - 2.1
+   * - s11
+     - AC at one frequency
+     - under 1
+     - under 0.1
+   * - offset
+     - 40 samples of 20 ns, tt only
+     - 135
+     - 2.3
+   * - startup
+     - 5 us and 104 us with LO and RF off
+     - not estimated
+     - not estimated
+
+Without the start-up bench the specification's benches come to about 15 CPU-minutes. The start-up
+bench has no 5 GHz signal, so its time step is not held to 2 ps and its rate cannot be taken from
+the conv bench; it is measured when the bench is built.
 
 CI stages
 ---------

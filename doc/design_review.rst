@@ -2,7 +2,8 @@ Design review
 =============
 
 The design review of the rxmix plan (findings R1 to R13) was written before design work began,
-and a second reading of the plan and the specification added five cases (S1 to S5). Each finding is listed here with the failing case, its severity, the fix taken in this
+a second reading of the plan and the specification added five cases (S1 to S5), and a review of
+the change to merged sign-off netlists added five more (C1 to C5). Each finding is listed here with the failing case, its severity, the fix taken in this
 project or the reason for none, and the test or run that covers it. "Not yet covered" marks a part
 that is not built, and the open item that holds it is named in ``signoff/pending``.
 
@@ -27,8 +28,8 @@ Findings of the first review
        losses at every corner. With the 100 fF per side of wiring that extraction of the first
        layout found, the node is predicted at 0.54 pF at tt, over the plan's 0.5 pF.
      - ``tests/test_gain_prediction.py`` against the conv bench on the schematics of
-       rxmix_core_plain and rxmix_core at all five corners, with four misses over 1 dB listed.
-       The conv bench after extraction at five corners is not yet covered.
+       rxmix_core_plain and rxmix_core at all five corners, every corner within 1 dB (finding C5).
+       The gain row after extraction is not yet covered (ascsize:bench:conv).
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.
@@ -173,6 +174,70 @@ Cases of the second review
      - The rule is in the noise study's description: the comparison also runs with the LO at
        its peak, and the source, termination and loads get their own noise sources.
      - Not yet covered (noise study not built).
+
+Findings of the review of the merged netlists
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Sign-off refuses a project netlist that does not match the schematic, so the open
+       injector judged on the iip3 row would leave nothing to simulate, and a refusal is no catch.
+     - high
+     - Every fault build ends with ``make extract``, and a layout fault judged on a row of the
+       specification also deletes the cell's ``extracted`` key in its copy, so sign-off simulates
+       its own extraction of the faulty layout (Faults, Fault builds). open_injector_lvs now builds
+       with ``make layout extract``.
+     - Not yet covered: open_injector_iip3 is not written (ascsize:fault:open_injector_iip3).
+   * - C2
+     - Magic names inner nets after device terminals, so a probe or .nodeset on an inner net of
+       the merged netlist is ignored with a warning or voids the run.
+     - high
+     - Every net of the schematic (GRP, GRN, T, XP, XN, GLP, GLN, and GIP, GIN, IA1, IA2, IB1,
+       IB2 in rxmix_core) is labelled in the top cell. ``layout/extract.tcl`` stops with a
+       message that names a schematic net missing from the merged netlist, and names the cell
+       when its GDS is missing or unreadable or Magic writes no netlist.
+     - ``tests/test_extract.py`` (an unlabelled T, a renamed port, a missing, a garbled and an
+       empty GDS, and both cells extracted whole). The start-up deck's check of its nodeset node
+       is not yet covered (ascsize:bench:startup).
+   * - C3
+     - Magic's netlist runs the kit's pre-layout model, which adds its own parasitic estimate
+       to the extracted capacitance (0.49 dB of conv gain at tt).
+     - medium-high
+     - ``layout/extract.tcl`` writes ``pre_layout=0`` on every MOS and keeps Magic's as, ad, ps
+       and pd.
+     - ``tests/test_extract.py`` checks every MOS of both merged netlists. The conv bench at tt
+       on the merged netlist and on sign-off's own extraction agree within 0.023 dB and 0.01 %
+       of supply current for both cores (Budget, Simulation rate).
+   * - C4
+     - ``signoff extract`` writes ``build/extracted``, so a make rule on that path keeps the
+       netlist with every finger and the benches run at 3.45 CPU-s/ns.
+     - medium
+     - The merged netlist has its own path, ``build/merged/{cell}.spice``, whose rule depends on
+       the GDS, ``layout/extract.tcl`` and the schematic netlist. Each [[cell]] names it with
+       ``extracted``, and ``make signoff`` builds it first.
+     - The rates in Budget, Simulation rate (0.104 and 0.169 CPU-s/ns), and the CI stage times.
+   * - C5
+     - The gain prediction read 1.1 to 1.8 dB high at the hot corners against the conv bench on
+       the schematic (5.41 dB simulated at ff_hot against 6.82 dB predicted for the plain core),
+       and the MG replica of VCMRF runs at another VDS than the core.
+     - medium
+     - The prediction now carries the quad's IF output conductance over an LO period, which
+       costs 1.6 to 2.5 dB at the hot corners where a switch is left with 0.14 to 0.19 V near
+       the LO peaks, and it compares the schematic without the layout's wiring. The MT and MG
+       margins were not the cause (rxmix design notes, Sizing). The replica rule stands in the
+       bias cell's description.
+     - ``tests/test_gain_prediction.py`` at all five corners for both cores, every corner within
+       1 dB (largest 0.79 dB, rxmix_core at ss_cold), and ``tests/test_switch_quad.py`` against
+       ngspice at frozen LO phases. The bias cell's replica is not yet covered
+       (ascsize:cell:rxmix_bias).
 
 Findings while building
 -----------------------

@@ -6,6 +6,22 @@ or to record that none does. Each fault is a patch in ``tests/faults`` that is a
 ``patch -p1`` to a copy and never to the working tree, and its first lines state that it is a
 deliberate test bug. No fault is a switch in the product.
 
+Fault builds
+------------
+
+The benches of sign-off read the merged netlists in ``build/merged``, and sign-off copies the
+build folder with the project, so a fault's build always ends with ``make extract``. A build that
+stopped at ``make layout`` would leave the merged netlist of the unpatched layout in the copy, and
+the benches would run on a cell without the fault. Every [[fault]] of ``signoff/rxmix.toml``
+therefore names a build that ends with ``extract``, for example ``make export netlist layout
+extract`` for a size fault.
+
+Sign-off refuses a project netlist that does not match the schematic, and a refused netlist is
+not a catch. A layout fault that is judged on a row of the specification (open_injector_iip3) must
+therefore also delete the cell's ``extracted`` key from ``signoff/rxmix.toml`` in the same patch,
+so that sign-off simulates its own extraction of the faulty layout. A fault judged by LVS keeps
+the key, because LVS extracts the layout itself.
+
 Open injector on the schematic
 ------------------------------
 
@@ -315,7 +331,7 @@ Open injector in the layout
 In the layout of rxmix_core each injector's drain bus meets its switch-source bus through one
 via, drawn by one line of ``layout/rxmix_core.tcl``. The patch ``tests/faults/open_injector.patch``
 deletes the line of injector A (MP1 to XP). Sign-off runs it as the [[fault]] open_injector_lvs,
-whose build is ``make layout`` and which must fail LVS. ``signoff run signoff/rxmix.toml`` caught
+whose build is ``make layout extract`` and which must fail LVS. ``signoff run signoff/rxmix.toml`` caught
 it: LVS of rxmix_core found 27 nets in the layout against 26 in the schematic, with the drain of
 MP1 on a net of its own. The same fault judged on the iip3 row (open_injector_iip3) needs the
 two-tone bench in sign-off and is not written yet. From the schematic run above it is expected

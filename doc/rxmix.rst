@@ -50,6 +50,14 @@ levels.
      - input
      - switch gate level, through the LO bias resistors
 
+Every inner net of the schematic carries a label of the same name in the layout's top cell (GRP,
+GRN, T, XP, XN, GLP and GLN, and in rxmix_core GIP, GIN, IA1, IA2, IB1 and IB2), so that the
+merged netlist of ``make extract`` keeps the names that the testbenches probe. Each label is a
+point on metal drawn for that net, clear of vias. The XP and XN labels sit at the west ends of
+their buses, away from the injectors' drain vias, so that the open-injector fault still leaves
+MP1's drain on a net of its own. ``layout/extract.tcl`` stops when a net of the schematic is
+missing from the merged netlist.
+
 Sizing
 ------
 
@@ -69,21 +77,44 @@ switches saturated, with one switch carrying its pair's whole current, at every 
 and at 1.08 V.
 
 The gain prediction is the ideal commutating gain (2/pi) gm RL times four losses, each from the
-tables at that corner: the switch-source node (MG drain, two switch sources and a wiring
-estimate against the switches' input conductance at the crossing), the commutation of the pairs
-by the LO amplitude left at the gates after the 25 ohm source and the coupling capacitor, the IF
-pole, and the RF coupling into the MG gates. The LO amplitude comes from the 25 ohm source
-driving every branch on its side (the switch gates through CLO and, in rxmix_core, the injector
-gates through CINJ), with each branch's gate capacitance from the tables at the crossing. The
-report also predicts s11 from the termination and the gate branch, the transconductor's IIP3 from
-the tables' ID(VGS) of the pair with an ideal tail, and the white-noise floor of the SSB noise
-figure.
+tables at that corner:
+
+* the switch-source node, where the MG drain, two switch sources, the limit device's drain in
+  rxmix_core and the layout's wiring shunt the RF current away from the switches' input
+  conductance at the crossing;
+* the commutation of the pairs by the LO amplitude left at the gates after the 25 ohm source and
+  the coupling capacitor;
+* the output loss, which is the quad's IF output conductance in parallel with the loads, and the
+  IF pole of the loads against the IF load and the switches' drains;
+* the RF coupling into the MG gates.
+
+The LO amplitude comes from the 25 ohm source driving every branch on its side (the switch gates
+through CLO and, in rxmix_core, the injector gates through CINJ), with each branch's gate
+capacitance from the tables at the crossing. The report also predicts s11 from the termination
+and the gate branch, the transconductor's IIP3 from the tables' ID(VGS) of the pair with an ideal
+tail, and the white-noise floor of the SSB noise figure.
+
+The output conductance is found over an LO period. At each of 64 phases one side of the quad is
+solved for the switch-source voltage that carries the pair current with both drains at the IF
+level, and the conductance of the differential IF mode is taken from the tables' gm, gmb and gds
+of both switches, with the MG drain conductance on the source node. The mean over the period
+shunts the loads. Near the LO peaks the switch that carries the pair current has only 0.14 to
+0.19 V across it at the hot corners, where the load drop is largest, and its drain conductance
+rises steeply. The quad then adds 1.0 to 1.4 mS to the 6 mS of the loads and costs 1.6 to 2.3 dB,
+against 0.4 to 0.7 dB at the cold corners. An ngspice run of one switch pair at frozen LO phases
+(``tests/test_switch_quad.py``, ff_hot) checks the conductance and the source node.
+
+The sizing report gives two gains. The gain carries the wiring that the merged extraction of the
+layouts found (``design/rxmix.toml``, section wiring): 100 fF on each switch-source node, 30 fF
+more there in rxmix_core for the injector's drain bus, and 50 fF on each RF gate. It stands for
+the extracted cell. The schematic gain leaves the wiring out and is compared with the conv bench
+on the schematic netlists.
 
 ``make compare`` runs the conv bench on the schematic netlists of both cores at all five corners,
 with the predicted bias as ideal bench sources, and adds the comparison to the sizing report. The
 run of this sizing gave:
 
-.. list-table:: Conv bench on the schematic against the prediction, 1.2 V
+.. list-table:: Conv bench on the schematic against the schematic gain, 1.2 V
    :header-rows: 1
 
    * - Corner
@@ -92,35 +123,92 @@ run of this sizing gave:
      - rxmix_core predicted (dB)
      - rxmix_core simulated (dB)
    * - tt
-     - 6.74
+     - 6.30
      - 6.52
-     - 8.10
+     - 7.69
      - 8.13
    * - ss_hot
-     - 7.53
+     - 6.32
      - 6.41
-     - 9.01
+     - 7.73
      - 7.80
    * - ss_cold
-     - 6.16
+     - 6.22
      - 6.55
-     - 7.15
+     - 7.33
      - 8.12
    * - ff_hot
-     - 6.82
+     - 5.31
      - 5.41
-     - 8.54
+     - 6.74
      - 6.75
    * - ff_cold
-     - 5.47
+     - 5.37
      - 5.63
-     - 6.72
+     - 6.70
      - 7.28
 
-The prediction reads more than 1 dB high at the hot corners, where MT and MG sit at the edge of
-saturation, and these four cases are listed misses in ``signoff/pending``. It reads 0.97 dB low
-for rxmix_core at ss_cold, just inside the 1 dB that the comparison allows. The extracted plain core gave 5.6 dB at tt
-(``doc/study/simulation_rate.py``).
+Every corner of both cores lies within 1 dB, and the prediction reads low everywhere, by at most
+0.79 dB (rxmix_core at ss_cold). ``python3 doc/study/gain_stages.py`` splits the bench's gain
+with the drain currents of MG1, MG2 and the switches into the coupling, the transconductance with
+the switch-source node, and the output stage. Each of the prediction's stages agrees with its
+simulated share within 0.25 dB at every corner, except the output stage of rxmix_core at tt and
+the cold corners, which the prediction puts 0.3 to 0.6 dB too low.
+
+The first form of the prediction missed the hot corners by 1.1 to 1.8 dB (5.41 dB simulated at
+ff_hot against 6.82 dB predicted for the plain core). It had no output conductance, and it added
+the layout's wiring in the comparison with the schematic, so the two errors cancelled at tt
+(-0.9 dB against +0.5 dB). MT and MG at the edge of saturation were not the cause: in the bench
+the tail node sits at 0.20 to 0.21 V and the transconductance stage agrees with the tables. The
+same bench at ff_hot with the supply raised to 1.4 V and the same bias, which gives the switches
+0.2 V more, gained 0.78 dB, and its output stage lost 0.46 dB less (``python3
+doc/study/gain_stages.py --cell rxmix_core_plain --corner ff_hot --supply 1.4``).
+
+``ascsize compare design/rxmix.toml --extracted`` runs the same bench on the merged netlists of
+``make extract`` and sets it beside the gain with the wiring:
+
+.. list-table:: Conv bench on the merged extraction against the gain with wiring, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - rxmix_core_plain predicted (dB)
+     - rxmix_core_plain simulated (dB)
+     - rxmix_core predicted (dB)
+     - rxmix_core simulated (dB)
+   * - tt
+     - 5.82
+     - 5.65
+     - 6.91
+     - 7.09
+   * - ss_hot
+     - 5.87
+     - 5.36
+     - 7.02
+     - 6.57
+   * - ss_cold
+     - 5.62
+     - 5.74
+     - 6.35
+     - 7.03
+   * - ff_hot
+     - 4.92
+     - 4.49
+     - 6.15
+     - 5.62
+   * - ff_cold
+     - 4.84
+     - 4.83
+     - 5.84
+     - 6.32
+
+Every corner lies within 0.7 dB, but the prediction reads high at the hot corners here. With the
+sizing's ideal bias, rxmix_core gives 5.62 dB at ff_hot after extraction, under the 6 dB of the
+specification, and 6.57 dB at ss_hot. The loss at the hot corners comes from the load drop
+(0.50 V at ff_hot), which the rppd law of the tail current raises with temperature and which
+leaves the switches near triode at the LO peaks. The rsil reference of the bias cell holds the
+tail current nearly flat over temperature (3.43 to 4.72 mA over the corners instead of 2.85 to
+5.78 mA), and the bias cell's sizing must bring the ff_hot drop down with it. The gain row stays
+open in ``signoff/pending`` until the rxmix top is signed off.
 
 Core with injectors (rxmix_core)
 --------------------------------

@@ -112,6 +112,14 @@ proc draw_injectors {band} {
     set row_x1 [expr {2 * $xc - $row_x0}]
     set placed [row_draw $items $row_x0 $y $w $l $injector_lowers sg13_lv_pmos]
     set segments [straps $placed $y $w $l $injector_lowers]
+    # inner stack nodes, named over the first finger's gate, clear of the strap vias
+    foreach segment $segments {
+        lassign $segment - net s0 b0 s1 b1
+        if {$net in {IA1 IA2 IB1 IB2} && ![info exists named($net)]} {
+            net_label $net m3 [expr {$s0 + 0.1 + [pitch $l] / 2.0}] [expr {($b0 + $b1) / 2.0}]
+            set named($net) 1
+        }
+    }
 
     # N-well and its ring
     set rx0 [- $row_x0 $tap_gap]
@@ -179,6 +187,8 @@ proc draw_injectors {band} {
     r m3 [dict get $starts GIN] [- $y_gin 0.2] [+ $x_gin 0.3] [+ $y_gin 0.2]
     via 3 [- $x_gip 0.25] [- $y_gip 0.15] [+ $x_gip 0.25] [+ $y_gip 0.15]
     via 3 [- $x_gin 0.25] [- $y_gin 0.15] [+ $x_gin 0.25] [+ $y_gin 0.15]
+    net_label GIP m3 [- $x_gip 0.6] $y_gip
+    net_label GIN m3 [- $x_gin 0.6] $y_gin
 
     # drain risers, in the widest slot between the quad and transconductor trunks that is free
     # on both sides of the centre

@@ -105,6 +105,13 @@ proc pin {name index layer x0 y0 x1 y1} {
     select clear
 }
 
+# A net name for extraction, placed on one point of the net's own metal. A label that lands on
+# another net's metal joins the two nets in extraction.
+proc net_label {name layer x y} {
+    box values [c $x] [c $y] [c $x] [c $y]
+    label $name c $layer
+}
+
 # sizes
 
 proc size {device key} {
@@ -546,6 +553,8 @@ proc main {} {
         via 3 [- $x 0.15] [- $y 0.1] [+ $x 0.15] [+ $y 0.1]
     }
     tie_dummies $mg $y_mg $mg_w $mg_l $x_in0 $x_in1 $xc
+    net_label GRP m3 [+ $mg_start 0.1] $y_grp
+    net_label GRN m3 [+ $mg_start 0.1] $y_grn
     lassign [lindex $mg_straps 0] - - - mg_lo0 - mg_lo1
     set mg_up0 [expr {$y_mg + 0.2}]
     set mg_up1 [expr {$y_mg + $mg_w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
@@ -620,6 +629,8 @@ proc main {} {
         r m4 $x0 $tail_y0 $x1 $mg_lo1
         via 3 [+ $x0 0.05] [+ $mg_lo0 0.05] [- $x1 0.05] [- $mg_lo1 0.05]
     }
+    # between the bottom RF gate line and the inner ring
+    net_label T m4 [lindex $tail_x 0] [- $mg_lo0 1.0]
 
     # quad rows
     set q_x0 [expr {$xc - 2 * $column}]
@@ -650,6 +661,8 @@ proc main {} {
     set lo_end [expr {$x_gln + 0.5}]
     set y_l1b [gate_line $q1 $y_q1 $ms_w $ms_l bottom GLP $lo_start $lo_end]
     set y_l1t [gate_line $q1 $y_q1 $ms_w $ms_l top GLN $lo_start $lo_end]
+    net_label GLP m3 [+ $lo_start 0.1] $y_l1b
+    net_label GLN m3 [+ $lo_start 0.1] $y_l1t
     # the second row takes the LO nets the other way up, so both see sources and drains alike
     set y_l2b [gate_line $q2 $y_q2 $ms_w $ms_l bottom GLN $lo_start $lo_end]
     set y_l2t [gate_line $q2 $y_q2 $ms_w $ms_l top GLP $lo_start $lo_end]
@@ -699,6 +712,8 @@ proc main {} {
     # both buses span the same length, for equal wiring on the two sides
     r m3 [- $bus_x0 0.2] [- $y_xp [/ $bus_h 2]] [+ $bus_x1 0.2] [+ $y_xp [/ $bus_h 2]]
     r m3 [- $bus_x0 0.2] [- $y_xn [/ $bus_h 2]] [+ $bus_x1 0.2] [+ $y_xn [/ $bus_h 2]]
+    net_label XP m3 [- $bus_x0 0.1] $y_xp
+    net_label XN m3 [- $bus_x0 0.1] $y_xn
 
     # load row, D A B B A D
     set rl_term [expr {$rl_l / 2.0 + 0.24}]

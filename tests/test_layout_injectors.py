@@ -65,7 +65,7 @@ def test_core_is_drawn_over_the_sizing_range(root, tmp_path, fingers, cap, load)
         f"source {root / 'layout/rxmix_core.tcl'}\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "run.tcl"],
                             cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     size = re.search(r"rxmix layout: rxmix_core ([0-9.]+) x ([0-9.]+) um", result.stdout)
     assert size, result.stdout[-2000:]

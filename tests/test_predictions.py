@@ -164,7 +164,7 @@ def test_headroom_against_operating_point(design, predicted, core, sizes, table)
 
 
 def test_s11_against_ac(predicted, core):
-    assert core["s11_db"] == pytest.approx(predicted["s11_db"], abs=S11_DB)
+    assert core["s11_db"] == pytest.approx(predicted["schematic_s11_db"], abs=S11_DB)
 
 
 def simulated_pair_iip3(pair, common_mode, drain, current, folder):

@@ -9,6 +9,7 @@ from .design import Design
 from .spec import read_spec
 
 SECTION = "## Prediction against the conv bench"
+MERGED_SECTION = "## Prediction against the conv bench after extraction"
 TOLERANCE_DB = 1.0
 # drain current of the limit device of the injector that feeds XP, and the LO at both kinds of gate
 INJECTOR_PROBE = "@n.xdut.xmp1.nsg13_lv_pmos[ids]"
@@ -21,7 +22,10 @@ def register(sub):
     parser.add_argument("design", help="design choices, design/rxmix.toml")
     parser.add_argument("--cell", action="append", dest="cells",
                         help="cell to compare (repeatable); default rxmix_core_plain and rxmix_core")
-    parser.add_argument("--netlists", default="build/netlist", help="folder of the schematic netlists")
+    parser.add_argument("--netlists", help="folder of the netlists; default build/netlist, or build/merged "
+                        "with --extracted")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run on the merged extraction and set it beside the gain with the layout's wiring")
     parser.add_argument("--sizes", default="build/sizes")
     parser.add_argument("--runs", default="build/bench")
     parser.add_argument("--jobs", type=int, default=1)
@@ -51,10 +55,13 @@ def nominal(predictions, spec, cell):
     return rows
 
 
-def simulate(design, spec, prediction, netlist, cell, folder):
+def simulate(design, spec, prediction, netlist, cell, folder, extracted=False):
     corner = spec.corner(prediction["corner"])
     bias = {name: prediction[name.lower()] for name in bias_ports(cell)}
-    probes = (INJECTOR_PROBE, SWITCH_GATE, INJECTOR_GATE) if "injector_ma" in prediction else (SWITCH_GATE,)
+    # Magic names the extracted devices its own way, so only nets are probed there
+    probes = (SWITCH_GATE,)
+    if "injector_ma" in prediction:
+        probes = (SWITCH_GATE, INJECTOR_GATE) if extracted else (INJECTOR_PROBE, SWITCH_GATE, INJECTOR_GATE)
     deck = conv_deck(netlist, cell, corner, prediction["supply"], bias,
                      rf_ghz=design.field("signals.rf_ghz"), lo_ghz=design.field("signals.lo_ghz"),
                      source_ohm=design.field("signals.source_ohm"),
@@ -65,23 +72,25 @@ def simulate(design, spec, prediction, netlist, cell, folder):
                         lo_ghz=design.field("signals.lo_ghz"), probes=probes)
 
 
-def entry(design, spec, prediction, netlist, cell, folder):
-    figures = simulate(design, spec, prediction, netlist, cell, folder)
+def entry(design, spec, prediction, netlist, cell, folder, extracted=False):
+    figures = simulate(design, spec, prediction, netlist, cell, folder, extracted)
     row = {
         "cell": cell, "corner": prediction["corner"], "netlist": str(netlist),
-        "predicted_gain_db": prediction["gain_db"], "simulated_gain_db": figures["gain_db"],
+        "predicted_gain_db": prediction["gain_db" if extracted else "schematic_gain_db"],
+        "simulated_gain_db": figures["gain_db"],
         "predicted_current_ma": prediction["current_ma"], "simulated_current_ma": figures["idd_ma"],
         "predicted_lo_gate_v": prediction["lo_gate_v"], "simulated_lo_gate_v": swing(figures[SWITCH_GATE]),
     }
+    if INJECTOR_GATE in figures:
+        row.update(predicted_lo_injector_v=prediction["lo_injector_v"],
+                   simulated_lo_injector_v=swing(figures[INJECTOR_GATE]))
     if INJECTOR_PROBE in figures:
         injector = figures[INJECTOR_PROBE]
         if not injector["mean"] > 0:
             raise InputError(f"{folder}: the injector's mean drain current {injector['mean']:g} A is not positive")
         row.update(predicted_injector_ma=prediction["injector_ma"], simulated_injector_ma=injector["mean"] * 1e3,
                    predicted_injector_peak_ma=prediction["injector_peak_ma"],
-                   simulated_injector_peak_ma=injector["max"] * 1e3,
-                   predicted_lo_injector_v=prediction["lo_injector_v"],
-                   simulated_lo_injector_v=swing(figures[INJECTOR_GATE]))
+                   simulated_injector_peak_ma=injector["max"] * 1e3)
     return row
 
 
@@ -94,7 +103,7 @@ def _task(args):
     return entry(*args)
 
 
-def compare(design_path, netlists, cells, sizes, runs, jobs=1):
+def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False):
     """The conv bench of each cell at every corner of the specification, beside its prediction."""
     design = Design(design_path)
     spec = read_spec(design.specification)
@@ -103,25 +112,33 @@ def compare(design_path, netlists, cells, sizes, runs, jobs=1):
     for cell in cells:
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
-            raise InputError(f"{netlist}: missing; run make netlist first")
+            raise InputError(f"{netlist}: missing; run make {'extract' if extracted else 'netlist'} first")
         rows = nominal(predictions, spec, cell)
         for corner in spec.corners:
             if corner.name not in rows:
                 raise InputError(f"no prediction of {cell} at {corner.name}")
-            tasks.append((design, spec, rows[corner.name], netlist, cell, Path(runs) / f"conv_{cell}_{corner.name}"))
+            folder = Path(runs) / f"conv_{'merged_' if extracted else ''}{cell}_{corner.name}"
+            tasks.append((design, spec, rows[corner.name], netlist, cell, folder, extracted))
     if jobs <= 1:
         return [_task(task) for task in tasks]
     with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
         return list(pool.map(_task, tasks))
 
 
-def section(result, command):
-    lines = [SECTION, "",
-             f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
-             "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
-             "predicted bias as ideal bench sources. A gain miss of more than "
-             f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the drain current of MP1, "
-             "the limit device that feeds XP, over the same window.", "",
+def section(result, command, extracted=False):
+    if extracted:
+        lines = [MERGED_SECTION, "",
+                 f"Made by `{command}`: the conv bench as below on the merged extraction in build/merged, "
+                 "against the gain with the layout's wiring. Magic names the extracted devices its own way, "
+                 "so the injector's current is not probed here.", ""]
+    else:
+        lines = [SECTION, "",
+                 f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
+                 "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
+                 "predicted bias as ideal bench sources, against the schematic gain. A gain miss of more than "
+                 f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the drain current of MP1, "
+                 "the limit device that feeds XP, over the same window.", ""]
+    lines += [
              "| Cell | Corner | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
              "Predicted current (mA) | Simulated current (mA) | Injector predicted / simulated (mA) | "
              "Injector peak predicted / simulated (mA) | LO at switch gates predicted / simulated (V pk diff) | "
@@ -133,6 +150,7 @@ def section(result, command):
         if "simulated_injector_ma" in row:
             injector = f"{row['predicted_injector_ma']:.3f} / {row['simulated_injector_ma']:.3f}"
             peak = f"{row['predicted_injector_peak_ma']:.3f} / {row['simulated_injector_peak_ma']:.3f}"
+        if "simulated_lo_injector_v" in row:
             injector_gate = f"{row['predicted_lo_injector_v']:.3f} / {row['simulated_lo_injector_v']:.3f}"
         switch_gate = f"{row['predicted_lo_gate_v']:.3f} / {row['simulated_lo_gate_v']:.3f}"
         lines.append(f"| {row['cell']} | {row['corner']} | {row['predicted_gain_db']:.2f} | "
@@ -144,14 +162,18 @@ def section(result, command):
 
 def run(args):
     cells = args.cells or ["rxmix_core_plain", "rxmix_core"]
-    result = compare(args.design, args.netlists, cells, args.sizes, args.runs, args.jobs)
+    netlists = args.netlists or ("build/merged" if args.extracted else "build/netlist")
+    result = compare(args.design, netlists, cells, args.sizes, args.runs, args.jobs, args.extracted)
     sizes = Path(args.sizes)
-    (sizes / "rxmix_compare.json").write_text(json.dumps(result, indent=1))
+    name = "rxmix_compare_merged.json" if args.extracted else "rxmix_compare.json"
+    (sizes / name).write_text(json.dumps(result, indent=1))
     report = sizes / "rxmix_report.md"
     text = report.read_text() if report.is_file() else ""
-    text = re.sub(rf"\n{re.escape(SECTION)}.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
-    command = f"ascsize compare {args.design} " + " ".join(f"--cell {cell}" for cell in cells)
-    report.write_text(text + "\n\n" + section(result, command))
+    title = MERGED_SECTION if args.extracted else SECTION
+    text = re.sub(rf"\n{re.escape(title)}\n.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
+    command = (f"ascsize compare {args.design} " + ("--extracted " if args.extracted else "")
+               + " ".join(f"--cell {cell}" for cell in cells))
+    report.write_text(text + "\n\n" + section(result, command, args.extracted))
     for row in result:
         print(f"ascsize compare: {row['cell']} {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
               f"simulated {row['simulated_gain_db']:.2f} dB")

@@ -113,6 +113,44 @@ def commutation(amplitude, window):
     return float(2 * np.mean(shape * np.sin(phase)) / (4 / np.pi))
 
 
+def switch_quad(table, device, pair_current, vcmlo, amplitude, level, shunt_g, phases=64):
+    """IF output conductance and drain capacitance of one IF node, averaged over an LO period.
+
+    One side of the quad (two switches on one switch-source node) is solved at each LO phase
+    for the source voltage that carries the pair current, with both drains at the IF level.
+    The output conductance is that of the differential IF mode, with the gates held by their
+    coupling capacitors and the transconductor's drain conductance on the source node. Near
+    the LO peaks a switch with little VDS drops towards triode, which is where the loads lose
+    gain at the hot corners.
+    """
+    phase = np.linspace(0.0, 2 * np.pi, phases, endpoint=False)
+    gates = (vcmlo + amplitude * np.cos(phase), vcmlo - amplitude * np.cos(phase))
+
+    def look(name, source):
+        return [table.look(name, L=device.l, VGS=gate - source, VDS=level - source, VSB=source) * device.w
+                for gate in gates]
+
+    low = np.zeros_like(phase)
+    high = np.full_like(phase, min(level, float(np.min(gates))))
+    if np.any(sum(look("id", low)) < pair_current):
+        raise InputError(f"{device.name}: the switch pair cannot carry {pair_current * 1e3:.3f} mA with its "
+                         f"drains at {level:.3f} V ({table.process}, {table.temp} C)")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        above = sum(look("id", middle)) > pair_current
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    source = 0.5 * (low + high)
+
+    gm, gmb, gds = look("gm", source), look("gmb", source), look("gds", source)
+    driven = [gm[k] + gmb[k] for k in (0, 1)]
+    share = (gds[0] - gds[1]) / (driven[0] + driven[1] + gds[0] + gds[1] + shunt_g)
+    output = gds[0] * (1 - share) - driven[0] * share + gds[1] * (1 + share) + driven[1] * share
+    drains = sum(look("cdd", source)) + sum(look("cjd", source))
+    return {"conductance": float(np.mean(output)), "drain_c": float(np.mean(drains)),
+            "source_low": float(source.min()), "source_high": float(source.max())}
+
+
 def pair_iip3(table, device, current, vds, vsb):
     """Input IP3 (differential peak volts at the gates) of a pair fed by an ideal tail.
 
@@ -441,17 +479,19 @@ class CoreModel:
         ideal = 2 / math.pi * mg["gm"] * rl
 
         # switch-source node: MG drain, two switch sources and the limit device's drain against
-        # the switches' input conductance
+        # the switches' input conductance; the schematic has none of the layout's wiring
         wiring = d.field("wiring.switch_source_ff") * 1e-15
-        node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"]) + wiring
+        node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"])
         node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
         shunt_g = mg["gds"]
         if cell == CORE:
             limit = self.limit_operating(corner, supply, run)
             node_c += limit["cdd"] + limit["cjd"]
             shunt_g += limit["gds"]
-        node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
-        v["node_pf"] = node_c * 1e12
+            wiring += d.field("wiring.injector_drain_ff") * 1e-15
+        node = abs(node_g / (node_g + shunt_g + 1j * rf * (node_c + wiring)))
+        schematic_node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
+        v["node_pf"] = (node_c + wiring) * 1e12
 
         # LO amplitude at the switch gates, and how sharply the pairs commutate
         levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"])
@@ -462,28 +502,45 @@ class CoreModel:
         if cell == CORE:
             v["lo_injector_v"] = 2 * levels["injector"]
 
-        # IF pole on the loads
-        if_c = self.signal("if_load_pf") * 1e-12 + 2 * (ms["cdd"] + ms["cjd"])
-        pole = abs(1 / (1 + 1j * intermediate * rl * if_c))
+        # the quad's output conductance over an LO period shunts the loads, then the IF pole
+        quad = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level, shunt_g)
+        output_ohm = 1 / (1 / rl + quad["conductance"])
+        if_c = self.signal("if_load_pf") * 1e-12 + quad["drain_c"]
+        output = output_ohm / rl * abs(1 / (1 + 1j * intermediate * output_ohm * if_c))
+        v["quad_conductance_ms"] = quad["conductance"] * 1e3
+        v["switch_source_low"], v["switch_source_high"] = quad["source_low"], quad["source_high"]
 
         # RF coupling into the MG gates
         c_rf = mim_capacitance(self.crf.w, self.crf.l, corner.cap)
         rb = resistance("rhigh", self.rb.w, self.rb.l, corner.res, corner.temp)
-        gate_rf = 1 / (1j * rf * mg["cgg"] + 1 / rb)
-        coupling = abs(gate_rf / (gate_rf + 1 / (1j * rf * c_rf)))
 
-        gain = ideal * node * switching * pole * coupling
+        def rf_gate(extra):
+            gate = 1 / (1j * rf * (mg["cgg"] + extra) + 1 / rb)
+            return gate, abs(gate / (gate + 1 / (1j * rf * c_rf)))
+
+        gate_rf, coupling = rf_gate(d.field("wiring.rf_gate_ff") * 1e-15)
+        schematic_gate, schematic_coupling = rf_gate(0.0)
+
+        gain = ideal * node * switching * output * coupling
         v["gain_db"] = 20 * math.log10(gain)
+        v["schematic_gain_db"] = 20 * math.log10(ideal * schematic_node * switching * output * schematic_coupling)
+        v["gain_schematic_node_db"] = 20 * math.log10(schematic_node)
+        v["gain_schematic_coupling_db"] = 20 * math.log10(schematic_coupling)
         for name, factor in (("ideal", ideal), ("node", node), ("switching", switching),
-                             ("pole", pole), ("coupling", coupling)):
+                             ("output", output), ("coupling", coupling)):
             v[f"gain_{name}_db"] = 20 * math.log10(factor)
 
         # termination and input match
         rt = 2 * resistance("rppd", self.rt.w, self.rt.l, corner.res, corner.temp)
         source_ohm = self.signal("source_ohm")
-        branch = 2 * (1 / (1j * rf * c_rf) + gate_rf)
-        port = 1 / (1 / rt + 1 / branch)
-        v["s11_db"] = 20 * math.log10(abs((port - source_ohm) / (port + source_ohm)))
+
+        def match(gate):
+            branch = 2 * (1 / (1j * rf * c_rf) + gate)
+            port = 1 / (1 / rt + 1 / branch)
+            return branch, port, 20 * math.log10(abs((port - source_ohm) / (port + source_ohm)))
+
+        branch, port, v["s11_db"] = match(gate_rf)
+        v["schematic_s11_db"] = match(schematic_gate)[2]
         pin_share = abs(port / (port + source_ohm))
 
         # transconductor intercept, referred to the available power of the source
@@ -573,15 +630,23 @@ def report(model, predictions, design_path):
                 misses.append(f"{cell}: {name} at {p.corner}: {p.values[key]:.2f} {unit}")
             lines.append(f"| {cell} | {p.corner} | {name} | {p.values[key]:.2f} {unit} | {limit_text(row)} | "
                          f"{'' if margin is None else f'{margin:.2f}'}{mark} |")
+    wiring = model.design.field("wiring.switch_source_ff")
     lines += ["", "## Gain and its losses at 1.2 V", "",
+              f"The gain carries the layout's wiring ({wiring:g} fF on each switch-source node, "
+              f"{model.design.field('wiring.injector_drain_ff'):g} fF more in rxmix_core, "
+              f"{model.design.field('wiring.rf_gate_ff'):g} fF on each RF gate); the schematic gain "
+              "leaves it out and is the figure compared with the conv bench on the schematic netlists. The "
+              "output loss is the quad's IF output conductance, averaged over an LO period, in parallel with the "
+              "loads, and the IF pole of the loads against the IF load and the switches' drains.", "",
               "| Cell | Corner | Ideal (dB) | Switch-source node (dB) | Node (pF) | LO at switch gates (V pk diff) | "
-              "Switching (dB) | IF pole (dB) | RF coupling (dB) | Gain (dB) | gm/ID of MG |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Switching (dB) | Output (dB) | RF coupling (dB) | Gain (dB) | Schematic gain (dB) | gm/ID of MG |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in nominal:
         v = p.values
         lines.append(f"| {v['cell']} | {p.corner} | {v['gain_ideal_db']:.2f} | {v['gain_node_db']:.2f} | "
                      f"{v['node_pf']:.3f} | {v['lo_gate_v']:.3f} | {v['gain_switching_db']:.2f} | "
-                     f"{v['gain_pole_db']:.2f} | {v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | {v['gmid_mg']:.1f} |")
+                     f"{v['gain_output_db']:.2f} | {v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | "
+                     f"{v['schematic_gain_db']:.2f} | {v['gmid_mg']:.1f} |")
     margin = model.design.field("headroom.saturation_margin")
     lines += ["", "## Headroom", "",
               f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V. The switch "

@@ -34,6 +34,7 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 | `make compare` | the conv bench of both cores on their schematics at five corners beside the prediction, added to the report |
 | `make layout` | GDS in `build/gds` |
 | `make checks` | the guard-ring check in `build/checks` |
+| `make extract` | netlists of the layouts with parallel devices merged, for the testbenches, in `build/merged` |
 | `make signoff` | `build/signoff/rxmix/report.json` and the verdict |
 
 The specification's limits are in `signoff/rxmix.limits.toml`, a locked copy that is never edited
