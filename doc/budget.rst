@@ -160,14 +160,15 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - Wall time (s)
    * - install
      - ``python3 -m pip install -q -e ".[test]"``
-     - 6
+     - 5
    * - test
-     - ``make test`` (tables, sizing with the injector transients, netlists, then pytest)
-     - 58
+     - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
+       the layouts and extractions that the tests draw themselves)
+     - 65
    * - signoff
      - ``make signoff`` (sizing, comparison of both cores at five corners, netlists, layouts,
-       ring checks, ``signoff run`` with the open_injector_lvs fault)
-     - 41
+       ring checks, merged extraction, ``signoff run`` with the open_injector_lvs fault)
+     - 46
 
 The injector transients of ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a
 sizing. ``make compare`` runs ten conv benches on the schematics, 5 to 9 CPU-seconds each.
