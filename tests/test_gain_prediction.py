@@ -62,3 +62,9 @@ def test_predictions_of_another_cell_only_fail():
     spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
     with pytest.raises(InputError, match="no predictions for rxmix_core"):
         nominal([{"cell": "rxmix_core_plain", "corner": "tt", "supply": 1.2, "gain_db": 6.0}], spec, "rxmix_core")
+
+
+def test_extracted_comparison_without_merged_netlists_fails(tmp_path):
+    with pytest.raises(InputError, match="run make extract first"):
+        compare(ROOT / "design/rxmix.toml", tmp_path, ["rxmix_core"], ROOT / "build/sizes", tmp_path / "runs",
+                extracted=True)
