@@ -257,18 +257,7 @@ proc draw_injectors {band} {
         plate_link $cx_cap $y_cap [size CINJ w] [size CINJ l] west $x_feed $y_feed
         feed $x_feed $y_feed
     }
-    set rb_cell [devcell rhigh [list w [size RB w] l [size RB l] bar 0 guard 0]]
-    set rb_term [expr {[size RB l] / 2.0 + 0.24}]
-    foreach name {RBI1 RBI2} y_feed [list $y_fgip $y_fgin] x_feed [list $x_gip $x_gin] {
-        place $name $rb_cell $x_rbi $y_feed 90
-        set xg [- $x_rbi $rb_term]
-        r m3 [- $x_feed 0.3] [- $y_feed 0.2] [+ $xg 0.15] [+ $y_feed 0.2]
-        r via2 [- $xg 0.1] [- $y_feed 0.1] [+ $xg 0.1] [+ $y_feed 0.1]
-        r m2 [- $xg 0.45] [- $y_feed 0.185] [+ $xg 0.185] [+ $y_feed 0.185]
-        set xv [+ $x_rbi $rb_term]
-        r m2 [- $xv 0.185] [- $y_feed 0.185] [+ $x_vcm 0.3] [+ $y_feed 0.185]
-        stack 2 4 [- $x_vcm 0.25] [- $y_feed 0.1] [+ $x_vcm 0.25] [+ $y_feed 0.1]
-    }
+    gate_bias {RBI1 RBI2} $x_rbi [list [list $x_gip $y_fgip] [list $x_gin $y_fgin]] $x_vcm
     r m4 [- $x_vcm [/ $trunk_w 2]] 0 [+ $x_vcm [/ $trunk_w 2]] [+ $y_fgip 0.3]
 
     # south pins

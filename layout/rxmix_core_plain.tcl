@@ -73,6 +73,24 @@ proc feed {x y} {
     r via6 [- $x 1.0] [- $y 1.0] [+ $x 1.0] [+ $y 1.0]
 }
 
+# gate bias resistors turned upright at x, each fed from its gate feed to the west and tied to
+# the trunk at x_trunk on the east
+proc gate_bias {names x feeds x_trunk} {
+    set cell [devcell rhigh [list w [size RB w] l [size RB l] bar 0 guard 0]]
+    set term [expr {[size RB l] / 2.0 + 0.24}]
+    foreach name $names feed $feeds {
+        lassign $feed x_feed y_feed
+        place $name $cell $x $y_feed 90
+        set xg [- $x $term]
+        r m3 [- $x_feed 0.3] [- $y_feed 0.2] [+ $xg 0.15] [+ $y_feed 0.2]
+        r via2 [- $xg 0.1] [- $y_feed 0.1] [+ $xg 0.1] [+ $y_feed 0.1]
+        r m2 [- $xg 0.45] [- $y_feed 0.185] [+ $xg 0.185] [+ $y_feed 0.185]
+        set xv [+ $x $term]
+        r m2 [- $xv 0.185] [- $y_feed 0.185] [+ $x_trunk 0.3] [+ $y_feed 0.185]
+        stack 2 4 [- $x_trunk 0.25] [- $y_feed 0.1] [+ $x_trunk 0.25] [+ $y_feed 0.1]
+    }
+}
+
 # capacitor top plate to a feed
 proc plate_link {cx cy w l side x y} {
     set px0 [expr {$cx - $w / 2.0 + 0.2}]
@@ -831,16 +849,7 @@ proc main {} {
         plate_link $cx_clo $y_cap [size CLO w] [size CLO l] west $x_feed $y_feed
         feed $x_feed $y_feed
     }
-    foreach name {XRBL1 XRBL2} y_feed [list $y_feedp $y_feedn] x_feed [list $x_glp $x_gln] {
-        place $name $rb_cell $x_rblo $y_feed 90
-        set xg [- $x_rblo $rb_term]
-        r m3 [- $x_feed 0.3] [- $y_feed 0.2] [+ $xg 0.15] [+ $y_feed 0.2]
-        r via2 [- $xg 0.1] [- $y_feed 0.1] [+ $xg 0.1] [+ $y_feed 0.1]
-        r m2 [- $xg 0.45] [- $y_feed 0.185] [+ $xg 0.185] [+ $y_feed 0.185]
-        set xv [+ $x_rblo $rb_term]
-        r m2 [- $xv 0.185] [- $y_feed 0.185] [+ $x_vcmlo 0.3] [+ $y_feed 0.185]
-        stack 2 4 [- $x_vcmlo 0.25] [- $y_feed 0.1] [+ $x_vcmlo 0.25] [+ $y_feed 0.1]
-    }
+    gate_bias {XRBL1 XRBL2} $x_rblo [list [list $x_glp $y_feedp] [list $x_gln $y_feedn]] $x_vcmlo
     r m4 [- $x_vcmlo [/ $trunk_w 2]] [+ $edge 0.1] [+ $x_vcmlo [/ $trunk_w 2]] [+ $y_feedp 0.3]
     # LO pins
     set x_e [expr {$cx_clo + $clo_w / 2.0}]
