@@ -163,9 +163,11 @@ Cases of the second review
    * - S4
      - The planned termination and transconductor cannot reach the 10.6 dB noise figure.
      - medium (stretch row)
-     - The sizing now carries a white-noise floor of the SSB noise figure: 13.8 dB at tt. A
-       2 x 35 ohm termination gives 12.6 dB but leaves s11 1.5 dB inside its limit, and MG at
-       gm/ID 18 gives 13.2 dB with the switch-source node at 0.90 pF, so neither was taken.
+     - The sizing carries a white-noise floor of the SSB noise figure: 14.3 dB at tt for
+       rxmix_core (13.8 dB before the prediction carried the layout's wiring and the quad's
+       output conductance). With that earlier prediction a 2 x 35 ohm termination gave 12.6 dB
+       but left s11 1.5 dB inside its limit, and MG at gm/ID 18 gave 13.2 dB with the
+       switch-source node at 0.90 pF, so neither was taken.
      - The sizing report; ``tests/test_predictions.py`` checks the noise arithmetic against hand
        cases. Open in ``signoff/pending`` (ascsize:study:noise).
    * - S5

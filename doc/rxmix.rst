@@ -324,11 +324,13 @@ the pins, the MG pair's drain noise from the tables referred to the pins through
 the switches' drain noise for the share of the LO period in which both switches of a pair
 conduct, and the loads referred through the predicted gain. Both sidebands of the source, the
 termination and the pair reach the IF, while the switch and load noise arise at the IF. Flicker
-noise is left out, so the floor can only read low. At tt it is 13.8 dB, over the 10.6 dB stretch
-limit. Raising the termination to 2 x 35 ohm lowers the floor to 12.6 dB but leaves s11 only
-1.5 dB inside its limit at the worst corner before any pad or wiring capacitance, and MG at
-gm/ID 18 gives 13.2 dB with a switch-source node of 0.90 pF, so the termination stays at
-2 x 25 ohm and MG at gm/ID 14.
+noise is left out, so the floor can only read low. At tt it is 14.3 dB for rxmix_core and 14.2 dB
+for rxmix_core_plain, over the 10.6 dB stretch limit, with the gain that carries the layout's
+wiring and the quad's output conductance. Before the prediction carried those two (13.8 dB at tt),
+raising the termination to 2 x 35 ohm lowered the floor to 12.6 dB but left s11 only 1.5 dB
+inside its limit at the worst corner before any pad or wiring capacitance, and MG at gm/ID 18 gave
+13.2 dB with a switch-source node of 0.90 pF, so the termination stays at 2 x 25 ohm and MG at
+gm/ID 14. Those two options were not run again with the present prediction.
 
 Rules for the parts not built yet
 ---------------------------------
