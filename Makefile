@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 export PDK_ROOT PDK
 
-CELLS := rxmix_core_plain rxmix_core
+CELLS := rxmix_core_plain rxmix_core rxmix_bias
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -33,6 +33,21 @@ netlist: export
 	    -o build/netlist xschem/$$cell.sch > build/netlist/$$cell.out 2>&1 || exit 1; \
 	  if grep -nE '=\?|tcleval|\?$$' build/netlist/$$cell.spice; then \
 	    echo "netlist of $$cell has unevaluated sizes"; exit 1; fi; \
+	done
+
+# testbench decks for sign-off, named by bench (xschem/tb_conv.sch gives build/bench/conv.spice)
+BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
+
+.PHONY: benches
+benches: export
+	mkdir -p build/bench
+	for bench in $(BENCHES); do \
+	  rm -f build/bench/$$bench.spice; \
+	  $(XSCHEM) --tcl "set undo_type memory; source build/sizes/rxmix.tcl" -N $$bench.spice \
+	    -o build/bench xschem/tb_$$bench.sch > build/bench/$$bench.out 2>&1 || exit 1; \
+	  test -s build/bench/$$bench.spice || { echo "xschem wrote no deck for $$bench"; exit 1; }; \
+	  if grep -nE '=\?|tcleval|\?$$|IS MISSING' build/bench/$$bench.spice; then \
+	    echo "deck of $$bench has unevaluated values or a missing symbol"; exit 1; fi; \
 	done
 
 layout: export

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import InputError
 from .kit import prepare_run_folder, spice_env
-from .spectrum import amplitude, db
+from .spectrum import GRID_POINTS, amplitude, db, resample
 
 SIGNAL_PORTS = ("VDDM", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN")
 BIAS_PORTS = {
@@ -110,21 +110,33 @@ def read_columns(path, names):
     return columns
 
 
-def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, probes=()):
-    """Gain and supply current over the window, and the mean and largest value of each probe."""
-    data = read_columns(path, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "i(vdd)", *probes])
+def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, probes=(),
+                 supplies=("i(vdd)",), points=GRID_POINTS, max_step_ps=None):
+    """Gain, supply current and IF common mode over the window, and the mean and largest value
+    of each probe. The supply current is the sum over supplies, drawn current positive."""
+    data = read_columns(path, ["v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", *supplies, *probes])
     time = data["time"]
     stop = stop_ns * 1e-9
     if abs(time[-1] - stop) > 1e-12:
         raise InputError(f"{path}: the transient ends at {time[-1]:.4g} s, not {stop:.4g} s")
     start = stop - window_ns * 1e-9
-    if_hz = abs(rf_ghz - lo_ghz) * 1e9
-    output = amplitude(time, data["v(ifp)"] - data["v(ifn)"], if_hz, start, stop)
-    pins = amplitude(time, data["v(rfp)"] - data["v(rfn)"], rf_ghz * 1e9, start, stop)
     window = (time >= start) & (time <= stop)
-    grid = np.linspace(start, stop, 8192, endpoint=False)
-    current = -float(np.mean(np.interp(grid, time[window], data["i(vdd)"][window])))
-    result = {"gain_db": db(output / pins), "if_v": output, "rf_v": pins, "idd_ma": current * 1e3}
+    if max_step_ps is not None:
+        steps = np.diff(time[window])
+        step = float(steps.max()) if steps.size else math.inf
+        if step > max_step_ps * 1e-12 * 1.01:
+            raise InputError(f"{path}: time steps of up to {step * 1e12:.4g} ps in the window, "
+                             f"more than the {max_step_ps:g} ps that the bench asks for")
+    if_hz = abs(rf_ghz - lo_ghz) * 1e9
+    try:
+        output = amplitude(time, data["v(ifp)"] - data["v(ifn)"], if_hz, start, stop, points)
+        pins = amplitude(time, data["v(rfp)"] - data["v(rfn)"], rf_ghz * 1e9, start, stop, points)
+        grid, drawn = resample(time, -sum(data[name] for name in supplies), start, stop, points)
+        _, common = resample(time, (data["v(ifp)"] + data["v(ifn)"]) / 2, start, stop, points)
+    except InputError as err:
+        raise InputError(f"{path}: {err}") from err
+    result = {"gain_db": db(output / pins), "if_v": output, "rf_v": pins,
+              "idd_ma": float(np.mean(drawn)) * 1e3, "if_common_v": float(np.mean(common))}
     for probe in probes:
         values = data[probe][window]
         result[probe] = {"mean": float(np.mean(np.interp(grid, time[window], values))),

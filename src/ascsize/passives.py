@@ -11,6 +11,7 @@ TNOM = 27.0
 RESISTORS = {
     "rppd": {"sheet": "rsh_rppd", "model": "res_rppd", "dw": 2 * 0.006, "rz": 35.0},
     "rhigh": {"sheet": "rsh_rhigh", "model": "rmod_rhigh", "dw": 2 * -0.04, "rz": 80.0},
+    "rsil": {"sheet": "rsh_rsil", "model": "rmod_rsil", "dw": 2 * 0.01, "rz": 4.5},
 }
 
 
@@ -29,13 +30,20 @@ def section(text, name, path):
     return match.group(1)
 
 
+def number(text, name, path):
+    try:
+        return float(text)
+    except ValueError:
+        raise InputError(f"{path}: {name} = {text} is not a number") from None
+
+
 def parameter(text, name, path):
     match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE*]+)", text)
     if not match:
         raise InputError(f"{path}: no value for {name}")
     value = 1.0
     for factor in match.group(1).split("*"):
-        value *= float(factor)
+        value *= number(factor, name, path)
     return value
 
 
@@ -57,7 +65,7 @@ def temperature_coefficients(model):
     values = {}
     for key in ("tc1", "tc2", "tc1rc", "tc2rc"):
         found = re.search(rf"^\+\s*{key}\s*=\s*([-+0-9.eE]+)", body, re.MULTILINE)
-        values[key] = float(found.group(1)) if found else 0.0
+        values[key] = number(found.group(1), key, "resistors_mod.lib") if found else 0.0
     return values
 
 
@@ -69,6 +77,8 @@ def resistance(model, w, l, corner="typ", temp=TNOM):
     tc = temperature_coefficients(model)
     delta = temp - TNOM
     body = square(model, corner, temp) * l / (w + data["dw"])
+
+    # the ends follow the model's tc1rc and tc2rc, which need not equal tc1 and tc2
     ends = 2 * data["rz"] / w * (1 + tc["tc1rc"] * delta + tc["tc2rc"] * delta**2)
     return body + ends
 

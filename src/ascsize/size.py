@@ -9,8 +9,9 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from . import InputError
+from .bias import BiasModel
 from .design import Design, KIT_WIDTH_UM
-from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, diode_vsg, internal_nodes,
+from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, internal_nodes,
                        lo_amplitudes, simulate_all, size_stack)
 from .lookup import load_table
 from .passives import length_for, mim_capacitance, resistance, square
@@ -53,16 +54,6 @@ def fingers(width, finger):
     count = max(4, 4 * round(width / (4 * finger)))
     steps = round(finger / GRID_UM)
     return {"w": round(count * steps * GRID_UM, 2), "wf": round(finger, 2), "ng": count}
-
-
-def bias_factor(corner, reference):
-    """Tail current at a corner over the sizing corner's, for a constant-gm reference on rppd.
-
-    The reference current goes as absolute temperature over the rppd value, so both the
-    corner's sheet resistance and the model's temperature coefficients enter.
-    """
-    return ((corner.temp + KELVIN) / (reference.temp + KELVIN)
-            * square("rppd", reference.res, reference.temp) / square("rppd", corner.res, corner.temp))
 
 
 @dataclass
@@ -223,7 +214,9 @@ class CoreModel:
         self.tables = {}
         self.sizes = {}
         self.injector_runs = {}
+        self.bias_points = {}
         self.notes = []
+        self.bias = BiasModel(design, spec, self.table, self)
 
     def table(self, corner, device=NMOS):
         key = (device, corner.process, corner.temp)
@@ -236,6 +229,24 @@ class CoreModel:
 
     def supplies(self, corner):
         return sorted(set(self.design.field("headroom.supply", kind=list) + [corner.vdd]))
+
+    def bias_point(self, corner, supply):
+        """The bias cell's prediction at a corner and supply, with the core's tail that it sets."""
+        key = (corner.name, supply)
+        if key not in self.bias_points:
+            values = self.bias.predict(corner, supply)
+            current, node = self.bias.core_tail(corner, supply, values, self.mt, self.mg)
+            values.update(core_tail_ma=current * 1e3, core_tail_node=node)
+            self.bias_points[key] = values
+        return self.bias_points[key]
+
+    def tail_current(self, corner, supply):
+        return self.bias_point(corner, supply)["core_tail_ma"] * 1e-3
+
+    def levels(self, corner, supply):
+        """The core's tail node and switch-source level, as the bias cell sets them."""
+        point = self.bias_point(corner, supply)
+        return point["core_tail_node"], point["switch_level"]
 
     # sizing
 
@@ -254,8 +265,12 @@ class CoreModel:
         self.mt = transistor("MT", d.device("MT"), current, tail, 0.0)
         self.mg = transistor("MG", d.device("MG"), current / 2, source - tail, tail)
 
-        # switches at the crossing see the IF level, which depends on the load drop
+        # the bias cell's replicas follow MT, MG and MS; the switches' finger width and L stay put
         drop = d.field("headroom.load_drop_max")
+        self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
+        self.bias_sizes = self.bias.size(self.mt, self.mg, self.ms, current)
+
+        # switches at the crossing see the IF level, which depends on the load drop
         for _ in range(3):
             self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
             drop = self.load_drop(current, drop)
@@ -304,6 +319,7 @@ class CoreModel:
             self.sizes[name] = {"kind": PMOS, "l": stack.l, **even_fingers(width, stack.finger_w)}
         for device, kind in ((self.rl_core, "rppd"), (self.cinj, "cap_cmim")):
             self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
+        self.sizes.update(self.bias_sizes)
         return self.sizes
 
     def square_mim(self, name, capacitance):
@@ -317,14 +333,16 @@ class CoreModel:
         margin = d.field("headroom.saturation_margin")
         allowed_drop = d.field("headroom.load_drop_max")
         self.drop_limits = []
+        low_margin = d.field("headroom.low_supply_margin", positive=False)
         for corner in self.spec.corners:
-            bias = bias_factor(corner, self.reference)
-            scale = bias * self.load_factor(corner)
             for supply in self.supplies(corner):
-                _, source = d.headroom(supply)
+                needed = margin if supply >= corner.vdd else low_margin
+                bias = self.tail_current(corner, supply) / current
+                scale = bias * self.load_factor(corner)
+                _, source = self.levels(corner, supply)
                 vds = max(supply - drop * scale - source, 0.05)
                 full = Operating(self.table(corner), self.ms, current / 2 * bias, vds, source)
-                allowed = (supply - source - full["vdsat"] - margin) / scale
+                allowed = (supply - source - full["vdsat"] - needed) / scale
                 self.drop_limits.append((corner.name, supply, allowed))
                 allowed_drop = min(allowed_drop, allowed)
         if allowed_drop <= 0:
@@ -352,12 +370,9 @@ class CoreModel:
                      internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3)
 
     def injector_bias(self, corner, supply):
-        """VCMINJ and VB from diode replicas at VDDM, as the bias cell will set them."""
-        table = self.table(corner, PMOS)
-        l = self.injector_choice("l")
-        vcminj = supply - diode_vsg(table, self.injector_choice("crossing_density") * 1e-6, l, supply)
-        vb = supply - diode_vsg(table, self.injector_choice("limit_density") * 1e-6, l, supply)
-        return vcminj, vb
+        """VCMINJ and VB as the bias cell's PMOS replicas set them."""
+        point = self.bias_point(corner, supply)
+        return point["vcminj"], point["vb"]
 
     def pmos_gates(self, corner, stack, supply, vcminj):
         """Gate capacitance of the two LO devices on one LO side, at the crossing."""
@@ -369,8 +384,8 @@ class CoreModel:
 
     def switch_gates(self, corner, supply):
         """Gate capacitance of the two switches on one LO side, at the crossing."""
-        _, source = self.design.headroom(supply)
-        current = self.design.field("tail.current_ma") * 1e-3 * bias_factor(corner, self.reference)
+        _, source = self.levels(corner, supply)
+        current = self.tail_current(corner, supply)
         return 2 * Operating(self.table(corner), self.ms, current / 4, supply - self.drop - source, source)["cgg"]
 
     def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None):
@@ -386,7 +401,7 @@ class CoreModel:
                              self.signal("lo_ghz"), branches)
 
     def drive(self, corner, supply, stack, cinj=None):
-        _, source = self.design.headroom(supply)
+        _, source = self.levels(corner, supply)
         vcminj, vb = self.injector_bias(corner, supply)
         amplitude = self.lo_levels(corner, supply, CORE, self.switch_gates(corner, supply), stack, cinj)["injector"]
         return Drive(supply=supply, tail=source, vcminj=vcminj, vb=vb, amplitude=amplitude,
@@ -432,8 +447,8 @@ class CoreModel:
     def predict(self, corner, supply, cell=PLAIN):
         d = self.design
         table = self.table(corner)
-        tail, source = d.headroom(supply)
-        current = d.field("tail.current_ma") * 1e-3 * bias_factor(corner, self.reference)
+        tail, source = self.levels(corner, supply)
+        current = self.tail_current(corner, supply)
         loads = self.rl_core if cell == CORE else self.rl_plain
         rl = resistance("rppd", loads.w, loads.l, corner.res, corner.temp) / self.load_parts
         p = Prediction(corner.name, supply)
@@ -464,9 +479,10 @@ class CoreModel:
         mg = Operating(table, self.mg, current / 2, source - tail, tail)
         ms = Operating(table, self.ms, (current / 2 - crossing) / 2, level - source, source)
         ms_full = Operating(table, self.ms, current / 2 - between, level - source, source)
-        v["vtail"] = mt.vgs
-        v["vcmrf"] = tail + mg.vgs
-        v["vcmlo"] = source + ms.vgs
+        point = self.bias_point(corner, supply)
+        v["vtail"], v["vcmrf"], v["vcmlo"] = point["vtail"], point["vcmrf"], point["vcmlo"]
+        v["tail_node"], v["switch_level"] = tail, source
+        v["bias"] = dict(point)
         v["margin_mt"] = tail - mt["vdsat"]
         v["margin_mg"] = source - tail - mg["vdsat"]
         v["margin_ms"] = level - source - ms_full["vdsat"]
@@ -560,7 +576,7 @@ class CoreModel:
     def limit_operating(self, corner, supply, run):
         """Drain capacitance and conductance of the limit device at the run's mean node voltage."""
         table = self.table(corner, PMOS)
-        _, source = self.design.headroom(supply)
+        _, source = self.levels(corner, supply)
         stack = self.stack
         point = dict(L=stack.l, VGS=min(max(run["n2"] - run["vb"], 0.0), 1.5),
                      VDS=min(max(run["n2"] - source, 0.0), 1.5), VSB=min(max(supply - run["n2"], 0.0), 0.8))
@@ -697,8 +713,8 @@ def injector_section(model):
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     misses = []
     for corner in model.spec.corners:
-        current = model.design.field("tail.current_ma") * 1e-3 * bias_factor(corner, model.reference)
         for supply in model.supplies(corner):
+            current = model.tail_current(corner, supply)
             run = model.injector_runs[corner.name, supply]
             verdict = "accepted" if run["accepted"] else "REFUSED"
             if not run["accepted"]:

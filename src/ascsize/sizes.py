@@ -5,7 +5,7 @@ from .spec import read_toml
 
 GRID_UM = 0.01
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PASSIVES = ("rppd", "rhigh", "cap_cmim")
+PASSIVES = ("rppd", "rhigh", "rsil", "cap_cmim")
 FIELDS = {kind: ("w", "wf", "ng", "l") for kind in MOS}
 FIELDS.update({kind: ("w", "l") for kind in PASSIVES})
 

@@ -1,0 +1,51 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import InputError
+from .bench import conv_figures
+from .spectrum import GRID_POINTS
+
+CONV_DATA = "conv.txt"
+SUPPLIES = ("i(vddm)", "i(vddb)")
+STOP_NS = 40.0
+WINDOW_NS = 10.0
+MAX_STEP_PS = 2.0
+
+
+def conv(folder, points=GRID_POINTS, window_ns=WINDOW_NS, stop_ns=STOP_NS):
+    figures = conv_figures(Path(folder) / CONV_DATA, window_ns=window_ns, stop_ns=stop_ns,
+                           supplies=SUPPLIES, points=points, max_step_ps=MAX_STEP_PS)
+    return {"gain_db": figures["gain_db"], "idd_ma": figures["idd_ma"],
+            "if_cm_v": figures["if_common_v"]}
+
+
+BENCHES = {"conv": conv}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ascsize.measure",
+                                     description="figures of a bench run, as 'name = number'")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--points", type=int, default=GRID_POINTS,
+                        help=f"spectrum grid over the window, at least {GRID_POINTS}")
+    args = parser.parse_args(argv)
+
+    # every figure is computed before the first is printed, so a failed run prints none
+    try:
+        if not args.folder:
+            raise InputError("no run folder: SIGNOFF_DIR is not set and --folder is not given")
+        figures = BENCHES[args.bench](args.folder, points=args.points)
+    except InputError as err:
+        print(f"ascsize.measure {args.bench}: {err}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

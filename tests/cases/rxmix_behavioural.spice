@@ -1,0 +1,26 @@
+* behavioural rxmix for the measurement tests
+.subckt rxmix VDDM VDDB VSS RFP RFN LOP LON IFP IFN
+.param gain_db=8 ip3_peak=0.2 spur_dbc=-35 lo_peak=0.632 drop=0.4
+.param gain={pow(10, gain_db/20)} cubic={-4/(3*ip3_peak*ip3_peak)} spur={pow(10, spur_dbc/20)}
+
+* rf termination, 60 ohm differential
+rtp RFP VSS 30
+rtn RFN VSS 30
+
+* normalised ports
+brf rf VSS v = v(RFP, RFN)
+blo lo VSS v = v(LOP, LON)/{lo_peak}
+
+* 3*x - 4*x^3 turns the LO into its third harmonic of the same amplitude. Powers are written
+* as products because ngspice may take x^3 of the magnitude.
+bmix mix VSS v = {gain}*((v(rf) + {cubic}*v(rf)*v(rf)*v(rf))*v(lo)
++ + {spur}*v(rf)*(3*v(lo) - 4*v(lo)*v(lo)*v(lo)))
+
+* outputs at their common mode, below VDDM by the load drop
+bifp IFP VSS v = v(VDDM, VSS) - {drop} + v(mix)
+bifn IFN VSS v = v(VDDM, VSS) - {drop} - v(mix)
+
+* supply currents at 1.2 V: 4 mA core, 0.5 mA bias
+rcore VDDM VSS 300
+rbias VDDB VSS 2400
+.ends
