@@ -6,10 +6,11 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT PDK
 
 CELLS := rxmix_core_plain rxmix_core rxmix_bias
+SCHEMATICS := $(CELLS) rxmix
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install lut size export netlist compare layout checks extract signoff test clean
+.PHONY: all install lut size export netlist compare loops layout checks extract signoff test clean
 
 all: signoff
 
@@ -28,7 +29,7 @@ export:
 # xschem exits 0 even when a tcleval fails, so look for its marks
 netlist: export
 	mkdir -p build/netlist
-	for cell in $(CELLS); do \
+	for cell in $(sort $(SCHEMATICS)); do \
 	  $(XSCHEM) --tcl "set undo_type memory; set top_is_subckt 1; source build/sizes/rxmix.tcl" \
 	    -o build/netlist xschem/$$cell.sch > build/netlist/$$cell.out 2>&1 || exit 1; \
 	  if grep -nE '=\?|tcleval|\?$$' build/netlist/$$cell.spice; then \
@@ -81,7 +82,10 @@ $(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlis
 compare: size netlist
 	$(ASCSIZE) compare design/rxmix.toml --jobs $(JOBS)
 
-signoff: size compare netlist layout checks extract
+loops: size netlist
+	$(ASCSIZE) loops design/rxmix.toml --jobs $(JOBS)
+
+signoff: size compare loops netlist layout checks extract
 	signoff run signoff/rxmix.toml
 
 test: size netlist

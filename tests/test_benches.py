@@ -1,16 +1,16 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
 from ascsize import InputError
-from ascsize.bench import run_deck
+from ascsize.bench import read_columns, run_deck
 from ascsize.kit import spice_env
 from ascsize.measure import conv
+from ascsize.spectrum import amplitude, db
 
 from conftest import ROOT
 
@@ -27,6 +27,7 @@ SUPPLY = 1.2
 CORE_OHM = 300.0
 BIAS_OHM = 2400.0
 COMMON_V = SUPPLY - 0.4
+SPUR_DBC = -35.0
 
 GAIN_TOLERANCE_DB = 0.2
 S11_TOLERANCE_DB = 0.2
@@ -59,7 +60,8 @@ def figures(text):
 
 
 def netlist(bench, folder):
-    """The bench's deck as xschem writes it, without sizes: the top's own copy is dropped anyway."""
+    """The bench's deck as xschem writes it. Sizes are not loaded, because the deck's own copy
+    of the top is dropped before the run."""
     schematic = ROOT / "xschem" / f"tb_{bench}.sch"
     if not schematic.is_file():
         pytest.fail(f"{schematic} is missing")
@@ -124,6 +126,13 @@ def test_conv_against_analytic(conv_run):
     current_ma = (SUPPLY / CORE_OHM + SUPPLY / BIAS_OHM) * 1e3
     assert measured["idd_ma"] == pytest.approx(current_ma, rel=CURRENT_TOLERANCE)
     assert measured["if_cm_v"] == pytest.approx(COMMON_V, abs=1e-3)
+
+
+def test_spur_at_three_lo_minus_rf(conv_run):
+    data = read_columns(conv_run / "conv.txt", ["v(ifp)", "v(ifn)"])
+    output = data["v(ifp)"] - data["v(ifn)"]
+    tones = [amplitude(data["time"], output, hz, 30e-9, 40e-9) for hz in (100e6, 3 * 5.1e9 - 5.2e9)]
+    assert db(tones[1] / tones[0]) == pytest.approx(SPUR_DBC, abs=GAIN_TOLERANCE_DB)
 
 
 def test_conv_post_script_prints_figures(conv_run):

@@ -146,7 +146,7 @@ def core(design, tt, predicted, tmp_path_factory):
 
 
 def test_headroom_against_operating_point(design, predicted, core, sizes, table):
-    tail, source = design.headroom(predicted["supply"])
+    tail, source = predicted["tail_node"], predicted["switch_level"]
     assert core["v(xdut.t)"] == pytest.approx(tail, abs=VOLTS)
     assert core["v(xdut.xp)"] == pytest.approx(source, abs=VOLTS)
     assert core["vds_mt"] - core["vdss_mt"] == pytest.approx(predicted["margin_mt"], abs=VOLTS)
@@ -207,7 +207,7 @@ def test_pair_iip3_against_pair_alone(design, predicted, sizes, table, tmp_path,
     mg = device(sizes, "MG1")
     mg.ng += extra_fingers
     mg.w = round(mg.ng * mg.wf, 2)
-    tail, source = design.headroom(predicted["supply"])
+    tail, source = predicted["tail_node"], predicted["switch_level"]
     current = predicted["current_ma"] * 1e-3
     common_mode = tail + Operating(table, mg, current / 2, source - tail, tail).vgs
     simulated, tail_node = simulated_pair_iip3(mg, common_mode, source, current, tmp_path)

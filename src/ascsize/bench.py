@@ -88,7 +88,7 @@ def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_
     return "\n".join(lines) + "\n"
 
 
-def read_columns(path, names):
+def read_columns(path, names, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: the simulation wrote no data")
@@ -103,7 +103,7 @@ def read_columns(path, names):
     if rows.ndim != 2 or rows.shape[1] != len(header) or rows.shape[0] < 100:
         raise InputError(f"{path}: expected {len(header)} columns and at least 100 rows")
     columns = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         if name not in header:
             raise InputError(f"{path}: no column {name} (found {' '.join(header)})")
         columns[name] = rows[:, header.index(name)]

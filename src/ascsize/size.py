@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from . import InputError
-from .bias import BiasModel
+from .bias import RSIL_SEGMENTS, BiasModel
 from .design import Design, KIT_WIDTH_UM
 from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, internal_nodes,
                        lo_amplitudes, simulate_all, size_stack)
@@ -483,6 +483,7 @@ class CoreModel:
         v["vtail"], v["vcmrf"], v["vcmlo"] = point["vtail"], point["vcmrf"], point["vcmlo"]
         v["tail_node"], v["switch_level"] = tail, source
         v["bias"] = dict(point)
+        v["supply_ma"] = current * 1e3 + point["bias_ma"]
         v["margin_mt"] = tail - mt["vdsat"]
         v["margin_mg"] = source - tail - mg["vdsat"]
         v["margin_ms"] = level - source - ms_full["vdsat"]
@@ -587,8 +588,7 @@ class CoreModel:
         for cell in CELLS:
             for corner in self.spec.corners:
                 result.append(self.predict(corner, corner.vdd, cell))
-            for name in ("ss_cold", "ff_hot"):
-                corner = self.spec.corner(name)
+            for corner in self.spec.corners:
                 for supply in self.supplies(corner):
                     if supply != corner.vdd:
                         result.append(self.predict(corner, supply, cell))
@@ -627,9 +627,9 @@ def report(model, predictions, design_path):
     misses = []
     nominal = [p for p in predictions if p.supply == spec.corner(p.corner).vdd]
     rows = [("gain", "gain_db", "dB"), ("iip3", "iip3_dbm", "dBm"), ("s11", "s11_db", "dB"),
-            ("nf_ssb", "nf_white_db", "dB"), ("current", "current_ma", "mA")]
+            ("nf_ssb", "nf_white_db", "dB"), ("current", "supply_ma", "mA")]
     lines += ["", "## Rows at 1.2 V", "",
-              "Current is the core's alone; the bias cell is not sized yet. The noise figure is the "
+              "Current is the supply current of the core and the bias cell together. The noise figure is the "
               "white-noise floor (source, termination, transconductor, switches at the crossing and "
               "loads) without flicker noise and without the injectors' own noise, so it can only read low.", "",
               "| Cell | Corner | Row | Predicted | Limit | Margin |", "|---|---|---|---|---|---|"]
@@ -683,12 +683,77 @@ def report(model, predictions, design_path):
         lines.append(f"| {v['cell']} | {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
                      f"{v['if_level']:.3f} | {v['vtail']:.3f} | {v['vcmrf']:.3f} | {v['vcmlo']:.3f} | "
                      + " | ".join(flags) + " |")
+    text, bias_misses = bias_section(model, predictions)
+    lines += text
+    misses += bias_misses
     text, injector_misses = injector_section(model)
     lines += text
     misses += injector_misses
     lines += ["", "## Predicted misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     return "\n".join(lines) + "\n", misses
+
+
+def bias_section(model, predictions):
+    bias = model.bias
+    ref = model.reference
+    lines = ["", "## Bias cell", "",
+             f"The reference is a beta multiplier of MRN1 ({bias.mrn1.ng} fingers) and MRN2 "
+             f"({bias.mrn2.ng} fingers), L = {bias.mrn1.l:g} um, at a unit current I0 of "
+             f"{bias.unit * 1e6:.2f} uA at {ref.name}. Its resistor of {bias.reference_total:.0f} ohm is "
+             f"{bias.share:.0%} rsil ({RSIL_SEGMENTS} segments of {bias.rsil.w:g} x {bias.rsil.l:g} um) and the "
+             f"rest rppd ({bias.rppd.w:g} x {bias.rppd.l:g} um), the share with the flattest load drop over "
+             f"the corners (largest over smallest {bias.drop_spread:.3f}). The core's tail is "
+             f"{bias.tail_ratio:g} times the MT replica. The string sets the tail level and the switch-source "
+             "level at every supply alike; the core's own tail node follows from VCMRF and the pair's "
+             "VGS. Currents are in uA unless marked, margins are VDS - VDSAT in volts, and the feed drop "
+             "is the voltage across the VCMLO feed device MF.", "",
+             "| Corner | Supply (V) | I0 | Reference (ohm) | Replica | String | MT replica | Core tail (mA) | "
+             "Bias cell (mA) | Supply (mA) | Tail level (V) | Core tail node (V) | Switch level (V) | VTAIL (V) | "
+             "VCMRF (V) | VCMLO (V) | Feed drop (V) | VB (V) | VCMINJ (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    seen = set()
+    for p in predictions:
+        key = (p.corner, p.supply)
+        if key in seen:
+            continue
+        seen.add(key)
+        b = p.values["bias"]
+        supply_ma = b["core_tail_ma"] + b["bias_ma"]
+        lines.append(f"| {p.corner} | {p.supply:g} | {b['unit_ua']:.2f} | {b['reference_ohm']:.0f} | "
+                     f"{b['replica_ua']:.1f} | {b['string_ua']:.1f} | {b['mtr_ua']:.1f} | {b['core_tail_ma']:.3f} | "
+                     f"{b['bias_ma']:.3f} | {supply_ma:.3f} | {b['tail_level']:.3f} | {b['core_tail_node']:.3f} | "
+                     f"{b['switch_level']:.3f} | {b['vtail']:.3f} | {b['vcmrf']:.3f} | {b['vcmlo']:.3f} | "
+                     f"{b['feed_drop']:.3f} | {b['vb']:.3f} | {b['vcminj']:.3f} |")
+    names = ("mpa", "mpb", "mpc", "mgr", "msr", "mtr", "msb", "msi")
+    lines += ["", "Saturation margins of the bias cell's devices:", "",
+              "| Corner | Supply (V) | " + " | ".join(name.upper() for name in names) + " |",
+              "|---|---|" + "---|" * len(names)]
+    seen = set()
+    for p in predictions:
+        key = (p.corner, p.supply)
+        if key in seen:
+            continue
+        seen.add(key)
+        b = p.values["bias"]
+        cells = []
+        for name in names:
+            value = b[f"margin_{name}"]
+            flag = f"{value:.3f}"
+            if value < 0:
+                flag += " MISS"
+                misses.append(f"rxmix_bias: {name.upper()} out of saturation at {p.corner}, {p.supply:g} V")
+            cells.append(flag)
+        lines.append(f"| {p.corner} | {p.supply:g} | " + " | ".join(cells) + " |")
+    ff_hot = [p for p in predictions if p.corner == "ff_hot" and p.supply == model.spec.corner("ff_hot").vdd]
+    if ff_hot:
+        total = ff_hot[0].values["bias"]["core_tail_ma"] + ff_hot[0].values["bias"]["bias_ma"]
+        budget = model.design.field("bias.supply_budget_ma")
+        lines += ["", f"Supply current at ff_hot, 1.2 V: {total:.3f} mA against the plan's budget of {budget:g} mA."]
+        if total > budget:
+            misses.append(f"rxmix: supply current {total:.3f} mA at ff_hot over {budget:g} mA")
+    return lines, misses
 
 
 def injector_section(model):

@@ -11,8 +11,8 @@ rtn RFN VSS 30
 brf rf VSS v = v(RFP, RFN)
 blo lo VSS v = v(LOP, LON)/{lo_peak}
 
-* 3*x - 4*x^3 turns the LO into its third harmonic of the same amplitude. Powers are written
-* as products because ngspice may take x^3 of the magnitude.
+* 3*x - 4*x^3 turns the LO into its third harmonic of the same amplitude. Cubes are written
+* as products because ngspice raises the magnitude, which would make them even.
 bmix mix VSS v = {gain}*((v(rf) + {cubic}*v(rf)*v(rf)*v(rf))*v(lo)
 + + {spur}*v(rf)*(3*v(lo) - 4*v(lo)*v(lo)*v(lo)))
 
