@@ -5,7 +5,7 @@ PDK := ihp-sg13g2
 JOBS ?= $(shell nproc)
 export PDK_ROOT PDK
 
-CELLS := rxmix_core_plain rxmix_core rxmix_bias
+CELLS := rxmix_core_plain rxmix_core rxmix_bias rxmix
 SCHEMATICS := $(CELLS) rxmix
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -85,7 +85,7 @@ compare: size netlist
 loops: size netlist
 	$(ASCSIZE) loops design/rxmix.toml --jobs $(JOBS)
 
-signoff: size compare loops netlist layout checks extract
+signoff: size compare loops netlist benches layout checks extract
 	signoff run signoff/rxmix.toml
 
 test: size netlist

@@ -95,7 +95,14 @@ def lo_level():
 
 
 # dummies at the ends of the layout's rows: (name, key of the row's device, fingers, kind)
-DUMMIES = []
+DUMMIES = [
+    ("DRN1", "MRN2", 2, "nmos"), ("DRN2", "MRN2", 2, "nmos"),
+    ("DAN1", "MA3", 2, "nmos"), ("DAN2", "MA6", 2, "nmos"),
+    ("DPB1", "MPA", 2, "pmos"), ("DPB2", "MPA", 2, "pmos"),
+    ("DPA1", "MA1", 2, "pmos"), ("DPA2", "MB1", 2, "pmos"),
+]
+# dummy segments under and over the rsil string: (name, key, model)
+RESISTOR_DUMMIES = [("RRD1", "RR", "rsil"), ("RRD2", "RR", "rsil")]
 
 
 def dummies():
@@ -105,6 +112,8 @@ def dummies():
             devices.append(nmos(name, "VSS", "VSS", "VSS", key=key, fingers=fingers))
         else:
             devices.append(pmos(name, "VDDB", "VDDB", "VDDB", key=key, fingers=fingers))
+    for name, key, model in RESISTOR_DUMMIES:
+        devices.append(resistor(name, key, model, "VSS", "VSS"))
     return devices
 
 

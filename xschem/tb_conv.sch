@@ -55,7 +55,7 @@ C {devices/capa.sym} 900 60 0 0 {name=CIFN value=1p m=1}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l34 lab=IFN}
 C {devices/gnd.sym} 900 90 0 0 {name=l35 lab=GND}
 C {devices/code_shown.sym} 0 460 0 0 {name=MODELS only_toplevel=true
-value="* typical models and supply for runs by hand; sign-off replaces both
+value="* models and supply for runs by hand, replaced in sign-off
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

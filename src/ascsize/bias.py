@@ -106,13 +106,16 @@ class BiasModel:
 
         # replica finger counts and the unit current
         self.mtr = part("MTR", NMOS, self.choice("tail_replica_fingers"), mt.wf, mt.l)
-        self.mgr = part("MGR", NMOS, self.choice("pair_replica_fingers"), mg.wf, mg.l)
-        self.msr = part("MSR", NMOS, self.choice("switch_replica_fingers"), ms.wf, ms.l)
         self.tail_ratio = mt.w / self.mtr.w
         units = {name: self.choice(f"units.{name}") for name in
                  ("replica", "string", "tail_replica", "sink", "amplifier")}
         self.units = units
         self.unit = current / self.tail_ratio / units["tail_replica"]
+
+        # the MG and MS replicas at the core's current density, MS at the crossing
+        replica = units["replica"] * self.unit
+        self.mgr = part("MGR", NMOS, max(1, round(replica / (current / 2 / mg.ng))), mg.wf, mg.l)
+        self.msr = part("MSR", NMOS, max(1, round(replica / (current / 4 / ms.ng))), ms.wf, ms.l)
 
         # reference pair in weak inversion
         l_ref = self.choice("reference_l")

@@ -333,7 +333,7 @@ class CoreModel:
         margin = d.field("headroom.saturation_margin")
         allowed_drop = d.field("headroom.load_drop_max")
         self.drop_limits = []
-        low_margin = d.field("headroom.low_supply_margin", positive=False)
+        low_margin = d.field("headroom.low_supply_switch_margin", positive=False)
         for corner in self.spec.corners:
             for supply in self.supplies(corner):
                 needed = margin if supply >= corner.vdd else low_margin
@@ -664,21 +664,28 @@ def report(model, predictions, design_path):
                      f"{v['gain_output_db']:.2f} | {v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | "
                      f"{v['schematic_gain_db']:.2f} | {v['gmid_mg']:.1f} |")
     margin = model.design.field("headroom.saturation_margin")
+    switch_floor = model.design.field("headroom.low_supply_switch_margin", positive=False)
     lines += ["", "## Headroom", "",
-              f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V. The switch "
-              "margin is taken with one switch carrying its pair's whole current, less the injector's "
-              "current between crossings in rxmix_core.", "",
+              f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V at the nominal "
+              "supply. The switch margin is taken with one switch carrying its pair's whole current, less the "
+              "injector's current between crossings in rxmix_core. Below the nominal supply a switch may sit "
+              f"down to {switch_floor:g} V, in triode at the LO peak where it is fully on; MT and MG must "
+              "stay in saturation.", "",
               "| Cell | Corner | Supply (V) | Tail current (mA) | Load drop (V) | IF level (V) | VTAIL (V) | "
               "VCMRF (V) | VCMLO (V) | MT margin | MG margin | MS margin |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in predictions:
         v = p.values
         flags = []
+        low_supply = p.supply < spec.corner(p.corner).vdd
         for key in ("margin_mt", "margin_mg", "margin_ms"):
             flag = f"{v[key]:.3f}"
-            if v[key] < 0:
+            floor = switch_floor if key == "margin_ms" and low_supply else 0.0
+            if v[key] < floor:
                 flag += " MISS"
                 misses.append(f"{v['cell']}: {key[7:].upper()} out of saturation at {p.corner}, {p.supply:g} V")
+            elif v[key] < 0:
+                flag += " (triode at the LO peak)"
             flags.append(flag)
         lines.append(f"| {v['cell']} | {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
                      f"{v['if_level']:.3f} | {v['vtail']:.3f} | {v['vcmrf']:.3f} | {v['vcmlo']:.3f} | "
