@@ -79,7 +79,7 @@ $(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlis
 	  || { tail -20 build/merged/$*/extract.log; exit 1; }
 	grep '^extract:' build/merged/$*/extract.log
 
-compare: size netlist
+compare: size netlist benches
 	$(ASCSIZE) compare design/rxmix.toml --jobs $(JOBS)
 
 loops: size netlist

@@ -61,7 +61,7 @@ def test_missing_table_directory_names_the_file(tmp_path, capsys):
 
 
 def test_negative_injector_charge_names_file_and_field(tmp_path, tables, capsys):
-    path = design_copy(tmp_path, "charge_fc = 49.0", "charge_fc = -49.0")
+    path = design_copy(tmp_path, "charge_fc = 60.0", "charge_fc = -60.0")
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
                  "--runs", str(tmp_path / "runs")]) == 2
     assert f"{path}: injector.charge_fc must be positive" in capsys.readouterr().err
@@ -73,3 +73,17 @@ def test_missing_injector_field_names_file_and_field(tmp_path, tables, capsys):
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
                  "--runs", str(tmp_path / "runs")]) == 2
     assert f"{path}: missing value injector.limit_density" in capsys.readouterr().err
+
+
+def test_missing_bias_choice_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "reference_ratio = 8\n", "")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "out"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: missing value bias.reference_ratio" in capsys.readouterr().err
+
+
+def test_negative_bias_unit_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "replica = 12\n", "replica = -12\n")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "out"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: bias.units.replica must be positive" in capsys.readouterr().err

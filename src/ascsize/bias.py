@@ -154,7 +154,13 @@ class BiasModel:
             setattr(self, name.lower(), part(name, NMOS, max(1, round(wanted / sink_current)), finger, self.mnd.l))
 
         self.size_reference()
-        self.fixed = {name: self.fixed_part(name) for name in self.design.data["bias"]["devices"]}
+        devices = self.design.data.get("bias", {}).get("devices")
+        if not isinstance(devices, dict) or not devices:
+            raise InputError(f"{self.design.path}: missing table bias.devices")
+        self.fixed = {name: self.fixed_part(name) for name in devices}
+        for name in ("MFS", "CC"):
+            if name not in self.fixed:
+                raise InputError(f"{self.design.path}: missing value bias.devices.{name}")
         return self.sizes()
 
     def resistor(self, name, model, ohm, width):

@@ -4,7 +4,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import InputError
-from .bench import bias_ports, conv_deck, conv_figures, run_deck
+from .bench import bias_ports, conv_deck, conv_figures, corner_libraries, run_deck
+from .measure import conv as top_conv
 from .design import Design
 from .spec import read_spec
 
@@ -15,6 +16,10 @@ TOLERANCE_DB = 1.0
 INJECTOR_PROBE = "@n.xdut.xmp1.nsg13_lv_pmos[ids]"
 SWITCH_GATE = "v(xdut.glp)"
 INJECTOR_GATE = "v(xdut.gip)"
+TOP = "rxmix"
+# the top holds rxmix_core, whose prediction it carries with the bias cell's current added
+TOP_CORE = "rxmix_core"
+TOP_BENCH = "build/bench/conv.spice"
 
 
 def register(sub):
@@ -26,6 +31,7 @@ def register(sub):
                         "with --extracted")
     parser.add_argument("--extracted", action="store_true",
                         help="run on the merged extraction and set it beside the gain with the layout's wiring")
+    parser.add_argument("--bench", default=TOP_BENCH, help="conv deck of the top, for --cell rxmix")
     parser.add_argument("--sizes", default="build/sizes")
     parser.add_argument("--runs", default="build/bench")
     parser.add_argument("--jobs", type=int, default=1)
@@ -94,6 +100,60 @@ def entry(design, spec, prediction, netlist, cell, folder, extracted=False):
     return row
 
 
+def top_deck(bench_text, netlist, corner, supply):
+    """The sign-off conv deck with its own cells and hand-run models replaced by a netlist and a corner."""
+    text = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*\n", "", bench_text)
+    if re.search(r"(?im)^\.subckt\b", text):
+        raise InputError("a subcircuit of the conv deck has no .ends")
+    text = re.sub(r"(?im)^\.lib\s.*\n", "", text)
+    text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*\n", "", text)
+    if count != 1:
+        raise InputError(f"the conv deck sets vdd {count} times, expected once")
+    lines = text.rstrip("\n").split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise InputError("the conv deck does not end with .end")
+    return "\n".join(lines[:-1] + [f".include {Path(netlist).resolve()}", corner_libraries(corner),
+                                     f".param vdd={supply:g}", ".end"]) + "\n"
+
+
+def top_entry(spec, prediction, netlist, bench, folder, extracted=False):
+    corner = spec.corner(prediction["corner"])
+    deck = top_deck(Path(bench).read_text(), netlist, corner, prediction["supply"])
+    figures = top_conv(run_deck(deck, folder, "conv.sp"))
+    return {
+        "cell": TOP, "corner": prediction["corner"], "netlist": str(netlist),
+        "predicted_gain_db": prediction["gain_db" if extracted else "schematic_gain_db"],
+        "simulated_gain_db": figures["gain_db"],
+        "predicted_current_ma": prediction["supply_ma"], "simulated_current_ma": figures["idd_ma"],
+    }
+
+
+def _top_task(args):
+    return top_entry(*args)
+
+
+def compare_top(design_path, netlists, sizes, runs, bench, jobs=1, extracted=False):
+    """The sign-off conv deck of the top at every corner, beside the core's prediction."""
+    design = Design(design_path)
+    spec = read_spec(design.specification)
+    rows = nominal(read_predictions(sizes), spec, TOP_CORE)
+    netlist = Path(netlists) / f"{TOP}.spice"
+    if not netlist.is_file():
+        raise InputError(f"{netlist}: missing; run make {'extract' if extracted else 'netlist'} first")
+    if not Path(bench).is_file():
+        raise InputError(f"{bench}: missing; run make benches first")
+    tasks = []
+    for corner in spec.corners:
+        if corner.name not in rows:
+            raise InputError(f"no prediction of {TOP_CORE} at {corner.name}")
+        folder = Path(runs) / f"conv_{'merged_' if extracted else ''}{TOP}_{corner.name}"
+        tasks.append((spec, rows[corner.name], netlist, bench, folder, extracted))
+    if jobs <= 1:
+        return [_top_task(task) for task in tasks]
+    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
+        return list(pool.map(_top_task, tasks))
+
+
 def swing(probe):
     """Peak differential LO of a gate pair, from the swing of one side."""
     return probe["max"] - probe["min"]
@@ -130,14 +190,18 @@ def section(result, command, extracted=False):
         lines = [MERGED_SECTION, "",
                  f"Made by `{command}`: the conv bench as below on the merged extraction in build/merged, "
                  "against the gain with the layout's wiring. Magic names the extracted devices its own way, "
-                 "so the injector's current is not probed here.", ""]
+                 "so the injector's current is not probed here. The rxmix rows run sign-off's own conv deck "
+                 "on the merged top with its bias cell.", ""]
     else:
         lines = [SECTION, "",
                  f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
                  "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
                  "predicted bias as ideal bench sources, against the schematic gain. A gain miss of more than "
                  f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the drain current of MP1, "
-                 "the limit device that feeds XP, over the same window.", ""]
+                 "the limit device that feeds XP, over the same window. The rxmix rows run sign-off's own "
+                 f"conv deck ({TOP_BENCH}) on the top with its bias cell, against the prediction of "
+                 "rxmix_core at the bias cell's predicted levels, and its current is the summed supply "
+                 "current of VDDM and VDDB.", ""]
     lines += [
              "| Cell | Corner | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
              "Predicted current (mA) | Simulated current (mA) | Injector predicted / simulated (mA) | "
@@ -146,6 +210,11 @@ def section(result, command, extracted=False):
     for row in result:
         difference = row["predicted_gain_db"] - row["simulated_gain_db"]
         flag = " MISS" if abs(difference) > TOLERANCE_DB else ""
+        if row["cell"] == TOP:
+            lines.append(f"| {row['cell']} | {row['corner']} | {row['predicted_gain_db']:.2f} | "
+                         f"{row['simulated_gain_db']:.2f} | {difference:+.2f}{flag} | "
+                         f"{row['predicted_current_ma']:.2f} | {row['simulated_current_ma']:.2f} | | | | |")
+            continue
         injector = peak = injector_gate = ""
         if "simulated_injector_ma" in row:
             injector = f"{row['predicted_injector_ma']:.3f} / {row['simulated_injector_ma']:.3f}"
@@ -161,9 +230,14 @@ def section(result, command, extracted=False):
 
 
 def run(args):
-    cells = args.cells or ["rxmix_core_plain", "rxmix_core"]
+    cells = args.cells or ["rxmix_core_plain", "rxmix_core", TOP]
     netlists = args.netlists or ("build/merged" if args.extracted else "build/netlist")
-    result = compare(args.design, netlists, cells, args.sizes, args.runs, args.jobs, args.extracted)
+    result = []
+    if TOP in cells:
+        result += compare_top(args.design, netlists, args.sizes, args.runs, args.bench, args.jobs, args.extracted)
+    cores = [cell for cell in cells if cell != TOP]
+    if cores:
+        result += compare(args.design, netlists, cores, args.sizes, args.runs, args.jobs, args.extracted)
     sizes = Path(args.sizes)
     name = "rxmix_compare_merged.json" if args.extracted else "rxmix_compare.json"
     (sizes / name).write_text(json.dumps(result, indent=1))
