@@ -91,16 +91,82 @@ less than the allowed 0.1 dB. A resistor body is a node of its own that holds on
 which leaves ngspice with a singular matrix, so ``layout/extract.tcl`` ties each such node to
 ground through 1e15 ohm, as sign-off's own extraction does.
 
-Extraction costs rxmix_core 1.0 to 1.2 dB of conv gain against its schematic at every corner
-(``ascsize compare design/rxmix.toml --extracted``, below the schematic comparison in the sizing
-report).
+The rates above are those of the first layout of both cores. The rxmix top with its bias cell
+(54 merged transistors and 567 capacitors) ran the sign-off conv deck of tt, copied from
+``build/signoff/rxmix.sim.conv/spec/conv/tt`` after ``signoff sim signoff/rxmix.toml conv``, in
+24.8 CPU-seconds for 40 ns, 0.62 CPU-s/ns, 3.7 times the rate of the merged rxmix_core. The sparam
+deck of tt, copied the same way, took 0.72 CPU-seconds.
+
+Extraction costs the rxmix top 0.97 to 1.45 dB of conv gain against its schematic at every corner
+(``ascsize compare design/rxmix.toml --extracted --cell rxmix``, below the schematic comparison in
+the sizing report, and rxmix design notes, Sizing).
+
+.. list-table:: Prediction against the conv bench of rxmix, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Schematic gain predicted (dB)
+     - Schematic simulated (dB)
+     - Gain with wiring predicted (dB)
+     - Merged simulated (dB)
+     - Supply predicted (mA)
+     - Schematic simulated (mA)
+     - Merged simulated (mA)
+   * - tt
+     - 9.50
+     - 9.92
+     - 8.63
+     - 8.76
+     - 4.61
+     - 4.69
+     - 4.69
+   * - ss_hot
+     - 7.71
+     - 8.42
+     - 6.67
+     - 6.98
+     - 4.05
+     - 4.12
+     - 4.12
+   * - ss_cold
+     - 10.56
+     - 11.15
+     - 9.68
+     - 10.05
+     - 3.80
+     - 3.84
+     - 3.84
+   * - ff_hot
+     - 7.86
+     - 7.68
+     - 6.99
+     - 6.37
+     - 5.75
+     - 5.89
+     - 5.89
+   * - ff_cold
+     - 10.72
+     - 10.75
+     - 9.98
+     - 9.78
+     - 5.45
+     - 5.58
+     - 5.58
+
+The schematic columns come from ``make size compare``, the merged ones from ``ascsize compare
+design/rxmix.toml --extracted --cell rxmix`` after ``make extract``, all with the sizes of
+``design/sizes/rxmix.toml`` as committed. The merged columns were run at all five corners, so
+they cover tt and ff_hot, the worst simulated corner. No corner misses by more than 1 dB; the
+largest difference is 0.72 dB on the schematic (ss_hot, reading low) and 0.62 dB on the merged
+netlist (ff_hot, reading high).
 
 Bench budget
 ------------
 
-The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The
-estimates below take the rate of the merged rxmix_core at tt (0.169 CPU-s/ns). The rxmix top adds
-the bias cell, so its rate will be somewhat higher. The two-tone bench runs at reltol 1e-5, and
+The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The conv
+and s11 rows below are measured on the merged rxmix top. The others were estimated from the rate
+of the merged rxmix_core at tt (0.169 CPU-s/ns) before the top was built, and the top runs the
+conv deck at 0.62 CPU-s/ns, so they must be scaled by about 3.7 until they are measured. The two-tone bench runs at reltol 1e-5, and
 its cost is taken from the schematic runs of ``doc/study/open_injector.py`` (48 to 59 CPU-seconds
 for the 260 ns deck, seven times the conv bench), whose rate matches the merged one.
 
@@ -111,10 +177,10 @@ for the 260 ns deck, seven times the conv bench), whose rate matches the merged 
      - Simulated time a corner
      - CPU-seconds a corner
      - Five corners (CPU-minutes)
-   * - conv
+   * - conv (measured)
      - 40 ns
-     - 7
-     - 0.6
+     - 25
+     - 2.1
    * - two-tone
      - 260 ns at reltol 1e-5
      - 60
@@ -127,7 +193,7 @@ for the 260 ns deck, seven times the conv bench), whose rate matches the merged 
      - five supplies of about 30 ns with the LO running
      - 25
      - 2.1
-   * - s11
+   * - s11 (measured)
      - AC at one frequency
      - under 1
      - under 0.1
@@ -140,7 +206,9 @@ for the 260 ns deck, seven times the conv bench), whose rate matches the merged 
      - not estimated
      - not estimated
 
-Without the start-up bench the specification's benches come to about 15 CPU-minutes. The start-up
+Without the start-up bench the specification's benches came to about 15 CPU-minutes at the
+core's rate, and about 56 CPU-minutes when the estimates are scaled to the top's rate, inside the
+60 CPU-minutes of the budget but with little room. The start-up
 bench has no 5 GHz signal, so its time step is not held to 2 ps and its rate cannot be taken from
 the conv bench; it is measured when the bench is built.
 

@@ -23,13 +23,16 @@ Findings of the first review
      - Conversion gain falls below 6 dB once the switch-source node, the LO amplitude at the gates
        and the current rise to ff_hot are counted.
      - high
-     - MG at gm/ID 14, switches at gm/ID 12 at the crossing, the switch-source node held near
-       0.5 pF, and a gain prediction that carries the node, switching, IF-pole and RF-coupling
-       losses at every corner. With the 100 fF per side of wiring that extraction of the first
-       layout found, the node is predicted at 0.54 pF at tt, over the plan's 0.5 pF.
-     - ``tests/test_gain_prediction.py`` against the conv bench on the schematics of
-       rxmix_core_plain and rxmix_core at all five corners, every corner within 1 dB (finding C5).
-       The gain row after extraction is not yet covered (ascsize:bench:conv).
+     - An rsil reference that holds the load drop nearly flat over temperature, MG at gm/ID 15,
+       switches at gm/ID 14 at the crossing, an RF coupling capacitor 20 times the pair's gate
+       capacitance, 60 fC of injector charge, and a gain prediction that carries the node,
+       switching, output-conductance, IF-pole and RF-coupling losses at every corner with the
+       wiring of the present layout.
+     - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.37 dB at
+       ff_hot, the worst, to 10.05 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
+       compare`` against the conv bench on the schematics at all five corners, every corner within
+       1 dB. On the merged extraction the plain core reads 1.03 dB high at ff_hot
+       (ascsize:miss:gain_prediction_plain_ff_hot_merged).
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.
@@ -50,7 +53,8 @@ Findings of the first review
      - ``ascsize export`` writes the Tcl dict from ``design/sizes/rxmix.toml`` and judges
        nothing, ``ascsize size`` writes only ``build/sizes``, and the schematic and the layout
        read every size through the dict.
-     - The [[rebuilt]] entry in sign-off. The gm_quarter_width fault is not yet covered.
+     - The [[rebuilt]] entry in sign-off, and the gm_quarter_width fault, whose build is ``make
+       export netlist layout extract`` and which sign-off must see fail the gain row.
    * - R4
      - An open injector may leave the IIP3 row passing.
      - high
@@ -68,28 +72,37 @@ Findings of the first review
      - high
      - ``ascsize.spectrum`` refuses a grid under 8192 points, a window that holds no whole
        number of periods and a tone above the grid's Nyquist frequency.
-     - ``tests/test_spectrum.py``. The behavioural-mixer test is not yet covered.
+     - ``tests/test_spectrum.py``, and ``tests/test_benches.py``, which runs the conv deck's
+       formulas on the behavioural mixer with a -35 dBc tone at 3·LO - RF2 and refuses a 200-point
+       grid. The two-tone and compression benches are not yet covered.
    * - R6
      - A bias cell stuck at zero current passes the start-up row.
      - high
      - Settling judged against the operating-point current of the same deck, with a 100 us ramp.
-     - Not yet covered (bias cell not built).
+     - Not yet covered: the bias cell is built but its start-up bench is not
+       (ascsize:bench:startup).
    * - R7
      - A strong-inversion reference takes the supply current over 8 mA at ff_hot.
      - medium
-     - The sizing scales the tail current to each corner as absolute temperature over the rppd
-       value, with the corner's sheet resistance and the model's tc1 and tc2 (1.44 times from tt
-       to ff_hot).
-     - The sizing report's current rows. The current row and a test against the conv bench at
-       ff_hot are not yet covered (bias cell not built).
+     - The reference runs in weak inversion with a 95 % rsil resistor, and the sizing predicts
+       every current of the bias cell and the core from it with each resistor's corner sheet
+       resistance, tc1 and tc2. The predicted supply current at ff_hot is 5.75 mA against the
+       plan's 7.5 mA.
+     - ``tests/test_bias.py`` (the tail current within 5 % of an operating point of the rxmix
+       schematic at five corners, the ff_hot supply within the budget), ``make compare`` (the
+       conv bench's supply current within 2.6 % of the prediction at every corner), and the
+       current row of sign-off: 5.89 mA at ff_hot on the merged extraction.
    * - R8
      - The stack leaves saturation at 1.08 V, ss, -40 C.
      - medium
-     - The report gives the stack at 1.2 V and 1.08 V for ss_cold and ff_hot, and the load drop
-       is the largest that keeps the switches saturated there. ss_cold holds at 1.08 V; at ff_hot
-       MT and MG are predicted at their saturation edge at 1.2 V and 0.05 V inside it at 1.08 V.
-     - The sizing report, and ``tests/test_predictions.py`` for the node voltages and margins at
-       tt. The crossing run is not yet covered.
+     - The report gives the stack at every corner at 1.2 V and 1.08 V with the levels that the
+       bias cell sets there. The load drop is the largest that keeps the switches saturated at
+       1.2 V, and at 1.08 V a switch may sit 0.10 V inside triode at the LO peak. MT and MG stay
+       saturated at every corner at both supplies, by 0.007 and 0.023 V at ss_hot and 1.08 V, the
+       least.
+     - The sizing report, ``tests/test_predictions.py`` for the node voltages and margins at tt,
+       and ``tests/test_bias.py`` for the bias cell's nodes at five corners. The thin margins are
+       listed (ascsize:sizing:headroom). The crossing run is not yet covered.
    * - R9
      - The benches, faults and studies did not fit the CI time.
      - medium
@@ -140,9 +153,11 @@ Cases of the second review
        replica by 33 mV and VCMRF by 38 mV for a 3 % change of the feed, enough to take MG to its
        saturation edge. The case held, with a smaller shift than the case estimated.
      - high
-     - The rule is in the bias cell's description: the node under the MG replica is set by a
-       resistor or a regulated device.
-     - ``doc/study/vcmrf_replica.sp``. The bias cell is not yet covered.
+     - MGR stands on the resistor string's tail level and is diode-connected through the switch
+       replica MSR, so no current source is stacked under it (rxmix design notes, Bias cell).
+     - ``doc/study/vcmrf_replica.sp`` for the case, and ``tests/test_bias.py``: VCMRF and the
+       tail level within 30 mV of the prediction at five corners, and the tail current within
+       5 %.
    * - S2
      - tail_supply from operating points holds the LO at its crossing, where the injectors
        conduct without pause.
@@ -156,10 +171,12 @@ Cases of the second review
        resistor feed leaves VCMLO 100 mV low at ss_hot and 83 mV high at ff_cold at 1.2 V, and
        20 mV low at ss_cold and ff_hot at 1.08 V. The case held, worst at the process corners.
      - medium
-     - The rule is in the bias cell's description: the VCMLO feed is checked at every corner at
-       1.2 V and 1.08 V before the bias cell is drawn.
-     - ``doc/study/vcmlo_feed.py`` on the sizing's predictions. The bias cell is not yet
-       covered.
+     - VCMLO is fed by the PMOS MF, whose gate an amplifier drives to hold the switch replica's
+       source at the string's switch-source level, so it follows the switch's VGS. The feed has
+       0.134 V across it at ss_cold and 1.08 V, its least.
+     - ``doc/study/vcmlo_feed.py`` for the case, ``tests/test_bias.py`` (VCMLO within 30 mV of
+       the prediction at five corners, largest 26 mV at ff_hot), and ``ascsize loops`` (phase
+       margin 58.0 to 67.2 deg at every corner and supply, ``tests/test_loops.py``).
    * - S4
      - The planned termination and transconductor cannot reach the 10.6 dB noise figure.
      - medium (stretch row)
@@ -238,8 +255,8 @@ Findings of the review of the merged netlists
        bias cell's description.
      - ``tests/test_gain_prediction.py`` at all five corners for both cores, every corner within
        1 dB (largest 0.79 dB, rxmix_core at ss_cold), and ``tests/test_switch_quad.py`` against
-       ngspice at frozen LO phases. The bias cell's replica is not yet covered
-       (ascsize:cell:rxmix_bias).
+       ngspice at frozen LO phases. The bias cell's MG replica runs at the core's VDS
+       (rxmix design notes, Bias cell).
 
 Findings while building
 -----------------------

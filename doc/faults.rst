@@ -336,3 +336,50 @@ it: LVS of rxmix_core found 27 nets in the layout against 26 in the schematic, w
 MP1 on a net of its own. The same fault judged on the iip3 row (open_injector_iip3) needs the
 two-tone bench in sign-off and is not written yet. From the schematic run above it is expected
 not to be caught by that row.
+
+Quarter-width RF pair
+---------------------
+
+The patch ``tests/faults/gm_quarter_width.patch`` cuts the finger width of MG1 and MG2 in
+``design/sizes/rxmix.toml`` from 5 um to 1.25 um and keeps the 64 fingers, so the pair carries
+its current on a quarter of the width. Sign-off runs it as the [[fault]] gm_quarter_width, whose
+build is ``make export netlist layout extract`` and which must fail the gain row. The core's
+layout takes the source and drain straps of a finger narrower than about 2 um outside the
+device, so the patched pair is drawn, extracted and passes LVS like any other size.
+
+On a copy of the project with the patch applied and that build run, ``signoff sim
+signoff/rxmix.toml conv`` on the merged extraction of rxmix gave:
+
+.. list-table:: Conv bench of rxmix with the quarter-width pair, merged extraction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain with the fault (dB)
+     - Gain without (dB)
+     - Supply current with the fault (mA)
+   * - tt
+     - 5.38
+     - 8.76
+     - 4.08
+   * - ss_hot
+     - 3.24
+     - 6.98
+     - 3.40
+   * - ss_cold
+     - 6.15
+     - 10.05
+     - 3.35
+   * - ff_hot
+     - 3.99
+     - 6.37
+     - 5.07
+   * - ff_cold
+     - 6.66
+     - 9.78
+     - 5.00
+
+The gain row misses at tt, ss_hot and ff_hot, so the fault is caught. The supply current falls
+as well (4.08 against 4.69 mA at tt). The narrower pair needs more VGS for its current, so from
+the same VCMRF the tail node sits lower and leaves MT less VDS. That reading comes from the
+circuit and was not probed in the run.
+

@@ -6,7 +6,8 @@ IHP SG13G2 low-voltage devices for a 1.2 V supply. It follows the mixer of "Low 
 Low Leakage Direct Conversion CMOS Mixer for 5GHz Application" (section III) without the
 tail-tuning inductor and the output band-elimination filters, because the kit has no inductor
 model. The switching quad is relieved by PMOS current injectors that conduct only near each LO
-crossing. This page describes the parts that are built and states the rules that bind the parts
+crossing. The top cell rxmix joins the core with injectors to its constant-gm bias cell
+rxmix_bias. This page describes the parts that are built and states the rules that bind the parts
 that are not.
 
 Plain core (rxmix_core_plain)
@@ -69,12 +70,15 @@ near threshold at L = 0.5 um, a 9.76 um finger draws 26 % more current per um th
 (ngspice operating points at VGS = 0.36 V, VDS = 0.2 V, tt), which a per-width scaling of the
 tables would miss.
 
-The tail current is scaled to every corner by the law of the planned constant-gm reference:
-absolute temperature over the rppd value at that corner, with its sheet resistance and the
-model's tc1 and tc2. The bias is taken to hold the tail node at 0.20 V and the switch-source node
-at 0.40 V at 1.2 V (0.15 V and 0.30 V at 1.08 V). The load drop is the largest that keeps the
-switches saturated, with one switch carrying its pair's whole current, at every corner at 1.2 V
-and at 1.08 V.
+The tail current and the levels of the core's nodes come from the model of the bias cell at
+every corner and at 1.2 V and 1.08 V (Bias cell, below), with each resistor's corner sheet
+resistance, tc1 and tc2. The tail level and the switch-source level come from one resistor string
+and are the same at both supplies, and the core's own tail node follows from VCMRF and the pair's
+VGS. The load drop is the largest that keeps the switches saturated at every corner at 1.2 V, with
+one switch carrying its pair's whole current. At 1.08 V a switch may sit up to 0.10 V inside
+triode at the LO peak, where it is fully on and its drain conductance only adds to the loads'
+(``low_supply_switch_margin`` in ``design/rxmix.toml``). MT and MG must stay saturated at both
+supplies.
 
 The gain prediction is the ideal commutating gain (2/pi) gm RL times four losses, each from the
 tables at that corner:
@@ -111,8 +115,9 @@ the extracted cell. The schematic gain leaves the wiring out and is compared wit
 on the schematic netlists.
 
 ``make compare`` runs the conv bench on the schematic netlists of both cores at all five corners,
-with the predicted bias as ideal bench sources, and adds the comparison to the sizing report. The
-run of this sizing gave:
+with the predicted bias as ideal bench sources, and the sign-off conv deck on the schematic of the
+rxmix top, whose bias comes from its own bias cell. It adds the comparison to the sizing report.
+The run of this sizing (``make size compare``) gave:
 
 .. list-table:: Conv bench on the schematic against the schematic gain, 1.2 V
    :header-rows: 1
@@ -122,50 +127,64 @@ run of this sizing gave:
      - rxmix_core_plain simulated (dB)
      - rxmix_core predicted (dB)
      - rxmix_core simulated (dB)
+     - rxmix predicted (dB)
+     - rxmix simulated (dB)
    * - tt
-     - 6.30
-     - 6.52
-     - 7.69
-     - 8.13
+     - 7.96
+     - 8.15
+     - 9.50
+     - 9.91
+     - 9.50
+     - 9.92
    * - ss_hot
-     - 6.32
-     - 6.41
-     - 7.73
-     - 7.80
+     - 6.45
+     - 6.83
+     - 7.71
+     - 8.45
+     - 7.71
+     - 8.42
    * - ss_cold
-     - 6.22
-     - 6.55
-     - 7.33
-     - 8.12
+     - 8.77
+     - 9.24
+     - 10.56
+     - 11.18
+     - 10.56
+     - 11.15
    * - ff_hot
-     - 5.31
-     - 5.41
-     - 6.74
-     - 6.75
+     - 6.39
+     - 6.07
+     - 7.86
+     - 7.72
+     - 7.86
+     - 7.68
    * - ff_cold
-     - 5.37
-     - 5.63
-     - 6.70
-     - 7.28
+     - 9.02
+     - 8.97
+     - 10.72
+     - 10.68
+     - 10.72
+     - 10.75
 
-Every corner of both cores lies within 1 dB, and the prediction reads low everywhere, by at most
-0.79 dB (rxmix_core at ss_cold). ``python3 doc/study/gain_stages.py`` splits the bench's gain
-with the drain currents of MG1, MG2 and the switches into the coupling, the transconductance with
-the switch-source node, and the output stage. Each of the prediction's stages agrees with its
-simulated share within 0.25 dB at every corner, except the output stage of rxmix_core at tt and
-the cold corners, which the prediction puts 0.3 to 0.6 dB too low.
+Every corner of every cell lies within 1 dB. The prediction reads low by up to 0.74 dB
+(rxmix_core at ss_hot), and high only at the fast corners, by at most 0.32 dB (the plain core at
+ff_hot). The top with its
+bias cell gives the gain of rxmix_core with ideal sources within 0.07 dB at every corner, so the
+bias cell sets the levels that the sizing predicted. ``python3 doc/study/gain_stages.py`` splits
+the bench's gain with the drain currents of MG1, MG2 and the switches into the coupling, the
+transconductance with the switch-source node, and the output stage.
 
 The first form of the prediction missed the hot corners by 1.1 to 1.8 dB (5.41 dB simulated at
-ff_hot against 6.82 dB predicted for the plain core). It had no output conductance, and it added
-the layout's wiring in the comparison with the schematic, so the two errors cancelled at tt
-(-0.9 dB against +0.5 dB). MT and MG at the edge of saturation were not the cause: in the bench
-the tail node sits at 0.20 to 0.21 V and the transconductance stage agrees with the tables. The
-same bench at ff_hot with the supply raised to 1.4 V and the same bias, which gives the switches
-0.2 V more, gained 0.78 dB, and its output stage lost 0.46 dB less (``python3
-doc/study/gain_stages.py --cell rxmix_core_plain --corner ff_hot --supply 1.4``).
+ff_hot against 6.82 dB predicted for the plain core of the first sizing). It had no output
+conductance, and it added the layout's wiring in the comparison with the schematic, so the two
+errors cancelled at tt. The same bench at ff_hot with the supply raised to 1.4 V and the same
+bias, which gives the switches 0.2 V more, gained 0.78 dB, and its output stage lost 0.46 dB less
+(``python3 doc/study/gain_stages.py --cell rxmix_core_plain --corner ff_hot --supply 1.4``).
 
-``ascsize compare design/rxmix.toml --extracted`` runs the same bench on the merged netlists of
-``make extract`` and sets it beside the gain with the wiring:
+``ascsize compare design/rxmix.toml --extracted --cell rxmix_core_plain --cell rxmix_core --cell
+rxmix`` runs the same benches on the merged netlists of ``make extract`` and sets them beside the
+gain with the wiring. The wiring in ``design/rxmix.toml`` (section wiring) is the capacitance that
+the merged extraction of this layout holds on XP and XN (145 fF in the plain core, 175 fF with
+the injector's drain bus) and on the RF gates (70 fF):
 
 .. list-table:: Conv bench on the merged extraction against the gain with wiring, 1.2 V
    :header-rows: 1
@@ -175,40 +194,58 @@ doc/study/gain_stages.py --cell rxmix_core_plain --corner ff_hot --supply 1.4``)
      - rxmix_core_plain simulated (dB)
      - rxmix_core predicted (dB)
      - rxmix_core simulated (dB)
+     - rxmix predicted (dB)
+     - rxmix simulated (dB)
    * - tt
-     - 5.82
-     - 5.65
-     - 6.91
-     - 7.09
+     - 7.40
+     - 7.24
+     - 8.63
+     - 8.77
+     - 8.63
+     - 8.76
    * - ss_hot
-     - 5.87
-     - 5.36
+     - 5.76
+     - 5.73
+     - 6.67
      - 7.02
-     - 6.57
+     - 6.67
+     - 6.98
    * - ss_cold
-     - 5.62
-     - 5.74
-     - 6.35
-     - 7.03
+     - 8.16
+     - 8.42
+     - 9.68
+     - 10.08
+     - 9.68
+     - 10.05
    * - ff_hot
-     - 4.92
-     - 4.49
-     - 6.15
-     - 5.62
+     - 5.89
+     - 4.86
+     - 6.99
+     - 6.43
+     - 6.99
+     - 6.37
    * - ff_cold
-     - 4.84
-     - 4.83
-     - 5.84
-     - 6.32
+     - 8.56
+     - 8.14
+     - 9.98
+     - 9.72
+     - 9.98
+     - 9.78
 
-Every corner lies within 0.7 dB, but the prediction reads high at the hot corners here. With the
-sizing's ideal bias, rxmix_core gives 5.62 dB at ff_hot after extraction, under the 6 dB of the
-specification, and 6.57 dB at ss_hot. The loss at the hot corners comes from the load drop
-(0.50 V at ff_hot), which the rppd law of the tail current raises with temperature and which
-leaves the switches near triode at the LO peaks. The rsil reference of the bias cell holds the
-tail current nearly flat over temperature (3.43 to 4.72 mA over the corners instead of 2.85 to
-5.78 mA), and the bias cell's sizing must bring the ff_hot drop down with it. The gain row stays
-open in ``signoff/pending`` until the rxmix top is signed off.
+The signed-off rxmix gives 6.37 dB at ff_hot, its worst corner, 0.37 dB over the 6 dB of the
+specification. The prediction puts the worst corner at ss_hot (6.67 dB) and reads 0.62 dB high
+at ff_hot, where the simulated worst lies. The plain core reads 1.03 dB high there (5.89 against
+4.86 dB), a listed miss (ascsize:miss:gain_prediction_plain_ff_hot_merged). Extraction costs the
+top 0.97 to 1.45 dB against its schematic, while the wiring in the prediction accounts for 0.7 to
+1.0 dB of it. At ff_hot the switches carrying the whole pair current near the LO peaks have the
+least room, and the schematic comparison already reads high there while it reads low elsewhere,
+so the quad's output conductance at the hot fast corner is the weakest part of the model. The
+plain core, with no injector share to relieve the loads, has a 0.46 V load drop at ff_hot and is
+hit hardest.
+
+The conv deck of the top (``signoff sim signoff/rxmix.toml conv``, merged netlist) draws 4.69 mA
+at tt and 5.89 mA at ff_hot from VDDM and VDDB together, against 4.61 and 5.75 mA predicted, and
+within 2.6 % of the prediction at every corner.
 
 Core with injectors (rxmix_core)
 --------------------------------
@@ -236,16 +273,15 @@ the load length.
      - input
      - injector gate level, through the injector bias resistors
 
-The injector is sized by its charge per crossing. ``design/rxmix.toml`` asks for 49 fC at tt,
-which is a quarter of the 2 mA pair current over the 98 ps between crossings. The three devices
+The injector is sized by its charge per crossing. ``design/rxmix.toml`` asks for 60 fC at tt,
+about a quarter of the pair current over the 98 ps between crossings. The three devices
 of a stack have equal widths at L = 0.13 um. ``ascsize size`` runs the 2 ns check below at tt,
 scales the widths by the ratio of the asked to the simulated charge, rounds them to even counts
 of 5 um fingers and runs again, at most six times. The run carries the 45 fF of wiring that
 extraction of the layout found on each inner node of a stack. The result is 100 um (20 fingers)
-each, which gives 49.0 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
-VCMINJ and VB are predicted as the bias cell will set them, from a diode-connected LO device at
-VDDM carrying 30 uA/um, so they follow the PMOS threshold over the corners and the supply (0.497 V
-at tt and 1.2 V).
+each, which gives 57.4 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
+VCMINJ and VB come from the bias cell's diode-connected PMOS replicas at the supply, so they
+follow the PMOS threshold over the corners and the supply (0.482 V at tt and 1.2 V).
 
 That level puts 0.70 V across the LO devices at the crossing, so the device that turns off reaches
 its threshold only near the LO peak, not after a quarter of the LO swing. A quarter-swing level
@@ -262,7 +298,7 @@ to VDDM, within the inner P+ ring of the core. The gate lines of GIP and GIN lea
 east, where CINJ1 and CINJ2 sit above and below the LO capacitors and the injector bias resistors
 and the VB and VCMINJ trunks share a channel with the LO feeds, away from the RF and IF wiring.
 Each injector's drain bus meets the XP or XN bus through a single via, drawn by one line of the
-script, which the open_injector_lvs fault removes. The cell is 201.25 by 147.88 um.
+script, which the open_injector_lvs fault removes. The cell is 236.25 by 177.33 um.
 
 Injector check
 --------------
@@ -284,8 +320,8 @@ without wiring, the drain current of MP1 averaged 0.465 mA with a peak of 0.878 
 0.500 mA and 0.801 mA from the check.
 
 The check refuses the injector at every corner and both supplies. The current between crossings
-is 73 % (cold corners) to 81 % (hot corners) of the peak, the average share is 0.21 to 0.29, and
-the internal nodes are 0.25 to 0.28 pF. ``python3 doc/study/injector_reach.py`` records three further
+is 72 % (ff_cold) to 83 % (ss_hot) of the peak, the average share is 0.21 to 0.35, and the
+internal nodes are 0.26 to 0.28 pF. ``python3 doc/study/injector_reach.py`` records three further
 attempts at tt, each on the sized stack unless stated:
 
 .. list-table:: Lowest current between crossings over each attempt, as a share of the peak
@@ -332,23 +368,224 @@ inside its limit at the worst corner before any pad or wiring capacitance, and M
 13.2 dB with a switch-source node of 0.90 pF, so the termination stays at 2 x 25 ohm and MG at
 gm/ID 14. Those two options were not run again with the present prediction.
 
+Bias cell (rxmix_bias)
+----------------------
+
+rxmix_bias is a constant-gm reference with a start-up circuit, a PMOS mirror tree, two regulated
+replicas and two PMOS level replicas. It runs from VDDB and sets every bias input of the core.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDB
+     - supply
+     - bias supply, 1.2 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - VTAIL
+     - output
+     - gate of MT
+   * - VCMRF
+     - output
+     - RF gate level
+   * - VCMLO
+     - output
+     - switch gate level
+   * - VB
+     - output
+     - gate of the limit devices MP1 and MP2
+   * - VCMINJ
+     - output
+     - injector gate level
+
+The reference is a beta multiplier of MRN1 and MRN2 (ratio 8, L = 1 um, gm/ID 22 at the sizing
+corner) with MRP1 and MRP2 as its PMOS mirror. Its resistor is eight rsil segments in series with
+a short rppd part. ``ascsize size`` scans the rsil share and takes the one that gives the
+flattest load drop over the five corners: 95 % rsil, 7.52 kohm at tt, with the largest drop 1.286
+times the smallest. The unit current I0 is 10.75 uA at tt, 8.83 uA at ss_cold and 13.43 uA at
+ff_hot, and the core's tail follows it at 3.43 to 5.19 mA over the corners at 1.2 V.
+
+Every mirror output is a whole number of units of I0 from PMOS devices at L = 1 um that share the
+gate PB:
+
+.. list-table:: Mirror tree
+   :header-rows: 1
+
+   * - Device
+     - Units of I0
+     - Feeds
+   * - MPA
+     - 12
+     - the VCMRF stack
+   * - MPB
+     - 2
+     - the resistor string
+   * - MPC
+     - 7
+     - the MT replica and its shunt
+   * - MPD
+     - 2
+     - the sink reference MND
+   * - MPT, MPL
+     - 1 each
+     - the tails of the two amplifiers
+
+The resistor string carries MPB's current from SREF through RSTR to TR and on through RTR, which
+also carries the VCMRF stack's current, to VSS. TR is the tail level and SREF the switch-source
+level. Both are rppd drops of an rsil current, so they hold over the supply and move over the
+corners as the rppd to rsil ratio and temperature move them (0.178 to 0.233 V and 0.361 to
+0.468 V at 1.2 V).
+
+VCMRF comes from the MG replica MGR, which stands on TR and is diode-connected through the switch
+replica MSR above it: MPA's current enters at VCMRF, the drain of MSR, whose gate is VCMLO, and
+MSR's source SR is MGR's drain. MGR then runs at the core's VDS and current density, with no
+current source under it. VCMLO comes from the amplifier MA1 to MA8, which compares SR with SREF
+and drives the gate of the PMOS feed MF from VDDB to VCMLO, with MFS as its sink and CC (20 by
+20 um cmim) from VCMLO to MF's gate as its Miller capacitor. The loop holds the replica's switch-source node at the
+string's level, so VCMLO follows the switch's VGS over the process. The feed has 0.134 V across it
+at ss_cold and 1.08 V, its least over every corner and supply, and 0.264 V at most.
+
+VTAIL comes from the amplifier MB1 to MB4, which drives the gate of the MT replica MTR (four of
+MT's fingers, 1/62 of MT) so that its drain FR sits at TR. MTR therefore runs at the tail level
+with six units, while RFR takes the seventh unit of MPC at the same level. VB and VCMINJ come from
+diode-connected PMOS replicas MVB and MVI from VDDB, each pulled down by a sink (MSB, MSI)
+mirrored from MND at the density that the injector's sizing asks for.
+
+``ascsize loops`` opens each loop at the gate of the amplifier's sensing input (MA2 on SR, MB1
+on FR) with a probe source that keeps the operating point, and runs an AC loop gain at every
+corner and at 1.2 V and 1.08 V (Makefile target ``loops``, section "Amplifier loops of the bias
+cell" of the sizing report). The run of this sizing gave a phase margin of 58.0 deg (ff_hot,
+1.08 V) to 67.2 deg (ss_cold, 1.08 V) for the VCMLO loop and 80.6 to 84.1 deg for the VTAIL loop.
+
+The start-up circuit is MSU1, which pulls PB low while its gate X is high, the weak pull-up MSU2
+(0.15 by 10 um PMOS, gate at VSS) on X, and MSU3, which pulls X low once NB rises. MSU1 is then off
+and leaks at most 47 nA into PB (ff_hot). MSU2 conducts whenever the supply is up and draws 0.28
+to 0.85 uA once the loop runs (operating points of the rxmix schematic at five corners and both
+supplies), so the start-up does not draw nothing, a listed miss
+(ascsize:miss:startup_draws_nothing). A start-up with no static path, with X held high by a
+capacitor from VDDB instead of MSU2, was not built. Under the start-up bench's 100 us supply ramp
+the off-state leakage of MSU3 at the hot corners, of the order of MSU1's 47 nA, would drain the
+charge that holds X high. That is an estimate and was not simulated. The start-up bench is not
+built yet.
+
+The sizing report's section "Bias cell" gives the currents, every node voltage and the
+saturation margins of the bias cell's devices at every corner and supply. ``tests/test_bias.py``
+compares it with an operating point of the rxmix schematic at the five corners at 1.2 V. The run
+of this sizing gave:
+
+.. list-table:: Operating point of the rxmix schematic against the prediction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Tail current simulated (mA)
+     - Tail current predicted (mA)
+     - Bias cell simulated (mA)
+     - Bias cell predicted (mA)
+     - Largest node error (mV)
+   * - tt
+     - 4.195
+     - 4.158
+     - 0.470
+     - 0.448
+     - 14 (VB)
+   * - ss_hot
+     - 3.678
+     - 3.652
+     - 0.413
+     - 0.395
+     - 13 (VCMLO)
+   * - ss_cold
+     - 3.446
+     - 3.430
+     - 0.377
+     - 0.366
+     - 8 (VB)
+   * - ff_hot
+     - 5.273
+     - 5.186
+     - 0.601
+     - 0.562
+     - 26 (VCMLO)
+   * - ff_cold
+     - 4.999
+     - 4.921
+     - 0.562
+     - 0.528
+     - 18 (VB)
+
+The tail current lies within 1.7 % of the prediction at every corner against the test's 5 %, the
+bias cell's own current within 6.9 % against 10 %, and every node within 30 mV. The predicted
+supply current at ff_hot is 5.75 mA against the plan's budget of 7.5 mA.
+
+The fixed levels of ``design/rxmix.toml`` (section headroom) set the string at the sizing corner
+only. At other corners and supplies the levels are those of the bias cell, and the replicas carry
+the core's VGS into VTAIL, VCMRF and VCMLO. MT stays saturated at 1.08 V at every corner, by
+0.007 V at ss_hot, its least (Headroom in the sizing report), and the thin margins are listed
+under ascsize:sizing:headroom.
+
+The layout (``layout/rxmix_bias.tcl``) is as wide as the core and sits under it. The NMOS devices
+stand in rows inside a P+ ring: the reference pair with MRN2 split about MRN1, the amplifiers'
+NMOS mirrors, the sinks and the replicas, each group with a dummy at both ends. The PMOS devices
+stand in an N-well inside an N+ ring tied to VDDB: the mirror tree split in halves mirrored about
+the centre with MRP1 and MRP2 innermost, the amplifiers' input pairs interleaved as ABBA, and the
+feed, loads and level replicas. The rsil string has a dummy segment at each end, with the rppd
+resistors beside it and CC at the east end. The cell routes itself on Metal3 to Metal5, and its
+outputs leave the north edge on Metal4 columns under the core's pins.
+
+Top cell (rxmix)
+----------------
+
+rxmix holds rxmix_core and rxmix_bias, with VDDM for the core and VDDB for the bias cell. Its
+ports are those of the plan's top cell: VDDM, VDDB, VSS, RFP, RFN, LOP, LON, IFP and IFN.
+``xschem/gen_top.py`` writes the symbols of both cells and the top schematic from the cells' port
+lists. The layout (``layout/rxmix.tcl``) places the bias cell at the origin and the core over it,
+with a VSS strip over both cells' rings between them, and straps each of the bias cell's north
+pins to the core's south pin of the same net. The RF, LO and IF pins stay where the core puts
+them. The cell is 236.25 by 226.16 um, inside the plan's 250 by 250 um.
+
+The sign-off benches (``xschem/tb_conv.sch`` and ``xschem/tb_sparam.sch``, decks in
+``build/bench`` from ``make benches``) drive the top from the specification's sources and read
+the gain, the summed supply current of VDDM and VDDB, and s11. ``signoff run`` judges them on the
+merged extraction of the top at the five corners:
+
+.. list-table:: Sign-off rows of rxmix on the merged extraction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Supply current (mA)
+     - s11 (dB)
+   * - tt
+     - 8.76
+     - 4.69
+     - -13.04
+   * - ss_hot
+     - 6.98
+     - 4.12
+     - -13.45
+   * - ss_cold
+     - 10.05
+     - 3.84
+     - -12.88
+   * - ff_hot
+     - 6.37
+     - 5.89
+     - -12.95
+   * - ff_cold
+     - 9.78
+     - 5.58
+     - -12.45
+
+These are the figures of ``signoff sim signoff/rxmix.toml conv`` and ``signoff sim
+signoff/rxmix.toml sparam`` after ``make size netlist benches layout extract``. Every row is met
+with margin of 0.37 dB of gain (ff_hot), 2.1 mA of current and 2.45 dB of s11 (ff_cold).
+
 Rules for the parts not built yet
 ---------------------------------
-
-Bias cell
-   The VCMRF replica must not stack a saturated current-source replica of MT under the
-   diode-connected MG replica. Two current sources in series leave the node between them to the
-   output conductance. An ngspice operating point of that stack at tt (MG replica 240 um, MT
-   replica 620 um at the predicted VTAIL, fed with 2 mA) moved the tail replica by 33 mV and
-   VCMRF by 38 mV for a 3 % change of the feed, which takes the MG margin of 0.04 V at tt to
-   about zero. The node under the MG replica must be set by a resistor or a regulated device.
-   The VCMLO feed must hold the switch-source node at its tabled voltage over the corners and the
-   supply range. A plain resistor drop follows absolute temperature, while the needed drop from
-   the supply to VCMLO follows the switch's VGS, which spreads with the process. Set at tt, a
-   resistor feed leaves VCMLO 100 mV low at ss_hot and 83 mV high at ff_cold
-   (``python3 doc/study/vcmlo_feed.py`` after ``make size``), so the feed must follow the
-   switch's VGS, for example through a device whose gate is regulated to hold the replica's
-   switch-source node.
 
 Supply bench
    The tail_supply figure is taken with the LO running, as the mean supply current over whole

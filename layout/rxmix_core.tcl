@@ -33,7 +33,18 @@ proc band_below {} {
     global tap_gap ring_w well_edge
     return [expr {0.37 + $tap_gap + $ring_w + $well_edge}]
 }
-set band_above 2.4
+
+# LO gate tracks over the active area, beyond the upper straps when those lie outside
+proc lo_tracks {w} {
+    global strap_h
+    if {![outside $w]} {return {1.0 1.8}}
+    set gip [expr {0.22 + 0.5 + $strap_h + 0.5}]
+    return [list $gip [+ $gip 0.8]]
+}
+
+proc band_above {w} {
+    return [expr {[lindex [lo_tracks $w] 1] + 0.6}]
+}
 
 # offsets in the channel east of the inner ring
 proc channel_plan {} {
@@ -75,7 +86,7 @@ proc ntie {x0 y0 x1 y1} {
 }
 
 proc injector_plan {} {
-    global tap_gap ring_w well_edge well_clear cap_gap band_above
+    global tap_gap ring_w well_edge well_clear cap_gap
     foreach device {MP1 MP2 MP3 MP4 MP5 MP6} {
         if {[size $device kind] ne "sg13_lv_pmos"} {error "$device is [size $device kind], the layout draws sg13_lv_pmos"}
         set total [expr {[size $device wf] * [size $device ng]}]
@@ -94,7 +105,7 @@ proc injector_plan {} {
     set cap_h [expr {[size CINJ l] + 1.2}]
     return [dict create \
         width [expr {$row + 2 * ($tap_gap + $ring_w + $well_edge + $well_clear)}] \
-        height [expr {$w + [band_below] + $band_above}] \
+        height [expr {$w + [band_below] + [band_above $w]}] \
         channel [dict get $channel width] trunks [list [dict get $channel vb] [dict get $channel vcm]] \
         column [expr {[size CINJ w] + 1.2}] above [+ $cap_h $cap_gap] below [+ $cap_h $cap_gap]]
 }
@@ -137,12 +148,14 @@ proc draw_injectors {band} {
     foreach segment $segments {
         lassign $segment - net s0 b0 s1 b1
         if {$net ne "VDDM"} continue
+        # straps inside the active area meet the ring through the dummy plates, outer ones need their own via
+        set from [expr {[outside $w] ? 1 : 2}]
         if {$s0 < $xc} {
             r m3 [- $rx0 $ring_w -0.1] $b0 $s1 $b1
-            via 2 [- $rx0 $ring_w -0.2] [+ $b0 0.1] [- $rx0 0.2] [- $b1 0.1]
+            stack $from 3 [- $rx0 $ring_w -0.2] [+ $b0 0.1] [- $rx0 0.2] [- $b1 0.1]
         } else {
             r m3 $s0 $b0 [+ $rx1 $ring_w -0.1] $b1
-            via 2 [+ $rx1 0.2] [+ $b0 0.1] [+ $rx1 $ring_w -0.2] [- $b1 0.1]
+            stack $from 3 [+ $rx1 0.2] [+ $b0 0.1] [+ $rx1 $ring_w -0.2] [- $b1 0.1]
         }
     }
 
@@ -167,15 +180,28 @@ proc draw_injectors {band} {
     r m4 [- $x_vb [/ $trunk_w 2]] 0 [+ $x_vb [/ $trunk_w 2]] [+ $y_b1 0.3]
     via 3 [- $x_vb 0.25] [- $y_b1 0.15] [+ $x_vb 0.25] [+ $y_b1 0.15]
 
-    # LO gates reach their tracks over the ring on Metal2 plates from the top gate bars
-    set y_gip [expr {$y + $w / 2.0 + 1.0}]
-    set y_gin [expr {$y + $w / 2.0 + 1.8}]
+    # LO gates reach their tracks over the ring on Metal2 plates from the top gate bars, or on
+    # Metal2 stubs from the gate taps when the straps lie outside
+    lassign [lo_tracks $w] gip_up gin_up
+    set y_gip [expr {$y + $w / 2.0 + $gip_up}]
+    set y_gin [expr {$y + $w / 2.0 + $gin_up}]
     set starts {}
     foreach item $placed {
         if {[dict get $item role] ne "device"} continue
         set net [dict get $item gate]
         if {$net ni {GIP GIN}} continue
         set track [expr {$net eq "GIP" ? $y_gip : $y_gin}]
+        if {[outside $w]} {
+            set nf [dict get $item nf]
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {[rises $item $k]} continue
+                set sx [expr {[dict get $item x] + [strip_x $k $nf $l]}]
+                r m2 [- $sx 0.15] [gate_y $y $w $l top] [+ $sx 0.15] [+ $track 0.2]
+                r via2 [- $sx 0.1] [- $track 0.1] [+ $sx 0.1] [+ $track 0.1]
+                if {![dict exists $starts $net]} {dict set starts $net [- $sx 0.3]}
+            }
+            continue
+        }
         set half [expr {[dict get $item nf] * [pitch $l] / 2.0}]
         set x0 [- [dict get $item x] $half]
         set x1 [+ [dict get $item x] $half]

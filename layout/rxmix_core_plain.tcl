@@ -24,6 +24,7 @@ set bus_h 1.0
 set trunk_w 1.0
 set tail_w 2.0
 set tm1_w 1.64
+set strap_h 1.0
 
 # painting on the 5 nm grid
 
@@ -191,6 +192,44 @@ proc inst_w {nf l} {return [expr {$nf * [pitch $l] + 0.3}]}
 proc strip_x {k nf l} {return [expr {($k - $nf / 2.0) * [pitch $l]}]}
 proc finger_x {k nf l} {return [expr {($k + 0.5 - $nf / 2.0) * [pitch $l]}]}
 
+# Fingers too narrow for two straps between the gate lines take their straps outside the
+# device. The generator then draws the gate bars on Metal1 alone, and the strips leave on
+# Metal2 past them. Each gate bar is tapped on every other strip column, the one whose
+# strip leaves on the far side.
+proc outside {w} {
+    global line_h
+    return [expr {$w / 2.0 + 0.22 - $line_h / 2.0 - 0.3 - 0.2 < 0.5}]
+}
+
+# The generator centres its cell, so devices without top gate contacts sit 0.095 um high.
+# Only the taps of outside straps need that, the pads grown in gate_line cover it otherwise.
+proc lift {w l} {
+    if {![outside $w] || $l < 0.42} {return 0.0}
+    return 0.095
+}
+
+proc gate_y {y w l side} {
+    set y [+ $y [lift $w $l]]
+    return [expr {$side eq "top" ? $y + $w / 2.0 + 0.22 : $y - $w / 2.0 - 0.22}]
+}
+
+# from the row centre to the far edge of its metal
+proc row_reach {w l} {
+    global strap_h
+    if {[outside $w]} {return [expr {$w / 2.0 + [lift $w $l] + 0.72 + $strap_h}]}
+    return [expr {$w / 2.0 + 0.42}]
+}
+
+# strip k leaves upwards
+proc rises {item k} {
+    return [expr {[dict get $item rise] == ($k % 2 == 0)}]
+}
+
+proc band_span {segments band} {
+    lassign [lsearch -inline -index 0 $segments $band] - - - b0 - b1
+    return [list $b0 $b1]
+}
+
 # Devices shorter than 0.42 um get the generator's gate bars on Metal1 and Metal2. Longer ones
 # keep single pads at the bottom only, because the generator puts their bars too close to the
 # drain strips. The Metal2 strips cover only the half of the finger under their own strap, so
@@ -207,6 +246,10 @@ proc mos {kind name w l nf x y {upper ""}} {
     }
     if {$upper ne ""} {
         set cover [expr {int(ceil(100.0 * ($strip / 2.0 - 0.195) / $strip))}]
+        if {[outside $w]} {
+            set params [dict merge $params {conn_gates 1 viagate 0}]
+            set cover 50
+        }
         set top -$cover
         set bottom +$cover
         if {$upper} {
@@ -244,8 +287,10 @@ proc row_draw {items x0 y w l lowers {kind sg13_lv_nmos}} {
         set nf [dict get $item nf]
         set width [inst_w $nf $l]
         set cx [expr {$x + $width / 2.0}]
-        mos $kind [dict get $item name] $w $l $nf $cx $y [upper_drain $item $lowers]
+        set rise [upper_drain $item $lowers]
+        mos $kind [dict get $item name] $w $l $nf $cx $y $rise
         dict set item x $cx
+        dict set item rise $rise
         lappend placed $item
         set x [expr {$x + $width + $gap_inst}]
     }
@@ -259,12 +304,22 @@ proc strip_net {item k} {
     return [dict get $item [expr {$index % 2 ? "odd" : "even"}]]
 }
 
-# Metal3 straps, lower and upper, over a row of devices
+# Metal3 straps, lower and upper, over a row of devices or outside it
 proc straps {placed y w l lowers} {
-    global line_h
-    set top [expr {$w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
-    if {$top - 0.2 < 0.5} {error "finger width $w leaves no room for source and drain straps"}
-    set bands [list lower [list [expr {$y - $top}] [expr {$y - 0.2}]] upper [list [expr {$y + 0.2}] [expr {$y + $top}]]]
+    global line_h strap_h
+    set outside [outside $w]
+    if {$outside} {
+        if {$w < 0.6} {error "finger width $w leaves no room for gate taps beside the strips"}
+        set yd [+ $y [lift $w $l]]
+        set y0 [gate_y $y $w $l bottom]
+        set y1 [gate_y $y $w $l top]
+        set bands [list lower [list [- $y0 0.5 $strap_h] [- $y0 0.5]] upper [list [+ $y1 0.5] [+ $y1 0.5 $strap_h]]]
+        set sides {bottom}
+        if {$l < 0.42} {lappend sides top}
+    } else {
+        set top [expr {$w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
+        set bands [list lower [list [expr {$y - $top}] [expr {$y - 0.2}]] upper [list [expr {$y + 0.2}] [expr {$y + $top}]]]
+    }
     set segments {lower {} upper {}}
     foreach item $placed {
         if {[dict get $item role] ne "device"} continue
@@ -279,6 +334,9 @@ proc straps {placed y w l lowers} {
                 if {[strip_net $item $k] ne $net} continue
                 set sx [expr {$cx + [strip_x $k $nf $l]}]
                 r via2 [- $sx 0.1] [+ $b0 0.05] [+ $sx 0.1] [- $b1 0.05]
+                if {$outside} {
+                    r m2 [- $sx 0.1] $yd [+ $sx 0.1] [expr {$band eq "upper" ? $b1 : $b0}]
+                }
             }
             set s0 [expr {$cx + [strip_x 0 $nf $l] - 0.1}]
             set s1 [expr {$cx + [strip_x $nf $nf $l] + 0.1}]
@@ -289,6 +347,21 @@ proc straps {placed y w l lowers} {
                 lappend list [list $s0 $s1 $net]
             }
             dict set segments $band $list
+        }
+
+        # gate taps, on both sides alike whichever line the gate takes
+        if {!$outside} continue
+        foreach side $sides {
+            set yg [gate_y $y $w $l $side]
+            set out [expr {$side eq "top" ? 1 : -1}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {[rises $item $k] != ($side eq "bottom")} continue
+                set sx [expr {$cx + [strip_x $k $nf $l]}]
+                r m1 [- $sx 0.15] [- $yg 0.105] [+ $sx 0.15] [+ $yg 0.105]
+                r via1 [- $sx 0.1] [- $yg 0.1] [+ $sx 0.1] [+ $yg 0.1]
+                # grown away from the device to the Metal2 minimum area
+                r m2 [- $sx 0.15] [- $yg [* $out 0.15]] [+ $sx 0.15] [+ $yg [* $out 0.35]]
+            }
         }
     }
     set result {}
@@ -306,11 +379,19 @@ proc straps {placed y w l lowers} {
 # Metal3 gate line over the top or bottom pads
 proc gate_line {placed y w l side net x0 x1} {
     global line_h
-    set yc [expr {$side eq "top" ? $y + $w / 2.0 + 0.22 : $y - $w / 2.0 - 0.22}]
+    set yc [gate_y $y $w $l $side]
     foreach item $placed {
         if {[dict get $item role] ne "device" || [dict get $item gate] ne $net} continue
         if {[dict get $item x] < $x0 || [dict get $item x] > $x1} continue
         set nf [dict get $item nf]
+        if {[outside $w]} {
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {[rises $item $k] != ($side eq "bottom")} continue
+                set sx [expr {[dict get $item x] + [strip_x $k $nf $l]}]
+                r via2 [- $sx 0.1] [- $yc 0.1] [+ $sx 0.1] [+ $yc 0.1]
+            }
+            continue
+        }
         for {set k 0} {$k < $nf} {incr k} {
             set fx [expr {[dict get $item x] + [finger_x $k $nf $l]}]
             r via2 [- $fx 0.1] [- $yc 0.1] [+ $fx 0.1] [+ $yc 0.1]
@@ -394,7 +475,7 @@ proc half_devices {first second nf1 nf2} {
 proc with_nets {item nets} {return [dict merge $item $nets]}
 
 proc main {} {
-    global root cell gap_inst dummy_fingers mt_max_fingers line_h ring_w ring_wb edge res_gap \
+    global root cell gap_inst dummy_fingers mt_max_fingers ring_w ring_wb edge res_gap \
         bus_h trunk_w tail_w tm1_w injector_height load_key gds_dir
 
     read_sizes
@@ -502,23 +583,25 @@ proc main {} {
     set y [expr {$edge}]
     foreach items $mt_rows {
         lappend mt_band $y
-        set y [expr {$y + $ring_wb + 0.6 + $mt_w / 2.0 + 0.42}]
+        set y [expr {$y + $ring_wb + 0.6 + [row_reach $mt_w $mt_l]}]
         lappend mt_y $y
-        set y [expr {$y + $mt_w / 2.0 + 0.42 + 0.6}]
+        set y [expr {$y + [row_reach $mt_w $mt_l] + 0.6}]
     }
     set y_cap0 [expr {$y + 0.9}]
     set rt_pitch [expr {$rt_l + 1.22 + 0.4}]
     set gap_rf [expr {2 * $rt_pitch + 1.0}]
-    set y_mg [expr {max($y_cap0 + $crf_h + $gap_rf / 2.0, $y_cap0 + 1.0 + $ring_w + 1.0 + $mg_w / 2.0 + 0.42)}]
-    set y_in0 [expr {$y_mg - $mg_w / 2.0 - 0.42 - 1.0}]
-    set y_ch0 [expr {$y_mg + $mg_w / 2.0 + 0.42 + 1.0}]
+    set mg_reach [row_reach $mg_w $mg_l]
+    set ms_reach [row_reach $ms_w $ms_l]
+    set y_mg [expr {max($y_cap0 + $crf_h + $gap_rf / 2.0, $y_cap0 + 1.0 + $ring_w + 1.0 + $mg_reach)}]
+    set y_in0 [expr {$y_mg - $mg_reach - 1.0}]
+    set y_ch0 [expr {$y_mg + $mg_reach + 1.0}]
     set y_xp [expr {$y_ch0 + $bus_h / 2.0}]
     set y_xn [expr {$y_xp + $bus_h + 0.6}]
     set y_inj [expr {$y_xn + $bus_h / 2.0 + 1.0}]
-    set y_q1 [expr {$y_inj + $injector_height + $ms_w / 2.0 + 0.42}]
-    set y_q2 [expr {$y_q1 + $ms_w + 0.84 + 0.8}]
+    set y_q1 [expr {$y_inj + $injector_height + $ms_reach}]
+    set y_q2 [expr {$y_q1 + 2 * $ms_reach + 0.8}]
     set y_lo [expr {($y_q1 + $y_q2) / 2.0}]
-    set y_in1 [expr {$y_q2 + $ms_w / 2.0 + 0.42 + 1.0}]
+    set y_in1 [expr {$y_q2 + $ms_reach + 1.0}]
     set y_rl [expr {$y_in1 + $ring_w + 1.0 + $rl_l / 2.0 + 0.61}]
     set y_vdd [expr {$y_rl + $rl_l / 2.0 + 0.24}]
     set y_ifn [expr {$y_vdd + 1.0 + 0.6 + 0.4}]
@@ -573,9 +656,8 @@ proc main {} {
     tie_dummies $mg $y_mg $mg_w $mg_l $x_in0 $x_in1 $xc
     net_label GRP m3 [+ $mg_start 0.1] $y_grp
     net_label GRN m3 [+ $mg_start 0.1] $y_grn
-    lassign [lindex $mg_straps 0] - - - mg_lo0 - mg_lo1
-    set mg_up0 [expr {$y_mg + 0.2}]
-    set mg_up1 [expr {$y_mg + $mg_w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
+    lassign [band_span $mg_straps lower] mg_lo0 mg_lo1
+    lassign [band_span $mg_straps upper] mg_up0 mg_up1
 
     # tail row placement
     set edge_room [expr {$edge + $ring_w + 1.0}]
@@ -618,8 +700,8 @@ proc main {} {
             r m2 $x0 [+ $band 0.1] $x1 $y0
             via 1 [+ $x0 0.2] [+ $band 0.3] [- $x1 0.2] [- $band_top 0.3]
         }
-        lassign [lindex $row_straps 0] - - - lo0 - lo1
-        lassign [lindex $row_straps 1] - - - up0 - up1
+        lassign [band_span $row_straps lower] lo0 lo1
+        lassign [band_span $row_straps upper] up0 up1
 
         # VSS bridges down to the tie band
         set crossing $pins_up
@@ -664,8 +746,9 @@ proc main {} {
         set i 0
         foreach item $items {
             set x [expr {$q_x0 + ($i + 0.5) * $column}]
-            nmos [dict get $item name] $ms_w $ms_l [dict get $item nf] $x $y [upper_drain $item {XP XN}]
-            lappend placed [dict merge $item [list x $x]]
+            set rise [upper_drain $item {XP XN}]
+            nmos [dict get $item name] $ms_w $ms_l [dict get $item nf] $x $y $rise
+            lappend placed [dict merge $item [list x $x rise $rise]]
             incr i
         }
         set x [expr {$q_x0 + 4 * $column + $dummy_ms / 2.0 + $gap_inst}]
@@ -687,7 +770,8 @@ proc main {} {
     foreach placed [list $q1 $q2] y [list $y_q1 $y_q2] {
         tie_dummies $placed $y $ms_w $ms_l $x_in0 $x_in1 $xc
     }
-    set s_top [expr {$ms_w / 2.0 + 0.22 - $line_h / 2.0 - 0.3}]
+    set q_sources [dict create XP [band_span $q1_straps lower] XN [band_span $q2_straps lower]]
+    set q_drains [list [band_span $q1_straps upper] [band_span $q2_straps upper]]
 
     # switch-source nodes
     set bus_x0 1e9
@@ -717,10 +801,10 @@ proc main {} {
             set x0 [- $tx [/ $quad_tw 2]]
             set x1 [+ $tx [/ $quad_tw 2]]
             set y_bus [expr {$net eq "XP" ? $y_xp : $y_xn}]
-            set y_row [expr {$net eq "XP" ? $y_q1 : $y_q2}]
-            r m4 $x0 [- $y_bus [/ $bus_h 2]] $x1 [- $y_row 0.2]
+            lassign [dict get $q_sources $net] lo0 lo1
+            r m4 $x0 [- $y_bus [/ $bus_h 2]] $x1 $lo1
             via 3 [+ $x0 0.05] [- $y_bus [/ $bus_h 2] -0.05] [- $x1 0.05] [+ $y_bus [/ $bus_h 2] -0.05]
-            via 3 [+ $x0 0.05] [- $y_row $s_top -0.05] [- $x1 0.05] [- $y_row 0.25]
+            via 3 [+ $x0 0.05] [+ $lo0 0.05] [- $x1 0.05] [- $lo1 0.05]
             set bus_x0 [expr {min($bus_x0, $x0)}]
             set bus_x1 [expr {max($bus_x1, $x1)}]
             lappend quad_trunks [list $net $x0 $x1]
@@ -761,9 +845,10 @@ proc main {} {
         set y_bar [expr {$net eq "IFP" ? $y_ifp : $y_ifn}]
         set x0 [- $x [/ $if_tw 2]]
         set x1 [+ $x [/ $if_tw 2]]
-        r m4 $x0 [+ $y_q1 0.2] $x1 [+ $y_bar 0.4]
-        foreach y [list $y_q1 $y_q2] {
-            via 3 [+ $x0 0.05] [+ $y 0.25] [- $x1 0.05] [- [+ $y $s_top] 0.05]
+        r m4 $x0 [lindex $q_drains 0 0] $x1 [+ $y_bar 0.4]
+        foreach span $q_drains {
+            lassign $span up0 up1
+            via 3 [+ $x0 0.05] [+ $up0 0.05] [- $x1 0.05] [- $up1 0.05]
         }
         set yb [expr {$y_rl - $rl_term}]
         via 2 [+ $x0 0.05] [- $yb 0.1] [- $x1 0.05] [+ $yb 0.1]

@@ -25,7 +25,7 @@ def test_negative_current_fails(root, tmp_path):
 
 
 def test_missing_value_names_file_and_field(root, tmp_path):
-    path = patched(root, tmp_path, "gmid = 14.0", "gmidd = 14.0")
+    path = patched(root, tmp_path, "[devices.MG]\ngmid =", "[devices.MG]\ngmidd =")
     with pytest.raises(InputError, match=r"rxmix.toml: missing value devices.MG.gmid"):
         Design(path).device("MG")
 

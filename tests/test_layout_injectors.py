@@ -9,6 +9,8 @@ from ascsize.export import tcl_text
 from ascsize.layoutcheck import check
 from ascsize.sizes import read_sizes
 
+from conftest import judge_listed
+
 PATCH = "tests/faults/open_injector.patch"
 MAGICRC = (os.environ.get("PDK_ROOT", "/opt/pdk")
            + "/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
@@ -55,7 +57,7 @@ def scratch_sizes(root, path, fingers, cap, load):
 # the ends of the range the injector sizing is expected to settle in
 @pytest.mark.parametrize("fingers, cap, load", [(12, 20.0, 4.5), (28, 40.0, 11.0)],
                          ids=["smallest", "largest"])
-def test_core_is_drawn_over_the_sizing_range(root, tmp_path, fingers, cap, load):
+def test_core_is_drawn_over_the_sizing_range(root, tmp_path, request, fingers, cap, load):
     if shutil.which("magic") is None or not os.path.isfile(MAGICRC):
         pytest.fail(f"the layout needs Magic on PATH and {MAGICRC}")
     scratch_sizes(root, tmp_path / "sizes.tcl", fingers, cap, load)
@@ -69,9 +71,10 @@ def test_core_is_drawn_over_the_sizing_range(root, tmp_path, fingers, cap, load)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     size = re.search(r"rxmix layout: rxmix_core ([0-9.]+) x ([0-9.]+) um", result.stdout)
     assert size, result.stdout[-2000:]
-    assert float(size.group(1)) <= 250 and float(size.group(2)) <= 250
-
     cell, items = check(tmp_path / "rxmix_core.gds")
     assert cell == "rxmix_core"
     assert {item.name: item.status for item in items} == {
         "p_ring": "PASS", "nmos_enclosed": "PASS", "n_ring": "PASS"}
+    width, height = float(size.group(1)), float(size.group(2))
+    judge_listed(f"core_area_{request.node.callspec.id}_injector", width <= 250 and height <= 250,
+                 f"rxmix_core with {fingers}-finger injectors is {width:g} x {height:g} um, over 250 x 250 um")

@@ -2,7 +2,10 @@ import json
 
 import pytest
 
+from ascsize import InputError
 from ascsize.cli import main
+from ascsize.passives import mim_capacitance
+from ascsize.size import square_mim
 
 from conftest import ROOT
 
@@ -87,3 +90,27 @@ def test_negative_bias_unit_names_file_and_field(tmp_path, tables, capsys):
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "out"),
                  "--runs", str(tmp_path / "runs")]) == 2
     assert f"{path}: bias.units.replica must be positive" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("side, refused", [(74.95, False), (75.05, True)])
+def test_cmim_over_the_kit_largest_is_refused(side, refused):
+    capacitance = mim_capacitance(1.0, 1.0) * side * side
+    if refused:
+        with pytest.raises(InputError, match=r"CRF: a cmim of 75.05 x 75.05 um is over .* \(MIM.g\)"):
+            square_mim("CRF", capacitance)
+    else:
+        assert square_mim("CRF", capacitance).w == pytest.approx(side)
+
+
+def test_rf_ratio_past_the_largest_cmim_names_the_rule(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "rf_ratio = 18.5", "rf_ratio = 25.0")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "out"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert "CRF: a cmim of" in capsys.readouterr().err
+
+
+def test_compensation_cap_past_the_largest_cmim_names_the_rule(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, "side = 20.0", "side = 75.5")
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "out"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: bias.devices.CC.side 75.5 um is over the kit's largest MIM" in capsys.readouterr().err

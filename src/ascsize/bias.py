@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import InputError
-from .passives import length_for, mim_capacitance, resistance
+from .passives import MIM_MAX_AREA_UM2, length_for, mim_capacitance, resistance
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -175,6 +175,9 @@ class BiasModel:
                         self.design.field(f"{prefix}.l"))
         if kind == "cap_cmim":
             side = self.design.field(f"{prefix}.side")
+            if side * side > MIM_MAX_AREA_UM2:
+                raise InputError(f"{self.design.path}: {prefix}.side {side:g} um is over the kit's largest MIM "
+                                 f"device of {MIM_MAX_AREA_UM2:g} um2 (MIM.g)")
             return Part(name, kind, l=side, w=side)
         raise InputError(f"{self.design.path}: {prefix}.kind {kind!r} is not a transistor or cap_cmim")
 

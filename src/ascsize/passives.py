@@ -5,6 +5,8 @@ from . import InputError
 from .kit import ngspice_dir
 
 TNOM = 27.0
+# the kit's largest MIM device (rule MIM.g)
+MIM_MAX_AREA_UM2 = 5625.0
 
 # width offset and end resistance (ohm um); the kit's subcircuit and its r3_cmc model each
 # apply the width offset, so it counts twice

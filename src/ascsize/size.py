@@ -14,7 +14,7 @@ from .design import Design, KIT_WIDTH_UM
 from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, internal_nodes,
                        lo_amplitudes, simulate_all, size_stack)
 from .lookup import load_table
-from .passives import length_for, mim_capacitance, resistance, square
+from .passives import MIM_MAX_AREA_UM2, length_for, mim_capacitance, resistance, square
 from .sizes import GRID_UM, write_sizes
 from .spec import read_spec
 
@@ -54,6 +54,16 @@ def fingers(width, finger):
     count = max(4, 4 * round(width / (4 * finger)))
     steps = round(finger / GRID_UM)
     return {"w": round(count * steps * GRID_UM, 2), "wf": round(finger, 2), "ng": count}
+
+
+def square_mim(name, capacitance):
+    """A square cmim of the given capacitance, refused over the kit's largest MIM device."""
+    side = math.sqrt(capacitance / mim_capacitance(1.0, 1.0))
+    side = round(grid(max(side, 7.0)), 2)
+    if side * side > MIM_MAX_AREA_UM2:
+        raise InputError(f"{name}: a cmim of {side:g} x {side:g} um is over the kit's largest MIM device "
+                         f"of {MIM_MAX_AREA_UM2:g} um2 (MIM.g)")
+    return Device(name, w=side, l=side)
 
 
 @dataclass
@@ -323,9 +333,7 @@ class CoreModel:
         return self.sizes
 
     def square_mim(self, name, capacitance):
-        side = math.sqrt(capacitance / mim_capacitance(1.0, 1.0))
-        side = round(grid(max(side, 7.0)), 2)
-        return Device(name, w=side, l=side)
+        return square_mim(name, capacitance)
 
     def load_drop(self, current, drop):
         """Largest drop at the sizing corner that keeps the switches saturated everywhere."""

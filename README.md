@@ -31,7 +31,9 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 | `make size` | `build/sizes/rxmix.toml` and the report `build/sizes/rxmix_report.md`, with the injector check |
 | `make export` | `build/sizes/rxmix.tcl` from the accepted sizes in `design/sizes/rxmix.toml` |
 | `make netlist` | schematic netlists in `build/netlist` |
-| `make compare` | the conv bench of both cores on their schematics at five corners beside the prediction, added to the report |
+| `make compare` | the conv bench of both cores and of the rxmix top on their schematics at five corners beside the prediction, added to the report |
+| `make loops` | the loop gain and phase margin of the bias cell's two amplifiers at every corner and supply, added to the report |
+| `make benches` | the sign-off testbench decks from `xschem/tb_*.sch` in `build/bench` |
 | `make layout` | GDS in `build/gds` |
 | `make checks` | the guard-ring check in `build/checks` |
 | `make extract` | netlists of the layouts with parallel devices merged, for the testbenches, in `build/merged` |
