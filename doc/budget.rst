@@ -228,15 +228,18 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - Wall time (s)
    * - install
      - ``python3 -m pip install -q -e ".[test]"``
-     - 5
+     - 8
    * - test
      - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
-       the layouts and extractions that the tests draw themselves)
-     - 65
+       the layouts and extractions that the tests draw themselves; 314 passed and 2 listed misses)
+     - 226
    * - signoff
-     - ``make signoff`` (sizing, comparison of both cores at five corners, netlists, layouts,
-       ring checks, merged extraction, ``signoff run`` with the open_injector_lvs fault)
-     - 46
+     - ``make signoff`` (sizing, comparison of both cores and the top at five corners, loop gains,
+       netlists, bench decks, layouts, ring checks, merged extraction, ``signoff run`` with the conv
+       and sparam benches and the open_injector_lvs and gm_quarter_width faults)
+     - 209
 
-The injector transients of ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a
-sizing. ``make compare`` runs ten conv benches on the schematics, 5 to 9 CPU-seconds each.
+The run took 7.4 minutes in all, while other layout and sign-off runs shared the machine. The
+injector transients of ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a
+sizing. ``make compare`` runs fifteen conv benches on the schematics, ten of the cores with ideal
+bias at 5 to 9 CPU-seconds each and five of the top with its bias cell.
