@@ -10,7 +10,7 @@ SCHEMATICS := $(CELLS) rxmix
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install lut size export netlist compare loops layout checks extract signoff test clean
+.PHONY: all install lut size export netlist compare loops linearity layout checks extract signoff test clean
 
 all: signoff
 
@@ -85,7 +85,10 @@ compare: size netlist benches
 loops: size netlist
 	$(ASCSIZE) loops design/rxmix.toml --jobs $(JOBS)
 
-signoff: size compare loops netlist benches layout checks extract
+linearity: size netlist benches layout extract
+	$(ASCSIZE) linearity design/rxmix.toml --jobs $(JOBS)
+
+signoff: size compare loops netlist benches layout checks extract linearity
 	signoff run signoff/rxmix.toml
 
 test: size netlist

@@ -97,6 +97,13 @@ The rates above are those of the first layout of both cores. The rxmix top with 
 24.8 CPU-seconds for 40 ns, 0.62 CPU-s/ns, 3.7 times the rate of the merged rxmix_core. The sparam
 deck of tt, copied the same way, took 0.72 CPU-seconds.
 
+The merged netlist of the top was compared once with sign-off's own extraction, which keeps every
+finger (830 transistor instances). On a copy of the project whose ``signoff/rxmix.toml`` had no
+``extracted`` key for rxmix, ``signoff sim signoff/rxmix.toml conv --corner tt -j 1`` gave 8.739 dB
+and 4.6861 mA, against 8.764 dB and 4.6860 mA on the merged netlist of the same layout, within the
+plan's 0.1 dB and 1 %. The command took 328 CPU-seconds with sign-off's extraction, about
+8 CPU-s/ns, 13 times the merged netlist's rate.
+
 Extraction costs the rxmix top 0.97 to 1.45 dB of conv gain against its schematic at every corner
 (``ascsize compare design/rxmix.toml --extracted --cell rxmix``, below the schematic comparison in
 the sizing report, and rxmix design notes, Sizing).
@@ -163,12 +170,13 @@ netlist (ff_hot, reading high).
 Bench budget
 ------------
 
-The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The conv
-and s11 rows below are measured on the merged rxmix top. The others were estimated from the rate
-of the merged rxmix_core at tt (0.169 CPU-s/ns) before the top was built, and the top runs the
-conv deck at 0.62 CPU-s/ns, so they must be scaled by about 3.7 until they are measured. The two-tone bench runs at reltol 1e-5, and
-its cost is taken from the schematic runs of ``doc/study/open_injector.py`` (48 to 59 CPU-seconds
-for the 260 ns deck, seven times the conv bench), whose rate matches the merged one.
+The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The conv,
+two-tone, p1db and s11 rows below are measured on the merged rxmix top at tt, each by copying the
+run folder of ``signoff sim signoff/rxmix.toml BENCH`` (``build/signoff/rxmix.sim.BENCH/spec/BENCH/tt``)
+with its ``.spiceinit`` and running ngspice on it under ``/usr/bin/time``. The five-corner column
+takes tt for every corner. The supply and offset rows were estimated from the rate of the merged
+rxmix_core (0.169 CPU-s/ns) before the top was built and are scaled here by the top's 3.7 times
+higher rate.
 
 .. list-table::
    :header-rows: 1
@@ -181,36 +189,36 @@ for the 260 ns deck, seven times the conv bench), whose rate matches the merged 
      - 40 ns
      - 25
      - 2.1
-   * - two-tone
-     - 260 ns at reltol 1e-5
-     - 60
-     - 5.0
-   * - p1db
-     - nine steps of 40 ns at most
-     - 61
-     - 5.1
-   * - supply
-     - five supplies of about 30 ns with the LO running
-     - 25
-     - 2.1
+   * - two-tone (measured)
+     - 260 ns at reltol 1e-5, 130,014 time points
+     - 179
+     - 14.9
+   * - p1db (measured)
+     - nine steps of 40 ns
+     - 266
+     - 22.2
    * - s11 (measured)
      - AC at one frequency
      - under 1
      - under 0.1
-   * - offset
+   * - supply (estimate)
+     - five supplies of about 30 ns with the LO running
+     - 93
+     - 7.8
+   * - offset (estimate)
      - 40 samples of 20 ns, tt only
-     - 135
-     - 2.3
+     - 500
+     - 8.3
    * - startup
      - 5 us and 104 us with LO and RF off
      - not estimated
      - not estimated
 
-Without the start-up bench the specification's benches came to about 15 CPU-minutes at the
-core's rate, and about 56 CPU-minutes when the estimates are scaled to the top's rate, inside the
-60 CPU-minutes of the budget but with little room. The start-up
-bench has no 5 GHz signal, so its time step is not held to 2 ps and its rate cannot be taken from
-the conv bench; it is measured when the bench is built.
+The measured benches come to 39 CPU-minutes, and with the two estimates to about 56 CPU-minutes,
+inside the 60 CPU-minutes of the budget but with little room. The p1db bench is the largest item.
+Its nine transients could share one 40 ns settling run and shorter windows, which was not tried.
+The start-up bench has no 5 GHz signal, so its time step is not held to 2 ps and its rate cannot
+be taken from the conv bench. It is measured when the bench is built.
 
 CI stages
 ---------

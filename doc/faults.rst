@@ -333,9 +333,59 @@ via, drawn by one line of ``layout/rxmix_core.tcl``. The patch ``tests/faults/op
 deletes the line of injector A (MP1 to XP). Sign-off runs it as the [[fault]] open_injector_lvs,
 whose build is ``make layout extract`` and which must fail LVS. ``signoff run signoff/rxmix.toml`` caught
 it: LVS of rxmix_core found 27 nets in the layout against 26 in the schematic, with the drain of
-MP1 on a net of its own. The same fault judged on the iip3 row (open_injector_iip3) needs the
-two-tone bench in sign-off and is not written yet. From the schematic run above it is expected
-not to be caught by that row.
+MP1 on a net of its own.
+
+The same opening judged on the iip3 row is the [[fault]] open_injector_iip3. Its patch
+``tests/faults/open_injector_iip3.patch`` deletes the same line and also the ``extracted`` keys of
+rxmix_core and rxmix in ``signoff/rxmix.toml``, because sign-off refuses a merged netlist that no
+longer matches the schematic. Sign-off then simulates its own extraction of the opened top, with
+every finger as a device, and that costs about 40 CPU-minutes a corner for the two-tone deck
+(Budget, Fault budget), so the entry carries ``release = true`` and runs only at a release.
+
+``python3 doc/study/open_injector_iip3.py`` builds the opened layout in a copy of the repository
+(the patch, then ``make export netlist benches layout extract``) and runs the sign-off two-tone
+deck on the merged extraction of the intact and of the opened top at the five corners:
+
+.. list-table:: Two-tone bench of rxmix on the merged extraction, intact and with injector A open, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 intact, lower / upper (dBm)
+     - IIP3 open, lower / upper (dBm)
+     - Gain intact (dB)
+     - Gain open (dB)
+   * - tt
+     - 1.07 / 0.85
+     - -0.65 / -0.83
+     - 8.70
+     - 8.19
+   * - ss_hot
+     - 2.09 / 1.79
+     - 0.72 / 0.43
+     - 6.93
+     - 6.68
+   * - ss_cold
+     - 0.31 / 0.12
+     - -0.42 / -0.65
+     - 9.98
+     - 10.05
+   * - ff_hot
+     - 1.51 / 1.26
+     - 2.48 / 2.14
+     - 6.31
+     - 3.60
+   * - ff_cold
+     - -0.64 / -0.77
+     - -0.66 / -0.82
+     - 9.69
+     - 8.18
+
+The iip3 row (at least -10 dBm) does not catch the open injector at any corner, as the schematic
+run above predicted. The lowest IIP3 with the fault is -0.83 dBm (tt, upper side), 9.2 dB inside
+the limit, and opening the injector moves the IIP3 by -1.7 dB (tt) to +1.0 dB (ff_hot). The IM3
+slopes stay between 2.85 and 3.01. The design's IIP3 is left as it is, and the miss stays in
+``signoff/pending`` (rxmix:faults:open_injector_iip3). The gain row would catch the fault at
+ff_hot, where the gain falls to 3.60 dB, but the fault is defined on the iip3 row.
 
 Quarter-width RF pair
 ---------------------

@@ -584,6 +584,49 @@ These are the figures of ``signoff sim signoff/rxmix.toml conv`` and ``signoff s
 signoff/rxmix.toml sparam`` after ``make size netlist benches layout extract``. Every row is met
 with margin of 0.37 dB of gain (ff_hot), 2.1 mA of current and 2.45 dB of s11 (ff_cold).
 
+Linearity
+---------
+
+The sizing report predicts the transconductor's IIP3 from the tables' ID(VGS) of the RF pair with
+an ideal tail. ``make linearity`` (``ascsize linearity design/rxmix.toml``) runs the sign-off
+two-tone deck on the merged extraction of the top and on its schematic at tt and at the corner
+with the lowest predicted transconductor IIP3, which is ss_cold, and adds the section "Linearity"
+to the sizing report. In the schematic run a zero-volt source sits in series with each drain of
+MG1 and MG2, so the IM3 of the pair's differential drain current at 5.19 and 5.22 GHz gives the
+pair's own intercept inside the running top, against the same available input power. The rest of
+the chain, the switches and the loads at the IF level, follows from the cascade rule
+1/A^2 = 1/A_pair^2 + 1/A_rest^2 on the input-referred intercept amplitudes, which assumes that the
+IM3 of both parts adds in phase. The run of this design gave:
+
+.. list-table:: IIP3 of the transconductor and of rxmix, lower / upper IM3 side, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Transconductor predicted (dBm)
+     - Pair in the top (dBm)
+     - Schematic at IF (dBm)
+     - Merged at IF (dBm)
+     - Rest of the chain (dBm)
+   * - tt
+     - 1.29
+     - 2.45 / 2.31
+     - 0.15 / 0.03
+     - 1.07 / 0.85
+     - 4.01 / 3.92
+   * - ss_cold
+     - -0.19
+     - 1.07 / 0.97
+     - -0.58 / -0.68
+     - 0.31 / 0.12
+     - 4.42 / 4.31
+
+The RF pair sets the intercept. Its own intercept in the top lies 1.0 to 1.3 dB above the
+prediction with an ideal tail, and the switches with the loads add IM3 whose input-referred
+intercept lies 1.6 dB (tt) and 3.3 dB (ss_cold) above the pair's. At tt both parts therefore count,
+and at ss_cold the pair alone. The merged extraction reads 0.8 to 0.9 dB higher than the
+schematic, which fits its lower gain and smaller IF swing, but the two were not separated further.
+The two-tone rows of sign-off are in the table of the top cell above.
+
 Rules for the parts not built yet
 ---------------------------------
 

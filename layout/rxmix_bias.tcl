@@ -26,6 +26,7 @@ set end_step 0.8
 set wire 0.3
 set space 0.25
 set track_pitch 0.6
+set tie_reach 12.0
 set trunk_w 1.0
 set vss_w 2.0
 set tm1_w 1.64
@@ -491,7 +492,8 @@ proc end_pad {group net x y {shift 0.0}} {
 #
 # Every terminal is a Metal3 shape. A Metal4 stub rises or falls from it to its group's track,
 # which is a Metal5 line of its own or, for a supply, a tie strip reached by a via stack. Stubs
-# of different nets keep their spacing, and so do tracks.
+# of different nets keep their spacing, and so do tracks. A link stub joins two tracks of one
+# net, or a track to a tie, at any free x in its window.
 
 set terminals {}
 set groups [dict create]
@@ -501,7 +503,7 @@ set m5_used {}
 proc terminal {group net x0 y0 x1 y1 {prefer centre} {fixed ""}} {
     global terminals groups
     lappend terminals [dict create group $group net $net x0 $x0 y0 $y0 x1 $x1 y1 $y1 prefer $prefer fixed $fixed link ""]
-    if {![dict exists $groups $group]} {dict set groups $group [dict create net $net tie ""]}
+    if {![dict exists $groups $group]} {dict set groups $group [dict create net $net tie "" track ""]}
 }
 
 # Terminals of a group that lie in clusters more than gap apart get a track for each cluster,
@@ -509,9 +511,11 @@ proc terminal {group net x0 y0 x1 y1 {prefer centre} {fixed ""}} {
 proc split_groups {gap} {
     global terminals groups
     set members [dict create]
-    foreach t $terminals index [lsearch -all $terminals *] {dict lappend members [dict get $t group] $index}
+    foreach t $terminals index [lsearch -all $terminals *] {
+        if {[dict get $t link] eq ""} {dict lappend members [dict get $t group] $index}
+    }
     dict for {group indices} $members {
-        if {[dict get $groups $group tie] ne "" || [llength $indices] < 2} continue
+        if {[dict get $groups $group tie] ne "" || [dict get $groups $group track] ne "" || [llength $indices] < 2} continue
         set sorted [lsort -real -index 1 [lmap i $indices {
             set t [lindex $terminals $i]
             list $i [expr {([dict get $t y0] + [dict get $t y1]) / 2.0}]
@@ -530,7 +534,7 @@ proc split_groups {gap} {
         foreach cluster $clusters k [lsearch -all $clusters *] {
             set name [expr {$k ? "$group:$k" : $group}]
             lappend names $name
-            dict set groups $name [dict create net $net tie ""]
+            dict set groups $name [dict create net $net tie "" track ""]
             foreach i $cluster {lset terminals $i [dict replace [lindex $terminals $i] group $name]}
         }
         foreach a [lrange $clusters 0 end-1] b [lrange $clusters 1 end] from [lrange $names 0 end-1] to [lrange $names 1 end] {
@@ -547,7 +551,52 @@ proc split_groups {gap} {
 
 proc tie_group {group net y} {
     global groups
-    dict set groups $group [dict create net $net tie $y]
+    dict set groups $group [dict create net $net tie $y track ""]
+}
+
+# a group whose Metal5 track lies at y, wherever its terminals are
+proc track_group {group net y} {
+    global groups
+    dict set groups $group [dict create net $net tie "" track $y]
+}
+
+# A link stub from the track of group to that of target, or to target's tie, somewhere between
+# x0 and x1, tried nearest x first.
+proc link {group target x0 x1 x} {
+    global terminals groups
+    if {$x0 > $x1} {error "no window for the link from $group to $target"}
+    set net [dict get $groups $group net]
+    lappend terminals [dict create group $group net $net x0 $x0 y0 0 x1 $x1 y1 0 \
+        prefer [expr {min(max($x, $x0), $x1)}] fixed "" link $target]
+}
+
+# the x span of a group's terminals other than links
+proc group_span {group} {
+    global terminals
+    set x0 1e9
+    set x1 -1e9
+    foreach t $terminals {
+        if {[dict get $t group] ne $group || [dict get $t link] ne ""} continue
+        set x0 [min $x0 [dict get $t x0]]
+        set x1 [max $x1 [dict get $t x1]]
+    }
+    if {$x0 > $x1} {error "$group has no terminals"}
+    return [list $x0 $x1]
+}
+
+# the cluster of a split group that lies highest
+proc top_cluster {group} {
+    global terminals groups
+    set best $group
+    set y_best -1e9
+    foreach t $terminals {
+        set name [dict get $t group]
+        if {[dict get $t link] ne "" || ($name ne $group && ![string match $group:* $name])} continue
+        if {[dict get $groups $name track] ne ""} continue
+        set y [expr {([dict get $t y0] + [dict get $t y1]) / 2.0}]
+        if {$y > $y_best} {set y_best $y; set best $name}
+    }
+    return $best
 }
 
 # A stub may overlap metal of its own net, but not come near it without overlapping. Where
@@ -577,7 +626,8 @@ proc block {layer net x0 y0 x1 y1 {kind plain} {vias {}}} {
     lappend ${layer}_used [list $net $x0 $y0 $x1 $y1 $kind $vias]
 }
 
-# tracks, the groups with most terminals first, each as near its terminals' middle as it fits
+# Tracks, those at a set height first, then the groups with most terminals, each as near its
+# terminals' middle as it fits.
 proc plan_tracks {y_min y_max} {
     global terminals groups wire track_pitch m5_used
     set half [/ $wire 2.0]
@@ -592,16 +642,28 @@ proc plan_tracks {y_min y_max} {
         }
     }
     set tracks [dict create]
-    foreach group [lsort -command {apply {{a b} {
-            upvar members members
-            return [- [llength [dict get $members $b]] [llength [dict get $members $a]]]
-        }}} [dict keys $members]] {
-        set info [dict get $groups $group]
+    set free {}
+    dict for {group info} $groups {
         set net [dict get $info net]
         if {[dict get $info tie] ne ""} {
             dict set tracks $group [dict get $info tie]
-            continue
+        } elseif {[dict get $info track] ne ""} {
+            set y [dict get $info track]
+            lassign [dict get $spans $group] x0 x1
+            if {![clear $m5_used $net $x0 [- $y $half] $x1 [+ $y $half]]} {
+                error "the Metal5 track of $group at [c $y] from [c $x0] to [c $x1] is blocked"
+            }
+            dict set tracks $group $y
+            block m5 $net $x0 [- $y $half] $x1 [+ $y $half]
+        } elseif {[dict exists $members $group]} {
+            lappend free $group
         }
+    }
+    foreach group [lsort -command {apply {{a b} {
+            upvar members members
+            return [- [llength [dict get $members $b]] [llength [dict get $members $a]]]
+        }}} $free] {
+        set net [dict get $groups $group net]
         lassign [dict get $spans $group] x0 x1
         set ys {}
         foreach t [dict get $members $group] {
@@ -642,7 +704,7 @@ proc plan_stubs {tracks first} {
         set t [lindex $terminals $index]
         dict with t {}
         set y_track [dict get $tracks $group]
-        set tied [expr {[dict get $groups $group tie] ne ""}]
+        set tied [expr {[dict get $groups $group tie] ne "" || ($link ne "" && [dict get $groups $link tie] ne "")}]
         set yt [expr {$link eq "" ? ($y0 + $y1) / 2.0 : [dict get $tracks $link]}]
         set end [expr {$tied ? 0.3 : 0.15}]
         set lo [expr {min($yt, $y_track) - $end}]
@@ -660,7 +722,14 @@ proc plan_stubs {tracks first} {
             set room [expr {($x1 - $x0) / 2.0 - max($w_stub, 0.145)}]
             set candidates {}
             set step [expr {max(0.05, 0.05 * ceil($room / 10.0))}]
-            if {$prefer eq "centre"} {
+            if {[string is double -strict $prefer]} {
+                set a [expr {$xc - $room}]
+                set b [expr {$xc + $room}]
+                for {set d 0.0} {$d <= max($prefer - $a, $b - $prefer) + 1e-6} {set d [+ $d 0.1]} {
+                    if {$prefer - $d >= $a - 1e-6} {lappend candidates [- $prefer $d]}
+                    if {$d > 0 && $prefer + $d <= $b + 1e-6} {lappend candidates [+ $prefer $d]}
+                }
+            } elseif {$prefer eq "centre"} {
                 for {set d 0.0} {$d <= $room + 1e-6} {set d [+ $d $step]} {
                     lappend candidates [- $xc $d]
                     if {$d > 0} {lappend candidates [+ $xc $d]}
@@ -714,7 +783,10 @@ proc route {y_min y_max {passes 30}} {
         set y_track [dict get $tracks $group]
         set yt [expr {($y0 + $y1) / 2.0}]
         r m4 [- $x $w_stub] $lo [+ $x $w_stub] $hi
-        if {$link ne ""} {
+        if {$link ne "" && [dict get $groups $link tie] ne ""} {
+            set y_tie [dict get $tracks $link]
+            stack 1 4 [- $x 0.1] [- $y_tie 0.25] [+ $x 0.1] [+ $y_tie 0.25]
+        } elseif {$link ne ""} {
             cut 4 $x [dict get $tracks $link] $w_stub
             dict lappend reach $link $x
         } elseif {$fixed eq ""} {
@@ -741,13 +813,22 @@ proc route {y_min y_max {passes 30}} {
         set t [lindex $terminals $index]
         dict with t {}
         set y_track [dict get $tracks $group]
+        if {$link ne ""} {
+            # a link's window is wide, so its blockers are not listed
+            set y_link [dict get $tracks $link]
+            lappend unrouted "$net link from [c $y_link] to [c $y_track] nowhere between x = [c $x0] and [c $x1]"
+            continue
+        }
         set near {}
+        set own {}
         foreach shape $used {
             lassign $shape other a0 b0 a1 b1
-            if {$other ne $net && $a0 < $x1 + 0.4 && $a1 > $x0 - 0.4 && $b0 < max($y1, $y_track) && $b1 > min($y0, $y_track)} {
-                lappend near "$other ([c $a0] [c $b0] [c $a1] [c $b1])"
+            if {$a0 < $x1 + 0.4 && $a1 > $x0 - 0.4 && $b0 < max($y1, $y_track) && $b1 > min($y0, $y_track)} {
+                lappend [expr {$other eq $net ? "own" : "near"}] "$other ([c $a0] [c $b0] [c $a1] [c $b1])"
             }
         }
+        # stubs of one net that come near without overlapping, or whose vias would clash
+        if {![llength $near]} {set near $own}
         lappend unrouted "$net at ([c $x0] [c $y0] [c $x1] [c $y1]) to [c $y_track], blocked by [join $near {, }]"
     }
     return [list $named $unrouted]
@@ -755,7 +836,7 @@ proc route {y_min y_max {passes 30}} {
 
 proc main {} {
     global root cell gds_dir gap_group ring_w edge row_gap well_edge well_clear res_gap \
-        end_step wire track_pitch trunk_w vss_w tm1_w
+        end_step wire space track_pitch tie_reach trunk_w vss_w tm1_w
 
     read_sizes
     lassign [core_pins] core_width core
@@ -904,9 +985,28 @@ proc main {} {
     set y_r1 $y
     set y_w1 [expr {$y_r1 + $ring_w + $well_edge}]
     set height [expr {$y_w1 + $well_clear + 1.5 + $ring_w + $edge}]
-    set y_cap [expr {max($y_t1 + $ring_w + 1.5 + $cc_h / 2.0, ($y_t1 + $ring_w + $height - $edge - $ring_w) / 2.0)}]
-    if {$y_cap + $cc_h / 2.0 > $height - $edge - $ring_w - 1.5} {
-        set height [expr {$y_cap + $cc_h / 2.0 + 1.5 + $ring_w + $edge}]
+
+    # Each output pin drops only to a track of its own under the outer ring, so that its column
+    # crosses no device row. The lowest of these tracks lies over the well's top strip.
+    set pins {VTAIL VCMRF VCMLO VB VCMINJ}
+    set pin_band [expr {0.5 + ([llength $pins] - 1) * $track_pitch + $wire / 2.0 + $space}]
+
+    # The capacitor goes down beside the resistors where they leave room, else over the NMOS
+    # tie. Its Metal5 keeps clear of the pins' tracks.
+    set x_cap0 [expr {$x_in1 - $cc_w}]
+    if {$rp_tie eq "south"} {
+        set res_east [expr {$x_rrp + $rrp_len + 2 * $end_step}]
+    } else {
+        set res_east [expr {max($x_rp + $rppd_w + 3 * $end_step, $x_rrp + $rrp_len + 2 * $end_step)}]
+    }
+    if {$res_east + 1.0 <= $x_cap0 - 4.0} {
+        set y_cap0 [expr {$edge + $ring_w + 1.5}]
+    } else {
+        set y_cap0 [expr {$y_t1 + $ring_w + 1.5}]
+    }
+    set y_cap [expr {max($y_cap0 + $cc_h / 2.0, ($y_cap0 + $height - $edge - $ring_w - $pin_band) / 2.0)}]
+    if {$y_cap + $cc_h / 2.0 > $height - $edge - $ring_w - $pin_band} {
+        set height [expr {$y_cap + $cc_h / 2.0 + $pin_band + $ring_w + $edge}]
     }
 
     # outer P+ ring and the ties under the NMOS rows
@@ -942,9 +1042,6 @@ proc main {} {
         }
         tie_group VDDB_p$index VDDB [+ $y_tie [/ $ring_w 2]]
     }
-    # MSU2's gate is the only VSS inside the well, and the well's ring is VDDB, so it goes out
-    # to the outer ring
-    foreach group [dict keys $::groups VSS_p*] {tie_group $group VSS [- $height $edge [/ $ring_w 2]]}
 
     # rsil string, RR1 at the bottom, with a dummy segment under and over it
     set x_rc [expr {$x_rr + $rr_len / 2.0}]
@@ -1022,18 +1119,19 @@ proc main {} {
     stack 3 5 [- $x_vl 0.25] [- $y_vl 0.15] [+ $x_vl 0.25] [+ $y_vl 0.15]
     r m5 [- $x_vl 0.4] [- $y_vl 0.5] [expr {$cx_cap - $cc_w / 2.0 + 1.0}] [+ $y_vl 0.5]
     terminal VCMLO VCMLO [- $x_vl 0.3] [- $y_vl 0.2] [+ $x_vl 0.3] [+ $y_vl 0.2]
-    block m5 CC [- $x_feed 1.5] [expr {$y_cap - $cc_h / 2.0 - 1.0}] $width [expr {$y_cap + $cc_h / 2.0 + 1.0}]
+    block m5 CC [- $x_feed 1.5] [expr {$y_cap - $cc_h / 2.0}] $width [expr {$y_cap + $cc_h / 2.0}]
     block m4 AO [- $x_feed 0.4] [- $y_ao 0.4] [+ $x_feed 0.4] [+ $y_ao 0.4]
     block m4 VCMLO [- $x_vl 0.4] [- $y_vl 0.4] [+ $x_vl 0.4] [+ $y_vl 0.4]
 
     # north pins over the core's south pins, VSS on the outer ring
     set y_n1 [- $height $edge $ring_w]
-    foreach name {VTAIL VCMRF VCMLO VB VCMINJ} {
+    foreach name $pins k [lsearch -all $pins *] {
         set x [dict get $core $name]
         set half [/ $trunk_w 2.0]
         r m4 [- $x $half] [- $y_n1 0.2] [+ $x $half] $height
         block m4 $name [- $x $half] [- $y_n1 0.2] [+ $x $half] $height
-        terminal $name $name [- $x $half] [- $y_n1 0.2] [+ $x $half] $height centre $x
+        track_group $name:pin $name [expr {$y_n1 - 0.5 - $k * $track_pitch}]
+        terminal $name:pin $name [- $x $half] [- $y_n1 0.2] [+ $x $half] $height centre $x
     }
     set x_vss [dict get $core VSS]
     set half [/ $vss_w 2.0]
@@ -1050,8 +1148,27 @@ proc main {} {
 
     # wiring
     set y_min [expr {$edge + $ring_w + 0.5}]
-    set y_max [expr {$height - $edge - $ring_w - 0.5}]
+    set y_max [expr {$height - $edge - $ring_w - 0.5 - [llength $pins] * $track_pitch}]
     split_groups 6.0
+
+    # a pin's link is tried first under the pin, or west of the capacitor's Metal5 for a pin over it
+    set x_lo [expr {$x_in0 + 0.5}]
+    set x_hi [expr {$x_feed - 2.0}]
+    foreach name $pins {
+        set target [top_cluster $name]
+        lassign [group_span $target] x0 x1
+        set x [expr {min(max([dict get $core $name], $x_lo), $x_hi)}]
+        link $name:pin $target [min $x0 $x] [max $x1 $x] $x
+    }
+
+    # MSU2's gate is the only VSS inside the well, whose ring is VDDB, so it reaches the outer
+    # ring by a link beside the output pins
+    tie_group VSS_top VSS [- $height $edge [/ $ring_w 2]]
+    foreach group [dict keys $::groups VSS_p*] {
+        lassign [group_span $group] x0 x1
+        link $group VSS_top [max $x_lo [- $x0 $tie_reach]] [min $x_hi [+ $x1 $tie_reach]] [expr {($x0 + $x1) / 2.0}]
+    }
+
     lassign [route $y_min $y_max] tracks failed
     if {[llength $failed]} {
         # the unrouted layout is kept apart for a look at the congestion

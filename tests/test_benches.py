@@ -7,33 +7,19 @@ import sys
 import pytest
 
 from ascsize import InputError
-from ascsize.bench import read_columns, run_deck
-from ascsize.kit import spice_env
+from ascsize.bench import failure, read_columns, run_deck
 from ascsize.measure import conv
 from ascsize.spectrum import amplitude, db
 
+from benchdeck import (BEHAVIOURAL, BIAS_OHM, COMMON_V, CORE_OHM, GAIN_DB, IP3_PEAK, PORTS, SOURCE_OHM,
+                       SPUR_DBC, SUPPLY, TERMINATION_OHM, figures, netlist, with_behavioural)
 from conftest import ROOT
 
-BEHAVIOURAL = ROOT / "tests/cases/rxmix_behavioural.spice"
-PORTS = "VDDM VDDB VSS RFP RFN LOP LON IFP IFN"
-
-# behavioural mixer and bench
-GAIN_DB = 8.0
-IP3_PEAK = 0.2
-TERMINATION_OHM = 60.0
-SOURCE_OHM = 50.0
 RF_DBM = -30.0
-SUPPLY = 1.2
-CORE_OHM = 300.0
-BIAS_OHM = 2400.0
-COMMON_V = SUPPLY - 0.4
-SPUR_DBC = -35.0
 
 GAIN_TOLERANCE_DB = 0.2
 S11_TOLERANCE_DB = 0.2
 CURRENT_TOLERANCE = 0.01
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def analytic_gain_db():
@@ -45,49 +31,6 @@ def analytic_gain_db():
 
 def analytic_s11_db():
     return 20 * math.log10(abs(TERMINATION_OHM - SOURCE_OHM) / (TERMINATION_OHM + SOURCE_OHM))
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found.setdefault(match[1].lower(), []).append(float(match[2]))
-            except ValueError:
-                continue
-    return found
-
-
-def netlist(bench, folder):
-    """The bench's deck as xschem writes it. Sizes are not loaded, because the deck's own copy
-    of the top is dropped before the run."""
-    schematic = ROOT / "xschem" / f"tb_{bench}.sch"
-    if not schematic.is_file():
-        pytest.fail(f"{schematic} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{bench}.spice"
-    deck.unlink(missing_ok=True)
-    result = subprocess.run(
-        ["xschem", "--rcfile", "xschem/xschemrc", "-n", "-s", "-q", "-x", "-N", deck.name,
-         "-o", str(folder), str(schematic)],
-        cwd=ROOT, env=spice_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode != 0 or not deck.is_file() or deck.stat().st_size == 0:
-        pytest.fail(f"xschem wrote no deck for {bench} (exit {result.returncode}): {result.stderr[-500:]}")
-    return deck.read_text()
-
-
-def with_behavioural(deck):
-    """The deck with every subcircuit of its own dropped and the behavioural rxmix included."""
-    bench = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*\n", "", deck)
-    if re.search(r"(?im)^\.subckt\b", bench):
-        pytest.fail("a subcircuit of the deck has no .ends")
-    if re.search(r"=\?|tcleval|IS MISSING", bench):
-        pytest.fail("the bench part of the deck has unevaluated values or a missing symbol")
-    lines = bench.rstrip("\n").split("\n")
-    if lines[-1].strip().lower() != ".end":
-        pytest.fail("the deck does not end with .end")
-    return "\n".join(lines[:-1] + [f".include {BEHAVIOURAL}", ".end"]) + "\n"
 
 
 @pytest.fixture(scope="module")
@@ -102,7 +45,7 @@ def sparam_run(tmp_path_factory):
     return run_deck(with_behavioural(netlist("sparam", folder)), folder / "run", "sparam.sp")
 
 
-@pytest.mark.parametrize("bench", ["conv", "sparam"])
+@pytest.mark.parametrize("bench", ["conv", "sparam", "twotone"])
 def test_deck_follows_signoff_rules(bench, tmp_path):
     deck = netlist(bench, tmp_path)
     assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
@@ -217,3 +160,15 @@ def test_missing_data_is_refused(tmp_path):
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="missing"):
         netlist("nosuch", tmp_path)
+
+
+@pytest.mark.parametrize("output, marker", [
+    ("Warning: singular matrix:  check nodes a and b\nNote: Dynamic gmin stepping completed\n", None),
+    ("Warning: singular matrix:  check nodes a and b\n", "singular matrix"),
+    ("Note: Dynamic gmin stepping completed\nError: Timestep too small\n", "Timestep too small"),
+    ("Warning: singular matrix\nNote: Dynamic gmin stepping completed\nsimulation(s) aborted\n",
+     "simulation(s) aborted"),
+    ("Note: Simulation executed from .control section\n", None),
+])
+def test_failed_run_is_told_from_a_solved_operating_point(output, marker):
+    assert failure(output) == marker

@@ -12,6 +12,7 @@ from ascsize.sizes import read_sizes
 from conftest import judge_listed
 
 PATCH = "tests/faults/open_injector.patch"
+IIP3_PATCH = "tests/faults/open_injector_iip3.patch"
 MAGICRC = (os.environ.get("PDK_ROOT", "/opt/pdk")
            + "/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
 INJECTORS = ("MP1", "MP2", "MP3", "MP4", "MP5", "MP6")
@@ -40,6 +41,24 @@ def test_open_injector_patch_applies(root, tmp_path):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(root / PATCH)],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_open_injector_iip3_patch_opens_the_same_via_and_drops_the_project_netlists(root, tmp_path):
+    lines = (root / IIP3_PATCH).read_text().splitlines()
+    assert lines[0].startswith("deliberate test bug")
+    removed = [line[1:] for line in lines if line.startswith("-") and not line.startswith("---")]
+    added = [line[1:] for line in lines if line.startswith("+") and not line.startswith("+++")]
+    assert added == []
+    assert removed == patch_changes(root)[1] + ['extracted = "build/merged/rxmix_core.spice"',
+                                                'extracted = "build/merged/rxmix.spice"']
+    shutil.copytree(root / "layout", tmp_path / "layout")
+    shutil.copytree(root / "signoff", tmp_path / "signoff")
+    result = subprocess.run(["patch", "-p1", "-i", str(root / IIP3_PATCH)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    config = (tmp_path / "signoff/rxmix.toml").read_text()
+    assert 'extracted = "build/merged/rxmix_core_plain.spice"' in config
+    assert 'extracted = "build/merged/rxmix_bias.spice"' in config
 
 
 def scratch_sizes(root, path, fingers, cap, load):

@@ -144,6 +144,19 @@ def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, pro
     return result
 
 
+def failure(output):
+    """The first sign of a failed run in ngspice's output, or None.
+
+    A singular matrix in the operating point that dynamic gmin stepping then solved is no failure.
+    """
+    for marker in ("Timestep too small", "simulation(s) aborted"):
+        if marker in output:
+            return marker
+    if "singular matrix" in output and "gmin stepping completed" not in output:
+        return "singular matrix"
+    return None
+
+
 def run_deck(deck, folder, name="bench.sp", limit_steps=True):
     folder = prepare_run_folder(folder)
     (folder / name).write_text(deck)
@@ -152,7 +165,7 @@ def run_deck(deck, folder, name="bench.sp", limit_steps=True):
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise InputError(f"ngspice failed in {folder} (exit {result.returncode}); see ngspice.out")
-    for marker in ("Timestep too small", "singular matrix", "simulation(s) aborted"):
-        if marker in result.stdout + result.stderr:
-            raise InputError(f"ngspice in {folder}: {marker}; see ngspice.out")
+    marker = failure(result.stdout + result.stderr)
+    if marker:
+        raise InputError(f"ngspice in {folder}: {marker}; see ngspice.out")
     return folder

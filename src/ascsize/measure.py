@@ -3,8 +3,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import InputError
-from .bench import conv_figures
+import numpy as np
+
+from . import InputError, twotone as two_tone
+from .bench import conv_figures, read_columns
+from .p1db import figures as p1db_figures
 from .spectrum import GRID_POINTS
 
 CONV_DATA = "conv.txt"
@@ -21,7 +24,28 @@ def conv(folder, points=GRID_POINTS, window_ns=WINDOW_NS, stop_ns=STOP_NS):
             "if_cm_v": figures["if_common_v"]}
 
 
-BENCHES = {"conv": conv}
+TWOTONE_DATA = "twotone.txt"
+
+
+def twotone(folder, points=GRID_POINTS, window_ns=two_tone.WINDOW_NS):
+    """Intercept and IM3 slope of each side, lower then upper, so that each is judged."""
+    path = Path(folder) / TWOTONE_DATA
+    data = read_columns(path, two_tone.COLUMNS)
+    try:
+        _, windows, _ = two_tone.timing(window_ns=window_ns)
+        steps = np.diff(data["time"][data["time"] >= windows[0][0] * 1e-9])
+        if steps.size and steps.max() > MAX_STEP_PS * 1e-12 * 1.01:
+            raise InputError(f"time steps of up to {steps.max() * 1e12:.4g} ps in the windows, "
+                             f"more than the {MAX_STEP_PS:g} ps that the bench asks for")
+        figures = two_tone.measure(data, window_ns=window_ns, points=points)
+    except InputError as err:
+        raise InputError(f"{path}: {err}") from err
+    return {"iip3_dbm": (figures["iip3_lower_dbm"], figures["iip3_upper_dbm"]),
+            "im3_slope": (figures["im3_slope_lower"], figures["im3_slope_upper"]),
+            "gain_db": figures["gain_db"], "if_cm_v": figures["if_common_v"]}
+
+
+BENCHES = {"conv": conv, "p1db": p1db_figures, "twotone": twotone}
 
 
 def main(argv=None):
@@ -43,7 +67,8 @@ def main(argv=None):
         print(f"ascsize.measure {args.bench}: {err}", file=sys.stderr)
         return 2
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, tuple) else (value,):
+            print(f"{name} = {each:.6g}")
     return 0
 
 
