@@ -171,10 +171,11 @@ Bench budget
 ------------
 
 The budget for the benches on extracted netlists is 60 CPU-minutes over five corners. The conv,
-two-tone, p1db and s11 rows below are measured on the merged rxmix top at tt, each by copying the
-run folder of ``signoff sim signoff/rxmix.toml BENCH`` (``build/signoff/rxmix.sim.BENCH/spec/BENCH/tt``)
-with its ``.spiceinit`` and running ngspice on it under ``/usr/bin/time``. The five-corner column
-takes tt for every corner. The supply and offset rows were estimated from the rate of the merged
+two-tone, p1db and s11 rows below are measured on the merged rxmix top at every corner by
+``python3 doc/study/bench_cost.py --jobs 5`` after ``signoff run signoff/rxmix.toml``. The script
+copies each run folder of sign-off with its ``.spiceinit`` and runs the deck again with ngspice
+alone under getrusage. Five runs shared the machine with one more ngspice process, so the figures
+may read about a tenth high. The supply and offset rows were estimated from the rate of the merged
 rxmix_core (0.169 CPU-s/ns) before the top was built and are scaled here by the top's 3.7 times
 higher rate.
 
@@ -183,24 +184,24 @@ higher rate.
 
    * - Bench
      - Simulated time a corner
-     - CPU-seconds a corner
+     - CPU-seconds a corner (least to most)
      - Five corners (CPU-minutes)
    * - conv (measured)
      - 40 ns
-     - 25
-     - 2.1
+     - 27 to 41
+     - 2.6
    * - two-tone (measured)
-     - 260 ns at reltol 1e-5, 130,014 time points
-     - 179
-     - 14.9
+     - 260 ns at reltol 1e-5, about 130,000 time points
+     - 176 to 224
+     - 16.7
    * - p1db (measured)
      - nine steps of 40 ns
-     - 266
-     - 22.2
+     - 269 to 295
+     - 23.8
    * - s11 (measured)
      - AC at one frequency
      - under 1
-     - under 0.1
+     - 0.1
    * - supply (estimate)
      - five supplies of about 30 ns with the LO running
      - 93
@@ -214,11 +215,20 @@ higher rate.
      - not estimated
      - not estimated
 
-The measured benches come to 39 CPU-minutes, and with the two estimates to about 56 CPU-minutes,
-inside the 60 CPU-minutes of the budget but with little room. The p1db bench is the largest item.
-Its nine transients could share one 40 ns settling run and shorter windows, which was not tried.
-The start-up bench has no 5 GHz signal, so its time step is not held to 2 ps and its rate cannot
-be taken from the conv bench. It is measured when the bench is built.
+The measured benches come to 43 CPU-minutes, and with the two estimates to about 59 CPU-minutes,
+at the edge of the 60 CPU-minutes of the budget. The p1db bench is the largest item. Its nine
+transients each settle for 30 ns before their 10 ns window, and a shorter settling after the
+first step was not tried. The start-up bench has no 5 GHz signal, so its time step is not held to
+2 ps and its rate cannot be taken from the conv bench. It is measured when the bench is built.
+
+Fault budget
+------------
+
+The budget for the faults is 25 CPU-minutes. In the run of ``signoff run signoff/rxmix.toml -j 6``
+above, the faults check took 124 s of wall time for open_injector_lvs (layout, extraction and
+LVS) and gm_quarter_width (export, netlists, layout, extraction and the conv bench at five
+corners, about 3 CPU-minutes). open_injector_iip3 must run the two-tone deck on sign-off's own
+extraction of the opened top, which keeps every finger. FINGER_COST
 
 CI stages
 ---------

@@ -63,18 +63,21 @@ Findings of the first review
        IF common mode fell by 0.044 to 0.070 V, IIP3 moved by at most 0.45 dB and stayed at
        0.55 dBm or above (ss_cold), 10.6 dB inside the row's limit at every corner. The design's
        IIP3 is left as it is.
-     - ``doc/faults.rst`` (``doc/study/open_injector.py``) for the schematic run, and the
-       open_injector_lvs fault in sign-off. The open_injector_iip3 fault is not yet written (it
-       needs the two-tone bench in sign-off) and stays open in ``signoff/pending`` with these
-       figures.
+     - ``doc/faults.rst`` (``doc/study/open_injector.py``) for the schematic run, the
+       open_injector_lvs fault in sign-off, and the open_injector_iip3 fault, which runs only at
+       a release. On the merged extraction of the opened top the IIP3 stays at -0.83 dBm or above
+       (``doc/study/open_injector_iip3.py``), so the fault is not caught by the iip3 row and is
+       listed (ascsize:miss:open_injector_iip3).
    * - R5
      - A 200-point Fourier grid aliases 3·LO - RF2 onto the lower IM3 bin.
      - high
      - ``ascsize.spectrum`` refuses a grid under 8192 points, a window that holds no whole
        number of periods and a tone above the grid's Nyquist frequency.
-     - ``tests/test_spectrum.py``, and ``tests/test_benches.py``, which runs the conv deck's
-       formulas on the behavioural mixer with a -35 dBc tone at 3·LO - RF2 and refuses a 200-point
-       grid. The two-tone and compression benches are not yet covered.
+     - ``tests/test_spectrum.py``; ``tests/test_benches.py``, ``tests/test_twotone_bench.py``
+       and ``tests/test_p1db_bench.py``, which run the sign-off conv, two-tone and compression
+       decks on the behavioural mixer with a -35 dBc tone at 3·LO - RF2: gain, IIP3 of both sides
+       and P1dB within 0.2 dB of the analytic values, the 90 MHz bin clear of the aliased product
+       on 8192 points, a 200-point grid refused, and unequal IM3 sides printed each as its own.
    * - R6
      - A bias cell stuck at zero current passes the start-up row.
      - high
@@ -106,7 +109,9 @@ Findings of the first review
    * - R9
      - The benches, faults and studies did not fit the CI time.
      - medium
-     - Stage times and the simulation rate are measured and recorded.
+     - Stage times, the simulation rate and each bench's cost at five corners on the merged
+       top are measured and recorded. The open_injector_iip3 fault, which sign-off must simulate
+       on its own extraction at about 40 CPU-minutes a corner, runs only at a release.
      - ``doc/budget.rst``.
    * - R10
      - Refusing every predicted miss turns open rows into failures, and a negative-value rule
@@ -214,7 +219,9 @@ Findings of the review of the merged netlists
        specification also deletes the cell's ``extracted`` key in its copy, so sign-off simulates
        its own extraction of the faulty layout (Faults, Fault builds). open_injector_lvs now builds
        with ``make layout extract``.
-     - Not yet covered: open_injector_iip3 is not written (ascsize:fault:open_injector_iip3).
+     - ``tests/test_layout_injectors.py`` checks that the open_injector_iip3 patch removes the
+       via and exactly the ``extracted`` keys of rxmix_core and rxmix. The fault runs only at a
+       release, because sign-off's own extraction costs about 40 CPU-minutes a corner.
    * - C2
      - Magic names inner nets after device terminals, so a probe or .nodeset on an inner net of
        the merged netlist is ignored with a warning or voids the run.

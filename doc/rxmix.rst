@@ -298,7 +298,7 @@ to VDDM, within the inner P+ ring of the core. The gate lines of GIP and GIN lea
 east, where CINJ1 and CINJ2 sit above and below the LO capacitors and the injector bias resistors
 and the VB and VCMINJ trunks share a channel with the LO feeds, away from the RF and IF wiring.
 Each injector's drain bus meets the XP or XN bus through a single via, drawn by one line of the
-script, which the open_injector_lvs fault removes. The cell is 236.25 by 177.33 um.
+script, which the open_injector_lvs fault removes. The cell is 233.28 by 171.56 um.
 
 Injector check
 --------------
@@ -533,8 +533,12 @@ NMOS mirrors, the sinks and the replicas, each group with a dummy at both ends. 
 stand in an N-well inside an N+ ring tied to VDDB: the mirror tree split in halves mirrored about
 the centre with MRP1 and MRP2 innermost, the amplifiers' input pairs interleaved as ABBA, and the
 feed, loads and level replicas. The rsil string has a dummy segment at each end, with the rppd
-resistors beside it and CC at the east end. The cell routes itself on Metal3 to Metal5, and its
-outputs leave the north edge on Metal4 columns under the core's pins.
+resistors beside it and CC at the east end. The cell routes itself on Metal3 to Metal5. Each
+output leaves the north edge on a short Metal4 column under the core's pin, drops to a Metal5 track
+of its own under the outer ring, and joins its net's track through a link stub at any free x, so
+that no output column crosses a device row. A sweep of 200 made-up sets of core pin positions,
+run with scripts that are not kept in the repository, routed every one. Where no room is left the
+router stops with a message that names the blocked track or link.
 
 Top cell (rxmix)
 ----------------
@@ -545,12 +549,17 @@ ports are those of the plan's top cell: VDDM, VDDB, VSS, RFP, RFN, LOP, LON, IFP
 lists. The layout (``layout/rxmix.tcl``) places the bias cell at the origin and the core over it,
 with a VSS strip over both cells' rings between them, and straps each of the bias cell's north
 pins to the core's south pin of the same net. The RF, LO and IF pins stay where the core puts
-them. The cell is 236.25 by 226.16 um, inside the plan's 250 by 250 um.
+them. The bias cell is 233.28 by 44.62 um and the top 233.28 by 218.11 um, inside the plan's
+250 by 250 um.
 
-The sign-off benches (``xschem/tb_conv.sch`` and ``xschem/tb_sparam.sch``, decks in
-``build/bench`` from ``make benches``) drive the top from the specification's sources and read
-the gain, the summed supply current of VDDM and VDDB, and s11. ``signoff run`` judges them on the
-merged extraction of the top at the five corners:
+The sign-off benches (``xschem/tb_conv.sch``, ``xschem/tb_sparam.sch``, ``xschem/tb_twotone.sch``
+and ``xschem/tb_p1db.sch``, decks in ``build/bench`` from ``make benches``) drive the top from the
+specification's sources and read the gain, the summed supply current of VDDM and VDDB, s11, the
+IIP3 and IM3 slope of each side and P1dB. The two-tone deck runs at reltol 1e-5, which ngspice
+takes from the deck's own option line after sign-off's reltol=1e-4. The compression deck steps
+one tone with ``alter`` from -40 dBm (the small-signal gain) through eight levels from -22 to
+-4.5 dBm and interpolates the 1 dB point linearly in dB. ``signoff run`` judges them on the merged
+extraction of the top at the five corners:
 
 .. list-table:: Sign-off rows of rxmix on the merged extraction, 1.2 V
    :header-rows: 1
@@ -559,30 +568,49 @@ merged extraction of the top at the five corners:
      - Gain (dB)
      - Supply current (mA)
      - s11 (dB)
+     - IIP3, lower / upper (dBm)
+     - IM3 slope, lower / upper
+     - P1dB (dBm)
    * - tt
      - 8.76
      - 4.69
      - -13.04
+     - 1.07 / 0.85
+     - 2.961 / 2.976
+     - -8.51
    * - ss_hot
      - 6.98
      - 4.12
      - -13.45
+     - 2.09 / 1.79
+     - 2.956 / 2.987
+     - -7.50
    * - ss_cold
      - 10.05
      - 3.84
      - -12.88
+     - 0.31 / 0.12
+     - 2.952 / 2.979
+     - -9.22
    * - ff_hot
      - 6.37
      - 5.89
      - -12.95
+     - 1.50 / 1.26
+     - 2.974 / 2.961
+     - -7.69
    * - ff_cold
      - 9.78
      - 5.58
      - -12.45
+     - -0.64 / -0.77
+     - 2.910 / 2.910
+     - -9.72
 
-These are the figures of ``signoff sim signoff/rxmix.toml conv`` and ``signoff sim
-signoff/rxmix.toml sparam`` after ``make size netlist benches layout extract``. Every row is met
-with margin of 0.37 dB of gain (ff_hot), 2.1 mA of current and 2.45 dB of s11 (ff_cold).
+These are the figures of ``signoff run signoff/rxmix.toml`` after ``make size netlist benches
+layout extract``. Every row is met, with 0.37 dB of margin on the gain (ff_hot), 2.1 mA on the
+current, 2.45 dB on s11 (ff_cold), 9.2 dB on the IIP3 (ff_cold, upper side), 0.41 on the IM3
+slope and 10.3 dB on P1dB (ff_cold).
 
 Linearity
 ---------
