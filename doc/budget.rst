@@ -228,7 +228,15 @@ The budget for the faults is 25 CPU-minutes. In the run of ``signoff run signoff
 above, the faults check took 124 s of wall time for open_injector_lvs (layout, extraction and
 LVS) and gm_quarter_width (export, netlists, layout, extraction and the conv bench at five
 corners, about 3 CPU-minutes). open_injector_iip3 must run the two-tone deck on sign-off's own
-extraction of the opened top, which keeps every finger. FINGER_COST
+extraction of the opened top, which keeps every finger. Its deck at tt, copied from
+``build/signoff/rxmix.sim.twotone/spec/twotone/tt`` after ``signoff sim signoff/rxmix.toml twotone
+--corner tt -j 1`` on a copy of the project with ``tests/faults/open_injector_iip3.patch`` applied
+and ``make layout extract benches`` run, took 2407 CPU-seconds (40 minutes) in ngspice alone, with
+the machine shared by other runs. It gave an IIP3 of -0.64 / -0.83 dBm, within 0.01 dB of the
+merged extraction of the same opened layout (Faults, Open injector in the layout). At about
+200 CPU-minutes for five corners the fault is eight times the budget, and sign-off's own run of
+that deck stopped at its 30-minute time-out. The entry therefore runs only at a release, and the
+two-tone bench allows 120 minutes a run.
 
 CI stages
 ---------
@@ -249,15 +257,19 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - 8
    * - test
      - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
-       the layouts and extractions that the tests draw themselves; 314 passed and 2 listed misses)
-     - 226
+       the layouts, extractions and behavioural bench runs that the tests make themselves; 381
+       passed and 2 listed misses)
+     - 316
    * - signoff
      - ``make signoff`` (sizing, comparison of both cores and the top at five corners, loop gains,
-       netlists, bench decks, layouts, ring checks, merged extraction, ``signoff run`` with the conv
-       and sparam benches and the open_injector_lvs and gm_quarter_width faults)
-     - 209
+       netlists, bench decks, layouts, ring checks, merged extraction, the linearity runs at two
+       corners, and ``signoff run`` with the conv, two-tone, p1db and sparam benches at five
+       corners and the open_injector_lvs and gm_quarter_width faults)
+     - 1022
 
-The run took 7.4 minutes in all, while other layout and sign-off runs shared the machine. The
-injector transients of ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a
-sizing. ``make compare`` runs fifteen conv benches on the schematics, ten of the cores with ideal
-bias at 5 to 9 CPU-seconds each and five of the top with its bias cell.
+The run took 22.4 minutes in all, while one more ngspice run shared the machine. In that run the
+spec check of sign-off took 461 s and its faults check 116 s. The injector transients of
+``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a sizing. ``make compare`` runs
+fifteen conv benches on the schematics, ten of the cores with ideal bias at 5 to 9 CPU-seconds
+each and five of the top with its bias cell. With the supply, offset and start-up benches still
+to come, CI stands at about a third of its 60 minutes.

@@ -380,8 +380,10 @@ deck on the merged extraction of the intact and of the opened top at the five co
      - 9.69
      - 8.18
 
-The iip3 row (at least -10 dBm) does not catch the open injector at any corner, as the schematic
-run above predicted. The lowest IIP3 with the fault is -0.83 dBm (tt, upper side), 9.2 dB inside
+The same deck on sign-off's own extraction of the opened top at tt, with every finger, gave
+-0.64 / -0.83 dBm, within 0.01 dB of the merged figure (Budget, Fault budget). The iip3 row (at
+least -10 dBm) does not catch the open injector at any corner, as the schematic run above
+predicted. The lowest IIP3 with the fault is -0.83 dBm (tt, upper side), 9.2 dB inside
 the limit, and opening the injector moves the IIP3 by -1.7 dB (tt) to +1.0 dB (ff_hot). The IM3
 slopes stay between 2.85 and 3.01. The design's IIP3 is left as it is, and the miss stays in
 ``signoff/pending`` (rxmix:faults:open_injector_iip3). The gain row would catch the fault at
