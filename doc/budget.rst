@@ -257,7 +257,7 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - 8
    * - test
      - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
-       the layouts, extractions and behavioural bench runs that the tests make themselves; 381
+       the layouts, extractions and behavioural bench runs that the tests make themselves; 384
        passed and 2 listed misses)
      - 316
    * - signoff

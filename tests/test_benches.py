@@ -45,7 +45,7 @@ def sparam_run(tmp_path_factory):
     return run_deck(with_behavioural(netlist("sparam", folder)), folder / "run", "sparam.sp")
 
 
-@pytest.mark.parametrize("bench", ["conv", "sparam", "twotone"])
+@pytest.mark.parametrize("bench", ["conv", "sparam", "twotone", "p1db"])
 def test_deck_follows_signoff_rules(bench, tmp_path):
     deck = netlist(bench, tmp_path)
     assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)

@@ -11,7 +11,7 @@ from ascsize import InputError
 from ascsize.bench import run_deck
 from ascsize.p1db import LEVELS_DBM, compression_point, figures, open_circuit
 
-from benchdeck import (BEHAVIOURAL, GAIN_DB, IP3_PEAK, PORTS, SOURCE_OHM, TERMINATION_OHM,
+from benchdeck import (BEHAVIOURAL, GAIN_DB, IP3_PEAK, SOURCE_OHM, TERMINATION_OHM,
                        netlist, with_behavioural)
 from benchdeck import figures as printed_figures
 
@@ -54,14 +54,6 @@ def linear_run(deck, tmp_path_factory):
 
 
 # deck
-
-def test_deck_follows_signoff_rules(deck):
-    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
-    assert re.search(r"(?m)^VDDM VDDM GND \{vdd\}$", deck)
-    assert re.search(r"(?m)^VDDB VDDB GND \{vdd\}$", deck)
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
-    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
-    assert not re.search(r"(?im)^\.temp\b", deck)
 
 
 def test_deck_steps_the_known_levels(deck):

@@ -110,6 +110,15 @@ def read_columns(path, names, scale="time"):
     return columns
 
 
+def check_steps(path, time, start, max_step_ps):
+    """Refuse a run whose time steps from start on exceed the bench's maximum (1 % allowed)."""
+    steps = np.diff(time[time >= start])
+    step = float(steps.max()) if steps.size else math.inf
+    if step > max_step_ps * 1e-12 * 1.01:
+        raise InputError(f"{path}: time steps of up to {step * 1e12:.4g} ps in the window, "
+                         f"more than the {max_step_ps:g} ps that the bench asks for")
+
+
 def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, probes=(),
                  supplies=("i(vdd)",), points=GRID_POINTS, max_step_ps=None):
     """Gain, supply current and IF common mode over the window, and the mean and largest value
@@ -122,11 +131,7 @@ def conv_figures(path, rf_ghz=5.2, lo_ghz=5.1, window_ns=10.0, stop_ns=40.0, pro
     start = stop - window_ns * 1e-9
     window = (time >= start) & (time <= stop)
     if max_step_ps is not None:
-        steps = np.diff(time[window])
-        step = float(steps.max()) if steps.size else math.inf
-        if step > max_step_ps * 1e-12 * 1.01:
-            raise InputError(f"{path}: time steps of up to {step * 1e12:.4g} ps in the window, "
-                             f"more than the {max_step_ps:g} ps that the bench asks for")
+        check_steps(path, time, start, max_step_ps)
     if_hz = abs(rf_ghz - lo_ghz) * 1e9
     try:
         output = amplitude(time, data["v(ifp)"] - data["v(ifn)"], if_hz, start, stop, points)

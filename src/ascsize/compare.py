@@ -7,6 +7,7 @@ from . import InputError
 from .bench import bias_ports, conv_deck, conv_figures, corner_libraries, run_deck
 from .measure import conv as top_conv
 from .design import Design
+from .report import replace_section
 from .spec import read_spec
 
 SECTION = "## Prediction against the conv bench"
@@ -241,13 +242,10 @@ def run(args):
     sizes = Path(args.sizes)
     name = "rxmix_compare_merged.json" if args.extracted else "rxmix_compare.json"
     (sizes / name).write_text(json.dumps(result, indent=1))
-    report = sizes / "rxmix_report.md"
-    text = report.read_text() if report.is_file() else ""
     title = MERGED_SECTION if args.extracted else SECTION
-    text = re.sub(rf"\n{re.escape(title)}\n.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
     command = (f"ascsize compare {args.design} " + ("--extracted " if args.extracted else "")
                + " ".join(f"--cell {cell}" for cell in cells))
-    report.write_text(text + "\n\n" + section(result, command, args.extracted))
+    replace_section(sizes / "rxmix_report.md", title, section(result, command, args.extracted))
     for row in result:
         print(f"ascsize compare: {row['cell']} {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
               f"simulated {row['simulated_gain_db']:.2f} dB")

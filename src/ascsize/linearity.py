@@ -8,6 +8,7 @@ from . import InputError
 from .bench import read_columns, run_deck
 from .compare import TOP, TOP_CORE, nominal, read_predictions, top_deck
 from .design import Design
+from .report import replace_section
 from .spec import read_spec
 from .spectrum import GRID_POINTS, amplitude, db
 from .twotone import LEVELS_DBM, RF_GHZ, SETTLE_NS, WINDOW_NS, products, timing, twotone_figures
@@ -182,10 +183,7 @@ def run(args):
     result = linearity(args.design, args.bench, args.merged, args.schematic, args.sizes, args.runs, args.jobs)
     sizes = Path(args.sizes)
     (sizes / "rxmix_linearity.json").write_text(json.dumps(result, indent=1))
-    report = sizes / "rxmix_report.md"
-    text = report.read_text() if report.is_file() else ""
-    text = re.sub(rf"\n{re.escape(SECTION)}\n.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
-    report.write_text(text + "\n\n" + section(result, f"ascsize linearity {args.design}"))
+    replace_section(sizes / "rxmix_report.md", SECTION, section(result, f"ascsize linearity {args.design}"))
     for row in result:
         print(f"ascsize linearity: {row['corner']}: predicted {row['predicted_dbm']:.2f} dBm, "
               f"merged {row['merged_dbm']['lower']:.2f} / {row['merged_dbm']['upper']:.2f} dBm, "

@@ -9,6 +9,7 @@ import numpy as np
 from . import InputError
 from .bench import corner_libraries, read_columns, run_deck
 from .design import Design
+from .report import replace_section
 from .spec import read_spec
 
 SECTION = "## Amplifier loops of the bias cell"
@@ -151,10 +152,7 @@ def run(args):
     result = loops(args.design, args.netlist, args.runs, args.jobs)
     sizes = Path(args.sizes)
     (sizes / "rxmix_loops.json").write_text(json.dumps(result, indent=1))
-    report = sizes / "rxmix_report.md"
-    text = report.read_text() if report.is_file() else ""
-    text = re.sub(rf"\n{re.escape(SECTION)}\n.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
-    report.write_text(text + "\n\n" + section(result, f"ascsize loops {args.design}"))
+    replace_section(sizes / "rxmix_report.md", SECTION, section(result, f"ascsize loops {args.design}"))
     for row in result:
         print(f"ascsize loops: {row['loop']} {row['corner']} {row['supply']:g} V: "
               f"phase margin {row['margin_deg']:.1f} deg at {row['unity_hz'] / 1e6:.2f} MHz")

@@ -3,10 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import InputError, twotone as two_tone
-from .bench import conv_figures, read_columns
+from .bench import check_steps, conv_figures, read_columns
 from .p1db import figures as p1db_figures
 from .spectrum import GRID_POINTS
 
@@ -31,12 +29,9 @@ def twotone(folder, points=GRID_POINTS, window_ns=two_tone.WINDOW_NS):
     """Intercept and IM3 slope of each side, lower then upper, so that each is judged."""
     path = Path(folder) / TWOTONE_DATA
     data = read_columns(path, two_tone.COLUMNS)
+    _, windows, _ = two_tone.timing(window_ns=window_ns)
+    check_steps(path, data["time"], windows[0][0] * 1e-9, MAX_STEP_PS)
     try:
-        _, windows, _ = two_tone.timing(window_ns=window_ns)
-        steps = np.diff(data["time"][data["time"] >= windows[0][0] * 1e-9])
-        if steps.size and steps.max() > MAX_STEP_PS * 1e-12 * 1.01:
-            raise InputError(f"time steps of up to {steps.max() * 1e12:.4g} ps in the windows, "
-                             f"more than the {MAX_STEP_PS:g} ps that the bench asks for")
         figures = two_tone.measure(data, window_ns=window_ns, points=points)
     except InputError as err:
         raise InputError(f"{path}: {err}") from err

@@ -1,10 +1,9 @@
 import math
 from pathlib import Path
 
-import numpy as np
 
 from . import InputError
-from .bench import read_columns
+from .bench import check_steps, read_columns
 from .spectrum import GRID_POINTS, amplitude, db
 
 COLUMNS = ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(srfp)", "v(srfn)")
@@ -54,11 +53,7 @@ def step_amplitudes(path, dbm, points=GRID_POINTS):
     if abs(time[-1] - stop) > 1e-12:
         raise InputError(f"{path}: the transient ends at {time[-1]:.4g} s, not {stop:.4g} s")
     start = stop - WINDOW_NS * 1e-9
-    steps = np.diff(time[time >= start])
-    largest = float(steps.max()) if steps.size else math.inf
-    if largest > MAX_STEP_PS * 1e-12 * 1.01:
-        raise InputError(f"{path}: time steps of up to {largest * 1e12:.4g} ps in the window, "
-                         f"more than {MAX_STEP_PS:g} ps")
+    check_steps(path, time, start, MAX_STEP_PS)
 
     if_hz = abs(RF_GHZ - LO_GHZ) * 1e9
     try:
