@@ -259,16 +259,16 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
        the layouts, extractions and behavioural bench runs that the tests make themselves; 384
        passed and 2 listed misses)
-     - 316
+     - 310
    * - signoff
      - ``make signoff`` (sizing, comparison of both cores and the top at five corners, loop gains,
        netlists, bench decks, layouts, ring checks, merged extraction, the linearity runs at two
        corners, and ``signoff run`` with the conv, two-tone, p1db and sparam benches at five
        corners and the open_injector_lvs and gm_quarter_width faults)
-     - 1022
+     - 1064
 
-The run took 22.4 minutes in all, while one more ngspice run shared the machine. In that run the
-spec check of sign-off took 461 s and its faults check 116 s. The injector transients of
+The run took 23.0 minutes in all, with no other run on the machine. In that run the
+spec check of sign-off took 464 s and its faults check 119 s. The injector transients of
 ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a sizing. ``make compare`` runs
 fifteen conv benches on the schematics, ten of the cores with ideal bias at 5 to 9 CPU-seconds
 each and five of the top with its bias cell. With the supply, offset and start-up benches still
