@@ -6,8 +6,10 @@ import numpy as np
 
 from . import InputError
 from .kit import prepare_run_folder, spice_env
-from .spectrum import GRID_POINTS, amplitude, db, resample
+from .spectrum import GRID_POINTS, amplitude, db, open_circuit, resample
 
+# largest time step of the 5 GHz benches
+MAX_STEP_PS = 2.0
 SIGNAL_PORTS = ("VDDM", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN")
 BIAS_PORTS = {
     "rxmix_core_plain": ("VTAIL", "VCMRF", "VCMLO"),
@@ -67,7 +69,7 @@ def corner_libraries(corner):
 def conv_deck(netlist, cell, corner, supply, bias, rf_dbm=-30.0, rf_ghz=5.2, lo_ghz=5.1,
               source_ohm=50.0, lo_open_circuit=0.632, load_pf=1.0, stop_ns=40.0, probes=()):
     """Conversion-gain deck: 50 ohm differential RF and LO sources, bench bias sources."""
-    rf_open_circuit = math.sqrt(8 * source_ohm * 10 ** (rf_dbm / 10) * 1e-3)
+    rf_open_circuit = open_circuit(rf_dbm, source_ohm)
     lines = bias_lines("conv bench", netlist, cell, corner, supply, bias, "1e-4")
     lines += [
         f"vrfp srfp 0 sin(0 {rf_open_circuit / 2:.6g} {rf_ghz}g)",

@@ -11,7 +11,7 @@ from .design import Design
 from .report import replace_section
 from .spec import read_spec
 from .spectrum import GRID_POINTS, amplitude, db
-from .twotone import LEVELS_DBM, RF_GHZ, SETTLE_NS, WINDOW_NS, products, timing, twotone_figures
+from .twotone import LEVELS_DBM, RF_GHZ, SETTLE_NS, WINDOW_NS, timing, twotone_figures
 
 SECTION = "## Linearity"
 TOP_BENCH = "build/bench/twotone.spice"

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import InputError, twotone as two_tone
-from .bench import check_steps, conv_figures, read_columns
+from .bench import MAX_STEP_PS, check_steps, conv_figures, read_columns
 from .p1db import figures as p1db_figures
 from .spectrum import GRID_POINTS
 
@@ -12,7 +12,6 @@ CONV_DATA = "conv.txt"
 SUPPLIES = ("i(vddm)", "i(vddb)")
 STOP_NS = 40.0
 WINDOW_NS = 10.0
-MAX_STEP_PS = 2.0
 
 
 def conv(folder, points=GRID_POINTS, window_ns=WINDOW_NS, stop_ns=STOP_NS):

@@ -1,10 +1,9 @@
 import math
 from pathlib import Path
 
-
 from . import InputError
-from .bench import check_steps, read_columns
-from .spectrum import GRID_POINTS, amplitude, db
+from .bench import MAX_STEP_PS, check_steps, read_columns
+from .spectrum import GRID_POINTS, amplitude, db, open_circuit
 
 COLUMNS = ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)", "v(srfp)", "v(srfn)")
 DATA = "p1db_{step}.txt"
@@ -15,13 +14,7 @@ LO_GHZ = 5.1
 SOURCE_OHM = 50.0
 STOP_NS = 40.0
 WINDOW_NS = 10.0
-MAX_STEP_PS = 2.0
 LEVEL_TOLERANCE_DB = 0.05
-
-
-def open_circuit(dbm, source_ohm=SOURCE_OHM):
-    """Peak differential open-circuit voltage for an available power in dBm."""
-    return math.sqrt(8 * source_ohm * 10 ** (dbm / 10) * 1e-3)
 
 
 def compression_point(levels_dbm, gains_db, compression_db=COMPRESSION_DB):
@@ -65,7 +58,7 @@ def step_amplitudes(path, dbm, points=GRID_POINTS):
     if min(output, pins, source) <= 0:
         raise InputError(f"{path}: no {RF_GHZ:g} GHz input or no IF output")
 
-    offset = db(source / open_circuit(dbm))
+    offset = db(source / open_circuit(dbm, SOURCE_OHM))
     if abs(offset) > LEVEL_TOLERANCE_DB:
         raise InputError(f"{path}: the source is at {dbm + offset:.3f} dBm, not {dbm:g} dBm")
     return output, pins, source

@@ -45,6 +45,11 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
+def open_circuit(dbm, source_ohm):
+    """Peak differential open-circuit voltage for an available power in dBm."""
+    return math.sqrt(8 * source_ohm * 10 ** (dbm / 10) * 1e-3)
+
+
 def dbm(peak, ohm):
     """Power of a sinusoid of this peak voltage into ohm, in dBm."""
     if peak <= 0 or ohm <= 0:

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import InputError
 from .bench import bias_lines, port_lines, read_columns
-from .spectrum import GRID_POINTS, amplitude, db, resample
+from .spectrum import GRID_POINTS, amplitude, db, open_circuit, resample
 
 COLUMNS = ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)")
 LEVELS_DBM = (-25.0, -20.0)
@@ -37,11 +37,6 @@ def products(rf_ghz=RF_GHZ, lo_ghz=5.1):
         "lower": (abs(low - lo), abs(2 * low - high - lo)),
         "upper": (abs(high - lo), abs(2 * high - low - lo)),
     }
-
-
-def open_circuit(dbm, source_ohm):
-    """Peak differential open-circuit voltage for an available power in dBm."""
-    return math.sqrt(8 * source_ohm * 10 ** (dbm / 10) * 1e-3)
 
 
 def twotone_deck(netlist, cell, corner, supply, bias, levels_dbm=LEVELS_DBM, rf_ghz=RF_GHZ,
