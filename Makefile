@@ -65,6 +65,13 @@ checks: layout
 	  $(ASCSIZE) layoutcheck build/gds/$$cell.gds -o build/checks/$$cell.txt || exit 1; \
 	done
 
+# a missing view is made by the target that builds every cell, so a fresh clone can start at extract
+build/netlist/%.spice:
+	$(MAKE) netlist
+
+build/gds/%.gds:
+	$(MAKE) layout
+
 # netlists with parallel devices merged, for the testbenches
 MERGED := $(CELLS:%=build/merged/%.spice)
 

@@ -14,7 +14,8 @@ project needs and does not ship. The Python package and its test dependencies in
 
     python3 -m pip install -e ".[test]"
 
-which is also the install step of `.ci/run`.
+`.ci/run` installs them the same way into a virtual environment of its own, `build/venv`, and puts
+it first on `PATH`, so that a CI run leaves the machine's Python as it was.
 
 ## Use
 
