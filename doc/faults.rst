@@ -386,7 +386,7 @@ least -10 dBm) does not catch the open injector at any corner, as the schematic 
 predicted. The lowest IIP3 with the fault is -0.83 dBm (tt, upper side), 9.2 dB inside
 the limit, and opening the injector moves the IIP3 by -1.7 dB (tt) to +1.0 dB (ff_hot). The IM3
 slopes stay between 2.85 and 3.01. The design's IIP3 is left as it is, and the miss stays in
-``signoff/pending`` (rxmix:faults:open_injector_iip3). The gain row would catch the fault at
+``signoff/pending`` (ascsize:miss:open_injector_iip3). The gain row would catch the fault at
 ff_hot, where the gain falls to 3.60 dB, but the fault is defined on the iip3 row.
 
 Quarter-width RF pair

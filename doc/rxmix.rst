@@ -360,9 +360,11 @@ the pins, the MG pair's drain noise from the tables referred to the pins through
 the switches' drain noise for the share of the LO period in which both switches of a pair
 conduct, and the loads referred through the predicted gain. Both sidebands of the source, the
 termination and the pair reach the IF, while the switch and load noise arise at the IF. Flicker
-noise is left out, so the floor can only read low. At tt it is 14.3 dB for rxmix_core and 14.2 dB
-for rxmix_core_plain, over the 10.6 dB stretch limit, with the gain that carries the layout's
-wiring and the quad's output conductance. Before the prediction carried those two (13.8 dB at tt),
+noise is left out, so the floor can only read low. The floor of both cores at tt stands in the
+nf_ssb rows of the section "Rows at 1.2 V" of the sizing report (``ascsize size
+design/rxmix.toml``), computed with the gain that carries the layout's wiring and the quad's output
+conductance, and it lies over the specification's 10.6 dB stretch limit. Before the prediction
+carried those two (13.8 dB at tt),
 raising the termination to 2 x 35 ohm lowered the floor to 12.6 dB but left s11 only 1.5 dB
 inside its limit at the worst corner before any pad or wiring capacitance, and MG at gm/ID 18 gave
 13.2 dB with a switch-source node of 0.90 pF, so the termination stays at 2 x 25 ohm and MG at
