@@ -98,7 +98,7 @@ linearity: size netlist benches layout extract
 signoff: size compare loops netlist benches layout checks extract linearity
 	signoff run signoff/rxmix.toml
 
-test: size netlist
+test: size netlist layout extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -7,6 +7,7 @@ from ascsize.spec import read_spec
 from conftest import ROOT, judge_listed
 
 CELLS = ("rxmix_core_plain", "rxmix_core")
+SHORT = {"rxmix_core_plain": "plain", "rxmix_core": "core"}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 INJECTOR_SHARE = 0.20
 LO_SHARE = 0.10
@@ -22,6 +23,28 @@ def result(tmp_path_factory):
         pytest.fail(f"run `make size netlist` first: missing {', '.join(map(str, missing))}")
     rows = compare(ROOT / "design/rxmix.toml", netlists, CELLS, sizes, tmp_path_factory.mktemp("conv"), jobs=4)
     return {(row["cell"], row["corner"]): row for row in rows}
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    netlists = ROOT / "build/merged"
+    missing = [netlists / f"{cell}.spice" for cell in CELLS if not (netlists / f"{cell}.spice").is_file()]
+    if missing:
+        pytest.fail(f"run `make extract` first: missing {', '.join(map(str, missing))}")
+    rows = compare(ROOT / "design/rxmix.toml", netlists, CELLS, ROOT / "build/sizes",
+                   tmp_path_factory.mktemp("conv_merged"), jobs=4, extracted=True)
+    return {(row["cell"], row["corner"]): row for row in rows}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gain_with_wiring_against_merged_conv_bench(merged, cell, corner):
+    row = merged[cell, corner]
+    difference = row["predicted_gain_db"] - row["simulated_gain_db"]
+    judge_listed(f"gain_prediction_{SHORT[cell]}_{corner}_merged",
+                 abs(difference) <= TOLERANCE_DB,
+                 f"{cell} at {corner} on its merged extraction: gain with wiring predicted "
+                 f"{row['predicted_gain_db']:.2f} dB, conv bench {row['simulated_gain_db']:.2f} dB")
 
 
 @pytest.mark.parametrize("cell", CELLS)
