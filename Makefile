@@ -98,8 +98,11 @@ linearity: size netlist benches layout extract
 signoff: size compare loops netlist benches layout checks extract linearity
 	signoff run signoff/rxmix.toml
 
+# test files run side by side, each in one worker, so that a module's fixtures run once
+TEST_JOBS ?= 4
+
 test: size netlist layout extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 clean:
 	rm -rf build
