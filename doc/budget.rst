@@ -175,9 +175,12 @@ two-tone, p1db and s11 rows below are measured on the merged rxmix top at every 
 ``python3 doc/study/bench_cost.py --jobs 5`` after ``signoff run signoff/rxmix.toml``. The script
 copies each run folder of sign-off with its ``.spiceinit`` and runs the deck again with ngspice
 alone under getrusage. Five runs shared the machine with one more ngspice process, so the figures
-may read about a tenth high. The supply and offset rows were estimated from the rate of the merged
-rxmix_core (0.169 CPU-s/ns) before the top was built and are scaled here by the top's 3.7 times
-higher rate.
+may read about a tenth high. The supply row is measured the same way on the twenty runs of
+``signoff sim signoff/rxmix.toml supply -j 2``, with ``python3 doc/study/bench_cost.py --runs
+build/signoff/rxmix.sim.supply --jobs 2 supply``, while other runs shared the machine. A run took
+15 to 25 CPU-seconds for its 24 simulated ns, 0.64 to 1.03 CPU-s/ns. The offset row was estimated
+from the rate of the merged rxmix_core (0.169 CPU-s/ns) before the top was built and is scaled here
+by the top's 3.7 times higher rate.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +205,10 @@ higher rate.
      - AC at one frequency
      - under 1
      - 0.1
-   * - supply (estimate)
-     - five supplies of about 30 ns with the LO running
-     - 93
-     - 7.8
+   * - supply (measured)
+     - four supplies, each two transients of 12 ns with the LO running
+     - 69 to 87
+     - 6.3
    * - offset (estimate)
      - 40 samples of 20 ns, tt only
      - 500
@@ -215,7 +218,7 @@ higher rate.
      - not estimated
      - not estimated
 
-The measured benches come to 43 CPU-minutes, and with the two estimates to about 59 CPU-minutes,
+The measured benches come to 49 CPU-minutes, and with the offset estimate to about 58 CPU-minutes,
 at the edge of the 60 CPU-minutes of the budget. The p1db bench is the largest item. Its nine
 transients each settle for 30 ns before their 10 ns window, and a shorter settling after the
 first step was not tried. The start-up bench has no 5 GHz signal, so its time step is not held to
@@ -271,5 +274,7 @@ The run took 23.0 minutes in all, with no other run on the machine. In that run 
 spec check of sign-off took 464 s and its faults check 119 s. The injector transients of
 ``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a sizing. ``make compare`` runs
 fifteen conv benches on the schematics, ten of the cores with ideal bias at 5 to 9 CPU-seconds
-each and five of the top with its bias cell. With the supply, offset and start-up benches still
-to come, CI stands at about a third of its 60 minutes.
+each and five of the top with its bias cell. With the offset and start-up benches still to come,
+CI stands at about a third of its 60 minutes. The supply bench adds its 6.3 CPU-minutes (above)
+to sign-off, and ``tests/test_supply.py`` runs the same deck on the schematic at the twenty points,
+4.7 CPU-minutes and 2.4 minutes of wall time with two jobs.

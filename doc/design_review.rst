@@ -168,9 +168,11 @@ Cases of the second review
      - tail_supply from operating points holds the LO at its crossing, where the injectors
        conduct without pause.
      - medium
-     - The rule is in the supply bench's description: mean supply current over whole LO
-       periods with the LO running.
-     - Not yet covered (supply bench not built).
+     - The supply bench takes the mean VDDM current over 40 whole LO periods with the LO
+       running, at the bench supply and at 1.2 V in one deck.
+     - The tail_supply row of sign-off on the merged extraction, and ``tests/test_supply.py``
+       (the deck on a behavioural mixer against the analytic figure, and the sizing's prediction
+       against the deck on the schematic at five corners and four supplies).
    * - S3
      - A resistor drop from the supply follows absolute temperature, while the VCMLO that the
        headroom needs follows the switch's VGS, which spreads with the process. Set at tt, the

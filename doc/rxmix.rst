@@ -97,6 +97,9 @@ through CLO and, in rxmix_core, the injector gates through CINJ), with each bran
 capacitance from the tables at the crossing. The report also predicts s11 from the termination
 and the gate branch, the transconductor's IIP3 from the tables' ID(VGS) of the pair with an ideal
 tail, and the white-noise floor of the SSB noise figure.
+Its section "Tail current against the supply" predicts tail_dev_pct at the four supplies of the
+tail_supply row at every corner, from the bias cell's model with the reference current solved at
+each supply and the switch-source level of the running LO (Top cell, below).
 
 The output conductance is found over an LO period. At each of 64 phases one side of the quad is
 solved for the switch-source voltage that carries the pair current with both drains at the IF
@@ -614,6 +617,62 @@ layout extract``. Every row is met, with 0.37 dB of margin on the gain (ff_hot),
 current, 2.45 dB on s11 (ff_cold), 9.2 dB on the IIP3 (ff_cold, upper side), 0.41 on the IM3
 slope and 10.3 dB on P1dB (ff_cold).
 
+The supply bench (``xschem/tb_supply.sch``, bench ``supply``) drives the top with the sources of
+the conv bench, the RF sources at zero. Its control block runs two transients of 12 ns in one
+deck, the first at the bench supply and the second at 1.2 V after ``alterparam vdd=1.2`` and
+``reset``, and takes the mean VDDM current of each over the 40 LO periods that follow the first
+21. tail_dev_pct is the first mean against the second, in percent, and the tail_supply row judges
+it at 1.08, 1.14, 1.26 and 1.32 V at every corner. ``signoff sim signoff/rxmix.toml supply -j 2``
+gave on the merged extraction:
+
+.. list-table:: tail_dev_pct of rxmix on the merged extraction (%)
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V
+     - 1.14 V
+     - 1.26 V
+     - 1.32 V
+   * - tt
+     - -4.32
+     - -2.09
+     - +1.97
+     - +3.83
+   * - ss_hot
+     - -4.04
+     - -1.96
+     - +1.85
+     - +3.60
+   * - ss_cold
+     - -5.11
+     - -2.48
+     - +2.33
+     - +4.54
+   * - ff_hot
+     - -3.68
+     - -1.77
+     - +1.65
+     - +3.20
+   * - ff_cold
+     - -4.40
+     - -2.12
+     - +2.00
+     - +3.89
+
+The row is met with 4.9 points of margin, the least at ss_cold and 1.08 V. The same command with
+``--schematic`` gives every figure within 0.03 points of these. The supply reaches the tail through
+the reference current of the bias cell. MRP2 has the supply less VGS of MRN1 across it and MRN2 has
+the supply on its drain, while MRP1 is a diode, so the beta multiplier's output conductance moves
+I0 with the supply, and every mirror of PB follows it. ``python3 doc/study/supply_currents.py``
+(operating points of the schematic at tt) shows the current of MRN2, which MRP1 mirrors to the
+cell, falling by 3.9 % from 1.2 to 1.08 V, the feed of the MT replica (MPC) by 4.4 % with its own
+output conductance, and MT by 4.4 %, while VTAIL moves by 2.3 mV. The LO raises the tail current by
+about 1 % (4.233 mA in the schematic bench against 4.195 mA at the operating point, tt and 1.2 V)
+and hardly changes its slope. The sizing report predicts the figure at every corner and supply
+(``ascsize size design/rxmix.toml``, section "Tail current against the supply"), and
+``tests/test_supply.py`` holds that prediction within a fifth of the schematic bench at all twenty
+points.
+
 Linearity
 ---------
 
@@ -659,12 +718,6 @@ The two-tone rows of sign-off are in the table of the top cell above.
 
 Rules for the parts not built yet
 ---------------------------------
-
-Supply bench
-   The tail_supply figure is taken with the LO running, as the mean supply current over whole
-   LO periods after settling, at the bench supply and at 1.2 V. An operating point holds the LO
-   at its crossing, where both injector PMOS conduct without pause and the headroom loss of the
-   running mixer is hidden.
 
 Noise study
    The comparison of trnoise with .noise also runs with the LO frozen at its peak, where the RF

@@ -2,10 +2,11 @@
 """CPU time of each sign-off bench at each corner, from the run folders of the last signoff run.
 
 Run from the repository root after signoff run signoff/rxmix.toml:
-    python3 doc/study/bench_cost.py [--jobs N] [BENCH ...]
+    python3 doc/study/bench_cost.py [--jobs N] [--runs FOLDER] [BENCH ...]
 
-Each run folder of build/signoff/rxmix/spec is copied with sign-off's .spiceinit to
-build/study/bench_cost and its deck is run again by ngspice alone, one thread, under getrusage.
+Each run folder of build/signoff/rxmix/spec (or FOLDER/spec, for the output of signoff sim) is
+copied with sign-off's .spiceinit to build/study/bench_cost and its deck is run again by ngspice
+alone, one thread, under getrusage.
 """
 import argparse
 import resource
@@ -16,22 +17,21 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build/signoff/rxmix/spec"
-INIT = ROOT / "build/signoff/rxmix/spice/.spiceinit"
+RUNS = ROOT / "build/signoff/rxmix"
 FOLDER = ROOT / "build/study/bench_cost"
 COMMAND = "python3 doc/study/bench_cost.py"
 
 
 def one(task):
-    bench, corner = task
-    source = RUNS / bench / corner
+    runs, bench, corner = task
+    source = runs / "spec" / bench / corner
     target = FOLDER / f"{bench}_{corner}"
     if target.exists():
         shutil.rmtree(target)
     target.mkdir(parents=True)
     for name in ("run.sp", "cells.spice"):
         shutil.copy(source / name, target / name)
-    shutil.copy(INIT, target / ".spiceinit")
+    shutil.copy(runs / "spice/.spiceinit", target / ".spiceinit")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -44,17 +44,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("benches", nargs="*", default=["conv", "twotone", "p1db", "sparam"])
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--runs", type=Path, default=RUNS, help="output folder of signoff run or signoff sim")
     args = parser.parse_args(argv)
-    if not INIT.is_file():
-        print(f"{COMMAND}: {INIT} is missing; run signoff run signoff/rxmix.toml first", file=sys.stderr)
+    runs = ROOT / args.runs
+    init = runs / "spice/.spiceinit"
+    if not init.is_file():
+        print(f"{COMMAND}: {init} is missing; run signoff run signoff/rxmix.toml first", file=sys.stderr)
         return 2
     tasks = []
     for bench in args.benches:
-        corners = sorted(path.name for path in (RUNS / bench).glob("*") if (path / "run.sp").is_file())
+        corners = sorted(path.name for path in (runs / "spec" / bench).glob("*") if (path / "run.sp").is_file())
         if not corners:
-            print(f"{COMMAND}: no run folders of {bench} in {RUNS}", file=sys.stderr)
+            print(f"{COMMAND}: no run folders of {bench} in {runs / 'spec'}", file=sys.stderr)
             return 2
-        tasks += [(bench, corner) for corner in corners]
+        tasks += [(runs, bench, corner) for corner in corners]
     with ProcessPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(one, tasks))
     totals = {}

@@ -149,7 +149,8 @@ def switch_quad(table, device, pair_current, vcmlo, amplitude, level, shunt_g, p
     output = gds[0] * (1 - share) - driven[0] * share + gds[1] * (1 + share) + driven[1] * share
     drains = sum(look("cdd", source)) + sum(look("cjd", source))
     return {"conductance": float(np.mean(output)), "drain_c": float(np.mean(drains)),
-            "source_low": float(source.min()), "source_high": float(source.max())}
+            "source_low": float(source.min()), "source_high": float(source.max()),
+            "source_mean": float(np.mean(source))}
 
 
 def pair_iip3(table, device, current, vds, vsb):
@@ -622,7 +623,8 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def report(model, predictions, design_path):
+def report(model, predictions, design_path, tail_rows):
+    from .supply import section as tail_section
     spec = model.spec
     lines = ["# rxmix sizing report", "",
              f"Written by `ascsize size {design_path}` from the tables in {model.lut_dir}. "
@@ -704,6 +706,9 @@ def report(model, predictions, design_path):
     text, injector_misses = injector_section(model)
     lines += text
     misses += injector_misses
+    text, tail_misses = tail_section(model, tail_rows)
+    lines += text
+    misses += tail_misses
     lines += ["", "## Predicted misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     return "\n".join(lines) + "\n", misses
@@ -819,15 +824,18 @@ def run(args):
     model = CoreModel(design, spec, args.lut, runs=args.runs, jobs=args.jobs)
     sizes = model.size()
     predictions = model.predictions()
+    from . import supply
+    tail_rows = supply.predict(model)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     write_sizes(out / "rxmix.toml", sizes, [
         f"written by ascsize size from {args.design}",
         "design/sizes/rxmix.toml is the accepted copy that the views read"])
-    text, misses = report(model, predictions, args.design)
+    text, misses = report(model, predictions, args.design, tail_rows)
     (out / "rxmix_report.md").write_text(text)
     (out / "rxmix_predictions.json").write_text(json.dumps(
         [{"corner": p.corner, "supply": p.supply, **p.values} for p in predictions], indent=1))
+    supply.write(tail_rows, out)
     print(f"ascsize size: {len(sizes)} devices to {out / 'rxmix.toml'}, report {out / 'rxmix_report.md'}")
     for miss in misses:
         print(f"ascsize size: predicted miss: {miss}")

@@ -1,6 +1,6 @@
 * behavioural rxmix for the measurement tests
 .subckt rxmix VDDM VDDB VSS RFP RFN LOP LON IFP IFN
-.param gain_db=8 ip3_peak=0.2 spur_dbc=-35 lo_peak=0.632 drop=0.4
+.param gain_db=8 ip3_peak=0.2 spur_dbc=-35 lo_peak=0.632 drop=0.4 fixed_ma=0 ripple_ma=0
 .param gain={pow(10, gain_db/20)} cubic={-4/(3*ip3_peak*ip3_peak)} spur={pow(10, spur_dbc/20)}
 
 * rf termination, 60 ohm differential
@@ -23,4 +23,8 @@ bifn IFN VSS v = v(VDDM, VSS) - {drop} - v(mix)
 * supply currents at 1.2 V: 4 mA core, 0.5 mA bias
 rcore VDDM VSS 300
 rbias VDDB VSS 2400
+
+* core current that does not follow the supply, and a ripple at the LO frequency that grows
+* with the supply's distance from 1.2 V, so that a window of broken LO periods shows in the ratio
+bfixed VDDM VSS i = {fixed_ma*1e-3} + {ripple_ma*1e-3}*v(lo)*(v(VDDM, VSS) - 1.2)/0.12
 .ends
