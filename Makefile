@@ -10,7 +10,7 @@ SCHEMATICS := $(CELLS) rxmix
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install lut size export netlist compare loops linearity layout checks extract signoff test clean
+.PHONY: all install lut size export netlist compare loops linearity offset layout checks extract signoff test clean
 
 all: signoff
 
@@ -95,7 +95,10 @@ loops: size netlist
 linearity: size netlist benches layout extract
 	$(ASCSIZE) linearity design/rxmix.toml --jobs $(JOBS)
 
-signoff: size compare loops netlist benches layout checks extract linearity
+offset: size netlist benches layout extract
+	$(ASCSIZE) offset design/rxmix.toml --jobs $(JOBS)
+
+signoff: size compare loops netlist benches layout checks extract linearity offset
 	signoff run signoff/rxmix.toml
 
 # test files run side by side, each in one worker, so that a module's fixtures run once

@@ -178,9 +178,9 @@ alone under getrusage. Five runs shared the machine with one more ngspice proces
 may read about a tenth high. The supply row is measured the same way on the twenty runs of
 ``signoff sim signoff/rxmix.toml supply -j 2``, with ``python3 doc/study/bench_cost.py --runs
 build/signoff/rxmix.sim.supply --jobs 2 supply``, while other runs shared the machine. A run took
-15 to 25 CPU-seconds for its 24 simulated ns, 0.64 to 1.03 CPU-s/ns. The offset row was estimated
-from the rate of the merged rxmix_core (0.169 CPU-s/ns) before the top was built and is scaled here
-by the top's 3.7 times higher rate.
+15 to 25 CPU-seconds for its 24 simulated ns, 0.64 to 1.03 CPU-s/ns. The offset row is the user
+time of ``signoff sim signoff/rxmix.toml offset -j 2`` on the merged top, 676 CPU-seconds, whose 40
+samples took 12.7 to 21.6 seconds of ngspice analysis each on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -209,20 +209,59 @@ by the top's 3.7 times higher rate.
      - four supplies, each two transients of 12 ns with the LO running
      - 69 to 87
      - 6.3
-   * - offset (estimate)
+   * - offset (measured)
      - 40 samples of 20 ns, tt only
-     - 500
-     - 8.3
+     - 676
+     - 11.3
    * - startup
      - 5 us and 104 us with LO and RF off
      - not estimated
      - not estimated
 
-The measured benches come to 49 CPU-minutes, and with the offset estimate to about 58 CPU-minutes,
-at the edge of the 60 CPU-minutes of the budget. The p1db bench is the largest item. Its nine
-transients each settle for 30 ns before their 10 ns window, and a shorter settling after the
+The measured five-corner benches come to 49 CPU-minutes of their 60. The offset run has a budget of
+its own, 15 CPU-minutes for the 40 samples, and takes 11.3. The p1db bench is the largest item. Its
+nine transients each settle for 30 ns before their 10 ns window, and a shorter settling after the
 first step was not tried. The start-up bench has no 5 GHz signal, so its time step is not held to
 2 ps and its rate cannot be taken from the conv bench. It is measured when the bench is built.
+
+Offset of merged and per-finger devices
+---------------------------------------
+
+The kit draws the width and length terms once per instance. ``build/merged`` writes the fingers
+of a device as one instance with m, while sign-off's own extraction and the layout keep every
+finger apart. ``python3 doc/study/offset_fingers.py --jobs 2`` runs the switch quad and the loads
+of rxmix_core alone, with ideal tail currents into XP and XN and the LO at the predicted level and
+amplitude at tt, once with the switches as merged instances and once with one instance per finger.
+Each group is run with only its own models drawn from the kit's mismatch sections, with seeds 1
+to 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Merged sigma (mV)
+     - Per-finger sigma (mV)
+     - Ratio of sigmas
+     - CPU-seconds (both forms)
+   * - switch quad
+     - 1.919
+     - 1.233
+     - 1.56
+     - 621
+   * - loads
+     - 1.011
+     - 1.011
+     - 1.00
+     - 693
+
+The loads are the same rppd instances in both forms, so they draw alike. The ratio of the quad
+depends on how its length term weighs against delvto, and that differs between this bench and the
+running core, for which the prediction gives 1.94 (rxmix design notes, Offset). The spread of the
+quad alone is also smaller than the quad's share in the prediction for rxmix, whose switch-source
+nodes carry MG's drain and the injector. The two were not separated further.
+
+``make offset`` repeats the 40 samples and the run without mismatch for the sizing report. With
+``--jobs 2`` it took 560 CPU-seconds and 287 s of wall time.
 
 Fault budget
 ------------

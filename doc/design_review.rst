@@ -138,8 +138,10 @@ Findings of the first review
    * - R13
      - An offset prediction from delvto alone reads low.
      - low
-     - Every mismatch term of the kit in the prediction.
-     - Not yet covered (offset prediction not built).
+     - Every mismatch term of the kit in the prediction (delvto, factuo, dw and dl per instance,
+       the rppd terms), loads 4 um wide, predicted 3 sigma below 16 mV.
+     - ``tests/test_offset.py`` against 40 samples of the rxmix_core schematic with ideal bias,
+       and the offset row (40 samples of the merged top, still open for its systematic part).
 
 Cases of the second review
 --------------------------

@@ -716,6 +716,105 @@ and at ss_cold the pair alone. The merged extraction reads 0.8 to 0.9 dB higher 
 schematic, which fits its lower gain and smaller IF swing, but the two were not separated further.
 The two-tone rows of sign-off are in the table of the top cell above.
 
+Offset
+------
+
+The offset testbench (``xschem/tb_offset.sch``, deck ``build/bench/offset.spice``) drives the top
+as the conv bench does, with the RF sources at zero behind their 25 ohm. It runs a 20 ns transient
+from the operating point with a 2 ps maximum step and takes the mean of 1000 (v(IFP) - v(IFN))
+over exactly 51 LO periods (10 ns) ending at the stop time, printed as offset_mv. The control
+section only sets the thread count. Because the deck holds a ``.meas`` line, ngspice in batch mode
+runs its transient after the control section, so a ``run`` there would simulate the deck twice.
+Sign-off draws the kit's mismatch with seeds 1 to 40 at tt and judges the mean minus and plus 3
+sigma.
+
+The IF nodes settle within a nanosecond, but the bias loops move more slowly once the LO starts.
+``python3 doc/study/offset_settling.py`` runs the deck on the merged top at tt without mismatch to
+60 ns. The window ending at 20 ns reads -14.212 mV, and the one ending at 60 ns -14.149 mV, so the
+20 ns deck reads the settled value within 0.07 mV.
+
+.. list-table:: Offset of the merged rxmix, 1.2 V
+   :header-rows: 1
+
+   * - Run
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+   * - 40 samples, tt
+     - -14.06
+     - 4.39
+     - -27.24
+     - -0.88
+   * - no mismatch, tt
+     - -14.21
+     -
+     -
+     -
+   * - no mismatch, ss_hot
+     - -14.61
+     -
+     -
+     -
+   * - no mismatch, ss_cold
+     - -18.21
+     -
+     -
+     -
+   * - no mismatch, ff_hot
+     - -8.68
+     -
+     -
+     -
+   * - no mismatch, ff_cold
+     - -11.31
+     -
+     -
+     -
+
+The samples come from ``signoff sim signoff/rxmix.toml offset -j 2`` and the runs without
+mismatch from the same command with ``--samples 0``. The row misses at its lower end. The spread
+alone, plus and minus 13.2 mV about zero, would fit, so the row misses by its systematic part.
+Each injector pulses at one LO crossing of two, and the switches commutate the LO-frequency part
+of the injected current to DC. Both injectors push the same output, while the schematic of the
+plain core with ideal bias reads no offset without mismatch (``tests/test_offset.py``). The injector study that follows addresses it, so the
+injector is left as it is and the row stays open in ``signoff/pending`` with its figures.
+
+``ascsize size`` predicts the offset at tt for the merged netlist, as sign-off judges it (section
+"Offset" of the sizing report). The sensitivities come from a transient of one side of rxmix_core
+(MS1, MS2, MG1 and the injector on XP) with the predicted levels, LO amplitudes and IF level as
+ideal sources and the layout's wiring on XP and the injector's inner nodes. Each kit term of each
+device is moved in turn, and the change of I(MS1) - I(MS2) reaches the IF through the loads in
+parallel with the quad's output conductance. The devices of the other side contribute the same.
+delvto and factuo scale with the whole area of a device, while the kit draws the width and length
+terms once per instance, which the prediction counts in the form of the merged netlist. The RF
+pair reaches the IF only in second order, because a change of MG1 against MG2 moves pair current
+from one side to the other and both sides carry the same systematic part. The loads count with
+the kit's rppd terms, and the bias cell with the replicas that set VB, VCMINJ, VCMLO and the tail
+current. Its reference, mirror tree, string and amplifiers are left out.
+
+The prediction gives a sigma of 5.00 mV (3 sigma 14.99 mV against the design's 16 mV), 1.14 times
+the 4.39 mV of the 40 samples. The switch quad makes 82 % of the variance, mostly through the
+length term of 2 nm on switches of 0.13 um, and the bias cell, the injectors and the loads share
+the rest. The systematic part of the one-side transient is -23.20 mV against -14.21 mV on the
+merged top, and the difference has not been traced. On the schematic of rxmix_core with ideal
+bias, the prediction for that netlist without wiring and without the bias cell's terms gives a
+sigma of 4.09 mV and a systematic part of -25.20 mV, against 4.08 mV and -28.32 mV from 40 samples
+and a run without mismatch (``python3 -m pytest -rP tests/test_offset.py -k predicted``).
+
+``make offset`` (``ascsize offset design/rxmix.toml``) runs the sign-off deck on the merged top
+with the same 40 seeds and once without mismatch, and sets the figures beside the prediction in
+the report's section "Offset". It uses the kit's mismatch sections and ``.option seed`` as
+sign-off does, and gave the same figures as sign-off above. It is part of ``make signoff``.
+
+The kit draws dw and dl once per instance. A merged instance moves all its fingers together,
+whereas the fingers of the layout vary apart, so the offset row on the merged netlist errs on the
+pessimistic side. With the sensitivities of the prediction and one instance per finger, the sigma
+falls from 5.00 to 2.86 mV, and that of the switch quad by 1.94 times. The ratio measured on the
+quad and the loads alone is given in the budget notes (Offset of merged and per-finger devices).
+The loads are drawn as the same instances in both forms. The systematic part holds no mismatch
+and is the same in both forms, so the present miss is not an effect of merging.
+
 Rules for the parts not built yet
 ---------------------------------
 

@@ -4,7 +4,7 @@ import sys
 
 from . import InputError
 
-COMMANDS = ["lut", "size", "export", "compare", "loops", "linearity", "plot", "layoutcheck"]
+COMMANDS = ["lut", "size", "export", "compare", "loops", "linearity", "offset", "plot", "layoutcheck"]
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import InputError
+from . import InputError, offset
 from .bias import RSIL_SEGMENTS, BiasModel
 from .design import Design, KIT_WIDTH_UM
 from .injector import (BETWEEN_LIMIT, INTERNAL_LIMIT_PF, STOP_NS, Drive, Stack, internal_nodes,
@@ -623,7 +623,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def report(model, predictions, design_path, tail_rows):
+def report(model, predictions, design_path, tail_rows, offset_prediction=None):
     from .supply import section as tail_section
     spec = model.spec
     lines = ["# rxmix sizing report", "",
@@ -709,6 +709,10 @@ def report(model, predictions, design_path, tail_rows):
     text, tail_misses = tail_section(model, tail_rows)
     lines += text
     misses += tail_misses
+    if offset_prediction is not None:
+        text, offset_misses = offset.report_lines(offset_prediction)
+        lines += [""] + text
+        misses += offset_misses
     lines += ["", "## Predicted misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     return "\n".join(lines) + "\n", misses
@@ -826,13 +830,15 @@ def run(args):
     predictions = model.predictions()
     from . import supply
     tail_rows = supply.predict(model)
+    offset_prediction = offset.from_sizing(model, predictions, args.lut, Path(args.runs) / "offset", args.jobs)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     write_sizes(out / "rxmix.toml", sizes, [
         f"written by ascsize size from {args.design}",
         "design/sizes/rxmix.toml is the accepted copy that the views read"])
-    text, misses = report(model, predictions, args.design, tail_rows)
+    text, misses = report(model, predictions, args.design, tail_rows, offset_prediction)
     (out / "rxmix_report.md").write_text(text)
+    (out / "rxmix_offset.json").write_text(json.dumps(offset_prediction, indent=1))
     (out / "rxmix_predictions.json").write_text(json.dumps(
         [{"corner": p.corner, "supply": p.supply, **p.values} for p in predictions], indent=1))
     supply.write(tail_rows, out)

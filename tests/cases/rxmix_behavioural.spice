@@ -1,6 +1,6 @@
 * behavioural rxmix for the measurement tests
 .subckt rxmix VDDM VDDB VSS RFP RFN LOP LON IFP IFN
-.param gain_db=8 ip3_peak=0.2 spur_dbc=-35 lo_peak=0.632 drop=0.4 fixed_ma=0 ripple_ma=0
+.param gain_db=8 ip3_peak=0.2 spur_dbc=-35 lo_peak=0.632 drop=0.4 fixed_ma=0 ripple_ma=0 if_offset=0 lo_ripple=0
 .param gain={pow(10, gain_db/20)} cubic={-4/(3*ip3_peak*ip3_peak)} spur={pow(10, spur_dbc/20)}
 
 * rf termination, 60 ohm differential
@@ -16,9 +16,10 @@ blo lo VSS v = v(LOP, LON)/{lo_peak}
 bmix mix VSS v = {gain}*((v(rf) + {cubic}*v(rf)*v(rf)*v(rf))*v(lo)
 + + {spur}*v(rf)*(3*v(lo) - 4*v(lo)*v(lo)*v(lo)))
 
-* outputs at their common mode, below VDDM by the load drop
-bifp IFP VSS v = v(VDDM, VSS) - {drop} + v(mix)
-bifn IFN VSS v = v(VDDM, VSS) - {drop} - v(mix)
+* outputs at their common mode, below VDDM by the load drop, with a DC offset and an LO ripple
+* on the difference
+bifp IFP VSS v = v(VDDM, VSS) - {drop} + v(mix) + {if_offset/2} + {lo_ripple}*v(lo)
+bifn IFN VSS v = v(VDDM, VSS) - {drop} - v(mix) - {if_offset/2}
 
 * supply currents at 1.2 V: 4 mA core, 0.5 mA bias
 rcore VDDM VSS 300
