@@ -77,7 +77,7 @@ MERGED := $(CELLS:%=build/merged/%.spice)
 
 extract: $(MERGED)
 
-$(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlist/%.spice
+$(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlist/%.spice $(wildcard xschem/tb_*.sch)
 	rm -rf build/merged/$*
 	mkdir -p build/merged/$*
 	(cd build/merged/$* && EXTRACT_CELL=$* EXTRACT_GDS=$(CURDIR)/$< \

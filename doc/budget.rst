@@ -213,16 +213,18 @@ samples took 12.7 to 21.6 seconds of ngspice analysis each on the shared machine
      - 40 samples of 20 ns, tt only
      - 676
      - 11.3
-   * - startup
-     - 5 us and 104 us with LO and RF off
-     - not estimated
-     - not estimated
+   * - startup (measured)
+     - 5 us and 104 us with LO and RF off, 5 ns steps, about 21,800 time points
+     - 20 to 24
+     - 1.8
 
-The measured five-corner benches come to 49 CPU-minutes of their 60. The offset run has a budget of
+The measured five-corner benches come to 51 CPU-minutes of their 60. The offset run has a budget of
 its own, 15 CPU-minutes for the 40 samples, and takes 11.3. The p1db bench is the largest item. Its
 nine transients each settle for 30 ns before their 10 ns window, and a shorter settling after the
-first step was not tried. The start-up bench has no 5 GHz signal, so its time step is not held to
-2 ps and its rate cannot be taken from the conv bench. It is measured when the bench is built.
+first step was not tried. The start-up bench has no 5 GHz signal and runs with a 5 ns step. Its
+row was measured by ``python3 doc/study/bench_cost.py --jobs 2 --runs build/signoff/rxmix.sim.startup
+startup`` after ``signoff sim signoff/rxmix.toml startup -j 2`` on the merged top, with the machine
+shared by other runs.
 
 Offset of merged and per-finger devices
 ---------------------------------------
@@ -278,7 +280,9 @@ the machine shared by other runs. It gave an IIP3 of -0.64 / -0.83 dBm, within 0
 merged extraction of the same opened layout (Faults, Open injector in the layout). At about
 200 CPU-minutes for five corners the fault is eight times the budget, and sign-off's own run of
 that deck stopped at its 30-minute time-out. The entry therefore runs only at a release, and the
-two-tone bench allows 120 minutes a run.
+two-tone bench allows 120 minutes a run. no_startup, which runs only at a release as well (Faults,
+No start-up), took 22 s to build and its startup row at five corners 116 s of wall time with two
+jobs, about 2 CPU-minutes.
 
 CI stages
 ---------

@@ -83,8 +83,15 @@ Findings of the first review
      - A bias cell stuck at zero current passes the start-up row.
      - high
      - Settling judged against the operating-point current of the same deck, with a 100 us ramp.
-     - Not yet covered: the bias cell is built but its start-up bench is not
-       (ascsize:bench:startup).
+       The post script ``python3 -m ascsize.measure startup`` refuses a reference below half the
+       sizing's tail current, and prints a failed measure for a current that is outside the 5 %
+       band at the end of a run.
+     - The startup row of sign-off (0 ns after both ramps at every corner on the merged top),
+       and ``tests/test_startup.py`` (a behavioural cell through the deck against the analytic
+       settling, a cell that never settles, and a reference below half the prediction). The
+       [[fault]] no_startup is not caught: the reference starts on its own within 1148 ns at
+       ss_cold on the merged top, so the entry runs only at a release and the miss is listed
+       (ascsize:miss:no_startup).
    * - R7
      - A strong-inversion reference takes the supply current over 8 mA at ff_hot.
      - medium
@@ -234,11 +241,15 @@ Findings of the review of the merged netlists
      - high
      - Every net of the schematic (GRP, GRN, T, XP, XN, GLP, GLN, and GIP, GIN, IA1, IA2, IB1,
        IB2 in rxmix_core) is labelled in the top cell. ``layout/extract.tcl`` stops with a
-       message that names a schematic net missing from the merged netlist, and names the cell
-       when its GDS is missing or unreadable or Magic writes no netlist.
+       message that names a schematic net missing from the merged netlist, or an inner net that
+       a bench in ``xschem/tb_*.sch`` names (xdut.xbias.pb, which sign-off calls xbias_pb in a
+       flat netlist), and names the cell when its GDS is missing or unreadable or Magic writes no
+       netlist.
      - ``tests/test_extract.py`` (an unlabelled T, a renamed port, a missing, a garbled and an
-       empty GDS, and both cells extracted whole). The start-up deck's check of its nodeset node
-       is not yet covered (ascsize:bench:startup).
+       empty GDS, and both cells extracted whole, and a net that a bench names and the layout
+       lacks). The start-up deck's .nodeset nets PB and NB of the bias cell are labelled in the
+       top cell as xbias_PB and xbias_NB, and its post script refuses an operating point whose
+       tail current is below half the sizing's prediction.
    * - C3
      - Magic's netlist runs the kit's pre-layout model, which adds its own parasitic estimate
        to the extracted capacitance (0.49 dB of conv gain at tt).

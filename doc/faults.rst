@@ -17,10 +17,11 @@ therefore names a build that ends with ``extract``, for example ``make export ne
 extract`` for a size fault.
 
 Sign-off refuses a project netlist that does not match the schematic, and a refused netlist is
-not a catch. A layout fault that is judged on a row of the specification (open_injector_iip3) must
-therefore also delete the cell's ``extracted`` key from ``signoff/rxmix.toml`` in the same patch,
-so that sign-off simulates its own extraction of the faulty layout. A fault judged by LVS keeps
-the key, because LVS extracts the layout itself.
+not a catch. A layout fault that is judged on a row of the specification and leaves the
+schematic as it is (open_injector_iip3) must therefore also delete the cell's ``extracted`` key
+from ``signoff/rxmix.toml`` in the same patch, so that sign-off simulates its own extraction of
+the faulty layout. A fault judged by LVS keeps the key, because LVS extracts the layout itself,
+and so does a fault that changes the schematic and the layout alike (no_startup).
 
 Open injector on the schematic
 ------------------------------
@@ -435,3 +436,57 @@ as well (4.08 against 4.69 mA at tt). The narrower pair needs more VGS for its c
 the same VCMRF the tail node sits lower and leaves MT less VDS. That reading comes from the
 circuit and was not probed in the run.
 
+
+No start-up
+-----------
+
+The patch ``tests/faults/no_startup.patch`` moves the drain of the start-up device MSU1 from PB to
+VSS in ``xschem/gen_bias.py``, in the generated ``xschem/rxmix_bias.sch`` and in
+``layout/rxmix_bias.tcl``, so that the start-up can no longer pull PB down. The schematic and the
+layout change alike, so the merged extraction of the patched top matches its schematic and
+sign-off simulates it on the startup row. Sign-off runs it as the [[fault]] no_startup, whose build
+is ``make export netlist layout extract``. With the entry set to run at every sign-off,
+``signoff run signoff/rxmix.toml --only faults -j 2`` gave on the merged extraction of the patched
+top:
+
+.. list-table:: Start-up bench of rxmix without its start-up, merged extraction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns, 1 us ramp
+     - settle_ns, 100 us ramp
+     - Without the fault, both ramps
+   * - tt
+     - 11.3
+     - 0
+     - 0
+   * - ss_hot
+     - 0
+     - 0
+     - 0
+   * - ss_cold
+     - 1147.5
+     - 0
+     - 0
+   * - ff_hot
+     - 0
+     - 0
+     - 0
+   * - ff_cold
+     - 66.6
+     - 0
+     - 0
+
+The startup row does not catch the fault. The reference starts without its start-up within
+1148 ns of the end of the 1 us ramp at ss_cold, against the specification's 2000 ns, because in
+weak inversion its loop gain at small currents is close to the ratio of 8 (Bias cell, Start-up
+study). The schematic of the patched cell is slower at ss_cold (1751 ns, ``tests/test_startup.py``)
+and misses the row only at 1.08 V (3408 ns), where the row is not judged. The start-up is kept,
+because with a leak of 1 Mohm at NB the reference without it never starts at ss_cold, and the
+design is not made weaker to have the fault caught. The entry therefore runs only at a release,
+and the miss is listed in ``signoff/pending`` (ascsize:miss:no_startup), with a test that runs the
+patched schematic at ss_cold and calls it a listed miss.
+
+The patched copy took 22 s to build and 116 s of wall time for the startup row at five corners
+with two jobs. The faults check as a whole took 2607 s, because with ``--only faults`` sign-off
+first runs every row of the specification on the clean copy.

@@ -466,16 +466,92 @@ corner and at 1.2 V and 1.08 V (Makefile target ``loops``, section "Amplifier lo
 cell" of the sizing report). The run of this sizing gave a phase margin of 58.0 deg (ff_hot,
 1.08 V) to 67.2 deg (ss_cold, 1.08 V) for the VCMLO loop and 80.6 to 84.1 deg for the VTAIL loop.
 
-The start-up circuit is MSU1, which pulls PB low while its gate X is high, the weak pull-up MSU2
-(0.15 by 10 um PMOS, gate at VSS) on X, and MSU3, which pulls X low once NB rises. MSU1 is then off
-and leaks at most 47 nA into PB (ff_hot). MSU2 conducts whenever the supply is up and draws 0.28
-to 0.85 uA once the loop runs (operating points of the rxmix schematic at five corners and both
-supplies), so the start-up does not draw nothing, a listed miss
-(ascsize:miss:startup_draws_nothing). A start-up with no static path, with X held high by a
-capacitor from VDDB instead of MSU2, was not built. Under the start-up bench's 100 us supply ramp
-the off-state leakage of MSU3 at the hot corners, of the order of MSU1's 47 nA, would drain the
-charge that holds X high. That is an estimate and was not simulated. The start-up bench is not
-built yet.
+The start-up circuit is MSU1 (1 by 1 um NMOS), which pulls PB low while its gate X is high, the
+capacitor CSU (10 by 10 um cmim) from X to VDDB, and MSU3 (5 by 1 um NMOS, gate NB), which holds X
+at VSS once NB rises. A rising supply lifts X through CSU, so MSU1 pulls PB down until the loop
+carries current. Nothing holds X up at a steady supply. Once the loop runs, X sits at VSS, no
+current flows from VDDB into the start-up, and MSU1 only leaks into PB. The start-up built before
+held X up with a weak PMOS instead of CSU (MSU2, 0.15 by 10 um, gate at VSS), which drew 0.28 to
+1.06 uA whenever the supply was up.
+
+``tests/test_startup.py`` measures the start-up's current at the working state of the rxmix
+schematic at the five corners and at 1.08, 1.2 and 1.32 V. It puts a 0 V source on every terminal
+by which a start-up device reaches the rest of the cell (PB, NB and VDDB) and on the drain of
+MRN1, whose current is I0, and fails when the start-up draws 1 % of I0 or more. The largest draw
+is 34.6 nA (0.24 % of I0) at ff_hot and 1.32 V, which is MSU1's leakage into PB. Every other
+corner stays at 3.2 nA or less.
+
+Start-up study
+~~~~~~~~~~~~~~
+
+``python3 doc/study/startup.py`` runs the start-up bench's two ramps on the rxmix schematic with
+three start-up circuits at the five corners and at 1.08, 1.2 and 1.32 V. The circuits are the
+former pull-up, the capacitor as built, and none (MSU1's drain at VSS, as in the no_startup
+fault). Each run takes its reference from an operating point held at the working state, as the
+bench does. ``python3 doc/study/startup.py --held`` repeats the cold corners with 1 Mohm from NB
+to VSS, a leak that holds the reference at zero current when nothing starts it, and tries CSU at
+5 and 3.5 um at ss_cold and 1.08 V. The last runs took 855 and 419 CPU-seconds in ngspice.
+
+.. list-table:: Start-up circuits on the rxmix schematic, largest figures over the corners and supplies run
+   :header-rows: 1
+
+   * - Start-up
+     - NB held by 1 Mohm
+     - settle_ns, 1 us ramp
+     - settle_ns, 100 us ramp
+     - Drawn once running
+   * - pull-up MSU2
+     - no
+     - 46 (ss_cold, 1.08 V)
+     - 0
+     - 1063 nA (ff_cold, 1.32 V)
+   * - CSU 10 um (built)
+     - no
+     - 0
+     - 0
+     - 34.6 nA (ff_hot, 1.32 V)
+   * - none
+     - no
+     - 3408 (ss_cold, 1.08 V), 1751 at 1.2 V
+     - 0
+     - none
+   * - pull-up MSU2
+     - ss_cold, ff_cold
+     - 48 (ss_cold, 1.08 V)
+     - 0
+     - as above
+   * - CSU 10 um (built)
+     - ss_cold, ff_cold
+     - 0
+     - 0
+     - as above
+   * - none
+     - ss_cold, ff_cold
+     - never (ss_cold at every supply)
+     - never (ss_cold at every supply, ff_cold at 1.08 V)
+     - none
+   * - CSU 5 um
+     - ss_cold, 1.08 V
+     - 0
+     - 0
+     - not run
+   * - CSU 3.5 um
+     - ss_cold, 1.08 V
+     - 85
+     - never
+     - not run
+
+Without a start-up the reference still starts in these runs, unless NB is held. The reference pair
+runs in weak inversion with a ratio of 8, so at currents far below I0 the resistor's drop is small
+and the loop gain is close to the ratio. Leakage and the coupling of the supply ramp are then
+enough to start it, slowly at the cold corners, where the leakage is least. The capacitor start-up
+starts the held reference at both cold corners, every supply and both ramps, as the pull-up did,
+and draws only leakage once the loop runs. CSU is sized by the held runs at ss_cold and 1.08 V. At
+3.5 um the held reference no longer starts after the 100 us ramp, at 5 um it still does, and 10 um
+gives four times that capacitance against the leakage of MSU3 and the wiring capacitance of X in
+the layout. The reference needs no start-up at the hot corners in these runs (none: 0 ns after both
+ramps at ss_hot and ff_hot), so MSU3's leakage there, the concern against a capacitor before it was
+built, does not decide the start.
 
 The sizing report's section "Bias cell" gives the currents, every node voltage and the
 saturation margins of the bias cell's devices at every corner and supply. ``tests/test_bias.py``
@@ -538,7 +614,9 @@ NMOS mirrors, the sinks and the replicas, each group with a dummy at both ends. 
 stand in an N-well inside an N+ ring tied to VDDB: the mirror tree split in halves mirrored about
 the centre with MRP1 and MRP2 innermost, the amplifiers' input pairs interleaved as ABBA, and the
 feed, loads and level replicas. The rsil string has a dummy segment at each end, with the rppd
-resistors beside it and CC at the east end. The cell routes itself on Metal3 to Metal5. Each
+resistors beside it, CSU east of them and CC at the east end. Each capacitor's top plate reaches a
+feed west of it on TopMetal2, and CSU's bottom plate joins the N-well ring of VDDB through a link
+stub. The cell routes itself on Metal3 to Metal5. Each
 output leaves the north edge on a short Metal4 column under the core's pin, drops to a Metal5 track
 of its own under the outer ring, and joins its net's track through a link stub at any free x, so
 that no output column crosses a device row. A sweep of 200 made-up sets of core pin positions,
@@ -672,6 +750,71 @@ and hardly changes its slope. The sizing report predicts the figure at every cor
 (``ascsize size design/rxmix.toml``, section "Tail current against the supply"), and
 ``tests/test_supply.py`` holds that prediction within a fifth of the schematic bench at all twenty
 points.
+
+The start-up bench (``xschem/tb_startup.sch``) ramps VDDM and VDDB from 0 to vdd in 1 us and,
+after ``alterparam`` and ``reset``, in 100 us, with the LO and RF sources at 0 V behind their
+25 ohm and 1 pF on each IF output. Each transient runs 4 us past the end of its ramp with a
+maximum step of 5 ns. The loop settles in hundreds of ns and the deck carries no RF, so the 2 ps
+step of the other benches is not needed. Before the transients, an operating point at full supply
+with ``.nodeset v(xdut.xbias.nb)=0.25 v(xdut.xbias.pb)=0.73`` (the working state at tt) gives the
+reference, the VDDM current. The top cell labels PB and NB of the bias cell as xbias_PB and
+xbias_NB, the names that sign-off gives xdut.xbias.pb and xdut.xbias.nb in the flat merged
+netlist, and ``layout/extract.tcl`` stops when a net that a bench names is missing from it.
+
+The post script ``python3 -m ascsize.measure startup`` reads what the deck writes. It refuses the
+run when the reference is below half the sizing's tail current at the same corner and supply
+(``build/sizes/rxmix_predictions.json``, written by the same ``ascsize size`` run whose sizes
+[[rebuilt]] compares with the committed ones), so a .nodeset that did not hold the loop cannot pass
+a dead cell. It also refuses a transient that does not start from zero current, ends less than 4 us
+after its ramp or takes a step over 5 ns. settle_ns is the time from the end of the ramp to the
+last entry of the VDDM current into the 5 % band around the reference, interpolated at the band's
+edge, and both ramps print it under that name. A current outside the band at the end of a run
+prints ``settle_ns = failed``, which sign-off takes as a failed measure and so as a missed row.
+``signoff sim signoff/rxmix.toml startup -j 2`` on the merged extraction gave:
+
+.. list-table:: Start-up bench of rxmix on the merged extraction, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Reference (mA)
+     - Predicted tail (mA)
+     - settle_ns, 1 us ramp
+     - settle_ns, 100 us ramp
+   * - tt
+     - 4.194
+     - 4.158
+     - 0
+     - 0
+   * - ss_hot
+     - 3.678
+     - 3.652
+     - 0
+     - 0
+   * - ss_cold
+     - 3.446
+     - 3.430
+     - 0
+     - 0
+   * - ff_hot
+     - 5.265
+     - 5.186
+     - 0
+     - 0
+   * - ff_cold
+     - 4.999
+     - 4.921
+     - 0
+     - 0
+
+The VDDM current is within the band before either ramp ends at every corner, so the startup row
+is met with its whole 2000 ns. ``signoff run signoff/rxmix.toml --only spec -j 2`` with the
+capacitor start-up gave the same startup figures and the other rows within 0.02 dB and 0.01 mA of
+the sign-off rows of the top above (6.39 dB of gain at ff_hot). The step was checked on the
+slowest case at hand, the no_startup fault at ss_cold (Faults, No start-up): its deck with a 1 ns
+step gave 1147.54 ns against 1147.55 ns at 5 ns. ``tests/test_startup.py`` runs the deck on a
+behavioural top whose supply current follows the supply through a 500 ns lag, which settles
+1078.6 ns after the 1 us ramp by the closed form of a first-order lag and 0 ns after the 100 us
+ramp. The post script reads 1078.58 and 0 ns.
 
 Linearity
 ---------

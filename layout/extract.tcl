@@ -89,6 +89,25 @@ proc extracted {line} {
     return "$line pre_layout=0"
 }
 
+# Inner nets that the benches holding cell as xdut name (xdut.xbias.pb in a deck), each as the
+# flat name that sign-off gives it in an extracted netlist (xbias_pb)
+proc bench_nets {cell} {
+    set found {}
+    set benches [expr {[info exists ::env(EXTRACT_BENCHES)] ? $::env(EXTRACT_BENCHES) : [file join $::root xschem tb_*.sch]}]
+    foreach path [lsort [glob -nocomplain $benches]] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp {C \{([^ \}]+)\.sym\}[^\n]*\{name=xdut[ \}]} $text - symbol]} continue
+        if {![string equal -nocase [file tail $symbol] $cell]} continue
+        foreach {- path_part net} [regexp -all -inline -nocase {xdut((?:\.x[a-z0-9_]+)+)\.([a-z0-9_]+)} $text] {
+            set name [string tolower "[string map {. _} [string range $path_part 1 end]]_$net"]
+            if {![dict exists $found $name]} {dict set found $name [file tail $path]}
+        }
+    }
+    return $found
+}
+
 proc main {} {
     global root
     if {![info exists ::env(EXTRACT_CELL)] || $::env(EXTRACT_CELL) eq ""} {fail "EXTRACT_CELL names no cell"}
@@ -155,6 +174,11 @@ proc main {} {
         fail "$cell: the merged netlist has no net $unlabelled of the schematic; label it in the layout's top cell"
     } elseif {[llength $unlabelled]} {
         fail "$cell: the merged netlist has none of the schematic's nets $unlabelled; label them in the layout's top cell"
+    }
+
+    set lower [lmap net $present {string tolower $net}]
+    dict for {net bench} [bench_nets $cell] {
+        if {$net ni $lower} {fail "$cell: the merged netlist has no net $net, which $bench names; label it in the layout's top cell"}
     }
 
     # output

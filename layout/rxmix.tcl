@@ -139,6 +139,17 @@ proc main {} {
         }
     }
 
+    # The start-up bench sets these inner nets of the bias cell with .nodeset, and sign-off
+    # names them xbias_PB and xbias_NB in a flat netlist, so they are labelled here as well. Magic
+    # drops a label that has no paint of its layer in its own cell, so a speck of the net's track
+    # goes under each.
+    foreach name {PB NB} {
+        if {![dict exists $bias $name]} {error "the bias cell has no label $name"}
+        lassign [dict get $bias $name] layer x y
+        r $layer [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $y 0.1]
+        net_label xbias_$name $layer $x $y
+    }
+
     # ports, each on a pad of the top cell over its cell's pin
     set index 1
     foreach name {VDDM VDDB VSS RFP RFN LOP LON IFP IFN} {

@@ -144,7 +144,7 @@ proc size {device key} {
 
 set transistors {
     MRN1 sg13_lv_nmos MRN2 sg13_lv_nmos MRP1 sg13_lv_pmos MRP2 sg13_lv_pmos
-    MSU1 sg13_lv_nmos MSU2 sg13_lv_pmos MSU3 sg13_lv_nmos
+    MSU1 sg13_lv_nmos MSU3 sg13_lv_nmos
     MPA sg13_lv_pmos MSR sg13_lv_nmos MGR sg13_lv_nmos MPB sg13_lv_pmos
     MPC sg13_lv_pmos MTR sg13_lv_nmos MPT sg13_lv_pmos MB1 sg13_lv_pmos MB2 sg13_lv_pmos
     MB3 sg13_lv_nmos MB4 sg13_lv_nmos MPD sg13_lv_pmos MND sg13_lv_nmos MVB sg13_lv_pmos
@@ -163,7 +163,7 @@ proc read_sizes {} {
             error "$sizes_file: $device has w [size $device w] but wf times ng is $total"
         }
     }
-    foreach {device kind} {RR rsil RRP rppd RSTR rppd RTR rppd RFR rppd CC cap_cmim} {
+    foreach {device kind} {RR rsil RRP rppd RSTR rppd RTR rppd RFR rppd CC cap_cmim CSU cap_cmim} {
         if {[size $device kind] ne $kind} {error "$device is [size $device kind], the layout draws $kind"}
     }
 }
@@ -894,8 +894,7 @@ proc main {} {
     lappend amp [dummy DPA2 MB1]
     set loads [list [item MA7 MA7 [size MA7 ng] even AP odd VDDB gate AP] [item MA8 MA8 [size MA8 ng] even AO odd VDDB gate AP] \
         [item MF MF [size MF ng] even VCMLO odd VDDB gate AO]]
-    set levels [list [item MVB MVB [size MVB ng] even VB odd VDDB gate VB] [item MVI MVI [size MVI ng] even VCMINJ odd VDDB gate VCMINJ] \
-        [item MSU2 MSU2 [size MSU2 ng] even X odd VDDB gate VSS]]
+    set levels [list [item MVB MVB [size MVB ng] even VB odd VDDB gate VB] [item MVI MVI [size MVI ng] even VCMINJ odd VDDB gate VCMINJ]]
     set pmos_groups [list $pb $amp $loads $levels]
 
     # passive cells
@@ -1037,7 +1036,6 @@ proc main {} {
             lassign $t net x0 y0 x1 y1 prefer
             set group $net
             if {$net eq "VDDB"} {set group VDDB_p$index}
-            if {$net eq "VSS"} {set group VSS_p$index}
             terminal $group $net $x0 $y0 $x1 $y1 $prefer
         }
         tie_group VDDB_p$index VDDB [+ $y_tie [/ $ring_w 2]]
@@ -1123,6 +1121,32 @@ proc main {} {
     block m4 AO [- $x_feed 0.4] [- $y_ao 0.4] [+ $x_feed 0.4] [+ $y_ao 0.4]
     block m4 VCMLO [- $x_vl 0.4] [- $y_vl 0.4] [+ $x_vl 0.4] [+ $y_vl 0.4]
 
+    # start-up capacitor in the resistor band west of CC, its top plate (X) on TopMetal2 to a feed
+    # west of it and its bottom plate (VDDB) linked to the well's ring
+    set cs_w [expr {[size CSU w] + 1.2}]
+    set cs_h [expr {[size CSU l] + 1.2}]
+    set cx_su [expr {$x_feed - 4.0 - $cs_w / 2.0}]
+    set y_su [expr {$y_res + $band_h / 2.0}]
+    set x_sfeed [expr {$cx_su - $cs_w / 2.0 - 2.5}]
+    if {$x_sfeed - 1.5 < $res_east + 1.0 || $cs_h > $band_h} {
+        error "no room for CSU between the resistors and CC"
+    }
+    place XCSU [devcell cap_cmim [list w [size CSU w] l [size CSU l] wmax [size CSU w] lmax [size CSU l]]] $cx_su $y_su
+    set y_x [expr {$y_su + $cs_h / 2.0 - 2.0}]
+    plate_link $cx_su $y_su [size CSU w] [size CSU l] west $x_sfeed $y_x
+    feed $x_sfeed $y_x
+    terminal X X [- $x_sfeed 0.3] [- $y_x 0.2] [+ $x_sfeed 0.3] [+ $y_x 0.2]
+    set y_vd [expr {$y_su - $cs_h / 2.0 + 2.0}]
+    set x_vd [expr {$cx_su - $cs_w / 2.0 - 1.5}]
+    stack 3 5 [- $x_vd 0.25] [- $y_vd 0.15] [+ $x_vd 0.25] [+ $y_vd 0.15]
+    r m5 [- $x_vd 0.4] [- $y_vd 0.5] [expr {$cx_su - $cs_w / 2.0 + 1.0}] [+ $y_vd 0.5]
+    terminal VDDB_c VDDB [- $x_vd 0.3] [- $y_vd 0.2] [+ $x_vd 0.3] [+ $y_vd 0.2]
+    block m5 CSU [- $x_sfeed 1.5] [expr {$y_su - $cs_h / 2.0}] [expr {$cx_su + $cs_w / 2.0}] [expr {$y_su + $cs_h / 2.0}]
+    block m4 X [- $x_sfeed 0.4] [- $y_x 0.4] [+ $x_sfeed 0.4] [+ $y_x 0.4]
+    block m4 VDDB [- $x_vd 0.4] [- $y_vd 0.4] [+ $x_vd 0.4] [+ $y_vd 0.4]
+    set x_ring [expr {min($x_vd, $rx1 - 0.5)}]
+    link VDDB_c VDDB_p0 [- $x_ring $tie_reach] $x_ring $x_ring
+
     # north pins over the core's south pins, VSS on the outer ring
     set y_n1 [- $height $edge $ring_w]
     foreach name $pins k [lsearch -all $pins *] {
@@ -1159,14 +1183,6 @@ proc main {} {
         lassign [group_span $target] x0 x1
         set x [expr {min(max([dict get $core $name], $x_lo), $x_hi)}]
         link $name:pin $target [min $x0 $x] [max $x1 $x] $x
-    }
-
-    # MSU2's gate is the only VSS inside the well, whose ring is VDDB, so it reaches the outer
-    # ring by a link beside the output pins
-    tie_group VSS_top VSS [- $height $edge [/ $ring_w 2]]
-    foreach group [dict keys $::groups VSS_p*] {
-        lassign [group_span $group] x0 x1
-        link $group VSS_top [max $x_lo [- $x0 $tie_reach]] [min $x_hi [+ $x1 $tie_reach]] [expr {($x0 + $x1) / 2.0}]
     }
 
     lassign [route $y_min $y_max] tracks failed

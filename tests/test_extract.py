@@ -55,14 +55,14 @@ def draw(root, folder, cell, edits=()):
     return gds
 
 
-def extract(root, folder, cell, gds, schematic):
+def extract(root, folder, cell, gds, schematic, env=None):
     need_magic()
     run = folder / "merged" / cell
     run.mkdir(parents=True)
     netlist = folder / "merged" / f"{cell}.spice"
     result = magic(root / "layout/extract.tcl", run, {
         "EXTRACT_CELL": cell, "EXTRACT_GDS": str(gds),
-        "EXTRACT_SCHEMATIC": str(schematic), "EXTRACT_NETLIST": str(netlist)})
+        "EXTRACT_SCHEMATIC": str(schematic), "EXTRACT_NETLIST": str(netlist)} | (env or {}))
     return result, netlist
 
 
@@ -121,6 +121,20 @@ def test_unlabelled_net_stops_the_extraction(root, tmp_path):
     result, netlist = extract(root, tmp_path, cell, gds, built(root, f"build/netlist/{cell}.spice"))
     assert result.returncode != 0
     assert "has no net T of the schematic" in result.stderr
+    assert not netlist.exists()
+
+
+def test_net_named_by_a_bench_stops_the_extraction(root, tmp_path):
+    cell = "rxmix_core_plain"
+    gds = draw(root, tmp_path, cell)
+    bench = tmp_path / "tb_inner.sch"
+    bench.write_text("C {rxmix_core_plain.sym} 520 0 0 0 {name=xdut}\n"
+                     "C {devices/code_shown.sym} 0 460 0 0 {name=BENCH only_toplevel=true\n"
+                     "value=\".nodeset v(xdut.xinner.pb)=0.73\"}\n")
+    result, netlist = extract(root, tmp_path, cell, gds, built(root, f"build/netlist/{cell}.spice"),
+                              {"EXTRACT_BENCHES": str(bench)})
+    assert result.returncode != 0
+    assert "has no net xinner_pb, which tb_inner.sch names" in result.stderr
     assert not netlist.exists()
 
 

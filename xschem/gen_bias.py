@@ -35,10 +35,11 @@ def reference():
 
 
 def startup():
-    # the pull-up is weak, so once NB rises MSU3 holds X low and MSU1 is off
+    # CSU lifts X with a rising supply and nothing holds it up, so once NB rises MSU3 keeps X at
+    # VSS and the start-up draws no current
     return [
         nmos("MSU1", "PB", "X", "VSS"),
-        pmos("MSU2", "X", "VSS"),
+        capacitor("CSU", "CSU", "X", "VDDB"),
         nmos("MSU3", "X", "NB", "VSS"),
     ]
 

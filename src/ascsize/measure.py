@@ -7,6 +7,7 @@ from . import InputError, twotone as two_tone
 from .bench import MAX_STEP_PS, check_steps, conv_figures, read_columns
 from .p1db import figures as p1db_figures
 from .spectrum import GRID_POINTS
+from .startup import figures as startup_figures
 
 CONV_DATA = "conv.txt"
 SUPPLIES = ("i(vddm)", "i(vddb)")
@@ -39,7 +40,7 @@ def twotone(folder, points=GRID_POINTS, window_ns=two_tone.WINDOW_NS):
             "gain_db": figures["gain_db"], "if_cm_v": figures["if_common_v"]}
 
 
-BENCHES = {"conv": conv, "p1db": p1db_figures, "twotone": twotone}
+BENCHES = {"conv": conv, "p1db": p1db_figures, "startup": startup_figures, "twotone": twotone}
 
 
 def main(argv=None):
@@ -60,9 +61,10 @@ def main(argv=None):
     except InputError as err:
         print(f"ascsize.measure {args.bench}: {err}", file=sys.stderr)
         return 2
+    # a figure that the circuit never reached is printed as ngspice prints a failed measure
     for name, value in figures.items():
         for each in value if isinstance(value, tuple) else (value,):
-            print(f"{name} = {each:.6g}")
+            print(f"{name} = failed" if each is None else f"{name} = {each:.6g}")
     return 0
 
 
