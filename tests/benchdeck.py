@@ -71,3 +71,16 @@ def with_behavioural(deck, model=BEHAVIOURAL, **parameters):
     if lines[-1].strip().lower() != ".end":
         pytest.fail("the deck does not end with .end")
     return "\n".join(lines[:-1] + [f".include {model}", ".end"]) + "\n"
+
+
+def signoff_rules(deck, plain_supplies=True):
+    """Hold a deck to the rules that sign-off sets for a bench, and return its control block."""
+    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
+    if plain_supplies:
+        assert re.search(r"(?m)^VDDM VDDM GND \{vdd\}$", deck)
+        assert re.search(r"(?m)^VDDB VDDB GND \{vdd\}$", deck)
+    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
+    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
+    assert not re.search(r"(?im)^\.temp\b", deck)
+    return control[1]
+

@@ -12,7 +12,7 @@ from ascsize.measure import conv
 from ascsize.spectrum import amplitude, db
 
 from benchdeck import (BEHAVIOURAL, BIAS_OHM, COMMON_V, CORE_OHM, GAIN_DB, IP3_PEAK, PORTS, SOURCE_OHM,
-                       SPUR_DBC, SUPPLY, TERMINATION_OHM, figures, netlist, with_behavioural)
+                       SPUR_DBC, SUPPLY, TERMINATION_OHM, figures, netlist, signoff_rules, with_behavioural)
 from conftest import ROOT
 
 RF_DBM = -30.0
@@ -47,13 +47,7 @@ def sparam_run(tmp_path_factory):
 
 @pytest.mark.parametrize("bench", ["conv", "sparam", "twotone", "p1db"])
 def test_deck_follows_signoff_rules(bench, tmp_path):
-    deck = netlist(bench, tmp_path)
-    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
-    assert re.search(r"(?m)^VDDM VDDM GND \{vdd\}$", deck)
-    assert re.search(r"(?m)^VDDB VDDB GND \{vdd\}$", deck)
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
-    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
-    assert not re.search(r"(?im)^\.temp\b", deck)
+    signoff_rules(netlist(bench, tmp_path))
 
 
 def test_behavioural_ports_match_symbol():

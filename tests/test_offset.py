@@ -12,7 +12,7 @@ from ascsize.lookup import load_table
 from ascsize.sizes import read_sizes
 from ascsize.spec import read_spec
 
-from benchdeck import PORTS, netlist, with_behavioural
+from benchdeck import netlist, signoff_rules, with_behavioural
 from conftest import ROOT, judge_listed
 
 SIZES = ROOT / "build/sizes"
@@ -30,14 +30,9 @@ def deck(tmp_path_factory):
 
 
 def test_deck_follows_signoff_rules(deck):
-    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
-    assert re.search(r"(?m)^VDDM VDDM GND \{vdd\}$", deck)
-    assert re.search(r"(?m)^VDDB VDDB GND \{vdd\}$", deck)
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
-    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
+    control = signoff_rules(deck)
     # a run in the control section comes on top of the batch run of the deck's own transient
-    assert not re.search(r"(?m)^\s*run\b", control[1])
-    assert not re.search(r"(?im)^\.temp\b", deck)
+    assert not re.search(r"(?m)^\s*run\b", control)
     assert not re.search(r"(?i)seed|_mismatch", deck)
     assert re.search(r"(?m)^VRFP SRFP GND 0$", deck) and re.search(r"(?m)^VRFN SRFN GND 0$", deck)
 

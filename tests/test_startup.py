@@ -16,7 +16,7 @@ from ascsize.spec import read_spec
 from ascsize.startup import (AFTER_US, MAX_STEP_NS, NODESET, OPERATING_DATA, RAMPS, figures, probed_bias,
                             ramp_settle_ns, reference_ma, settle_ns, startup_draw)
 
-from benchdeck import PORTS, netlist, with_behavioural
+from benchdeck import netlist, signoff_rules, with_behavioural
 from benchdeck import figures as printed
 from conftest import ROOT, judge_listed
 
@@ -58,14 +58,11 @@ def deck(tmp_path_factory):
 
 
 def test_deck_follows_signoff_rules(deck):
-    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
+    signoff_rules(deck, plain_supplies=False)
     for supply in ("VDDM", "VDDB"):
         assert re.search(rf"(?m)^{supply} {supply} GND dc \{{vdd\}} pwl\(0 0 \{{ramp\}} \{{vdd\}}\)$", deck)
     for source in ("VRFP", "VRFN", "VLOP", "VLON"):
         assert re.search(rf"(?m)^{source} \w+ GND 0$", deck)
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
-    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
-    assert not re.search(r"(?im)^\.temp\b", deck)
 
 
 def test_deck_runs_each_ramp_long_enough(deck):

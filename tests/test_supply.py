@@ -10,7 +10,7 @@ from ascsize.compare import top_deck
 from ascsize.spec import read_spec
 from ascsize.supply import DATA, ROW, bench_supplies, read, section
 
-from benchdeck import CORE_OHM, PORTS, figures, netlist, with_behavioural
+from benchdeck import CORE_OHM, figures, netlist, signoff_rules, with_behavioural
 from conftest import ROOT, judge_listed
 
 LIMITS = ROOT / "signoff/rxmix.limits.toml"
@@ -66,12 +66,7 @@ def deck(tmp_path_factory):
 # deck
 
 def test_deck_follows_signoff_rules(deck):
-    assert re.search(rf"(?m)^xdut {PORTS} rxmix$", deck)
-    assert re.search(r"(?m)^VDDM VDDM GND \{vdd\}$", deck)
-    assert re.search(r"(?m)^VDDB VDDB GND \{vdd\}$", deck)
-    control = re.search(r"(?ms)^\.control$(.*?)^\.endc$", deck)
-    assert control and re.search(r"(?m)^set num_threads=1$", control[1])
-    assert not re.search(r"(?im)^\.temp\b", deck)
+    signoff_rules(deck)
     assert re.search(r"(?m)^VRFP SRFP GND 0$", deck) and re.search(r"(?m)^VRFN SRFN GND 0$", deck)
 
 
