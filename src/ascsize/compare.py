@@ -7,7 +7,7 @@ from . import InputError
 from .bench import bias_ports, conv_deck, conv_figures, corner_libraries, run_deck
 from .measure import conv as top_conv
 from .design import Design
-from .report import replace_section
+from .report import read_sizing, replace_section
 from .spec import read_spec
 
 SECTION = "## Prediction against the conv bench"
@@ -39,13 +39,7 @@ def register(sub):
 
 
 def read_predictions(folder):
-    path = Path(folder) / "rxmix_predictions.json"
-    if not path.is_file():
-        raise InputError(f"{path}: missing; run ascsize size first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise InputError(f"{path}: garbled ({err})") from err
+    return read_sizing(Path(folder) / "rxmix_predictions.json")
 
 
 def nominal(predictions, spec, cell):

@@ -14,7 +14,7 @@ from .compare import top_deck as bench_on_netlist
 from .design import Design
 from .lookup import load_table
 from .passives import read_models, resistance
-from .report import replace_section
+from .report import read_sizing, replace_section
 from .spec import read_spec
 
 SECTION = "## Offset"
@@ -650,12 +650,7 @@ def sample(make_deck, folder, samples, jobs=1):
 
 def read_prediction(folder):
     path = Path(folder) / "rxmix_offset.json"
-    if not path.is_file():
-        raise InputError(f"{path}: missing; run ascsize size first")
-    try:
-        prediction = json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise InputError(f"{path}: garbled ({err})") from err
+    prediction = read_sizing(path)
     missing = [key for key in ("corner", "form", "wiring", "output_ohm", "systematic_mv", "sigma_mv", "groups",
                                "terms", "forms") if not isinstance(prediction, dict) or key not in prediction]
     if missing:

@@ -1,5 +1,8 @@
+import json
 import re
 from pathlib import Path
+
+from . import InputError
 
 
 def replace_section(report, title, body):
@@ -8,3 +11,14 @@ def replace_section(report, title, body):
     text = report.read_text() if report.is_file() else ""
     text = re.sub(rf"\n{re.escape(title)}\n.*?(?=\n## |\Z)", "", text, flags=re.DOTALL).rstrip("\n")
     report.write_text(text + "\n\n" + body)
+
+
+def read_sizing(path):
+    """A JSON file that ascsize size writes beside its report."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: missing; run ascsize size first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise InputError(f"{path}: garbled ({err})") from err

@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -8,6 +7,7 @@ import numpy as np
 
 from . import InputError
 from .bench import check_steps, corner_libraries, read_columns, run_deck
+from .report import read_sizing
 
 OPERATING_DATA = "startup_op.txt"
 RAMPS = (("startup_1us.txt", 1.0), ("startup_100us.txt", 100.0))
@@ -68,13 +68,11 @@ def operating_point(path):
 
 def predicted_tail_ma(corner, supply, predictions=PREDICTIONS):
     path = Path(predictions)
-    if not path.is_file():
-        raise InputError(f"{path}: missing; run ascsize size first")
+    rows = read_sizing(path)
     try:
-        rows = json.loads(path.read_text())
         found = [row["bias"]["core_tail_ma"] for row in rows
                  if row["cell"] == "rxmix_core" and row["corner"] == corner and abs(row["supply"] - supply) < 1e-6]
-    except (json.JSONDecodeError, KeyError, TypeError) as err:
+    except (KeyError, TypeError) as err:
         raise InputError(f"{path}: garbled ({err})") from err
     if len(found) != 1:
         raise InputError(f"{path}: no single prediction of the rxmix_core tail at {corner}, {supply:g} V")

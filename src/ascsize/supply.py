@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 from . import InputError
 from .bias import PMOS, density_at
 from .passives import resistance
+from .report import read_sizing
 from .size import CORE, judge, limit_text, switch_quad
 
 ROW = "tail_supply"
@@ -165,12 +166,7 @@ def write(rows, folder):
 
 def read(folder):
     path = Path(folder) / DATA
-    if not path.is_file():
-        raise InputError(f"{path}: missing; run ascsize size first")
-    try:
-        rows = json.loads(path.read_text())
-    except json.JSONDecodeError as err:
-        raise InputError(f"{path}: garbled ({err})") from err
+    rows = read_sizing(path)
     if not isinstance(rows, list) or not rows:
         raise InputError(f"{path}: holds no predictions")
     found = {}
