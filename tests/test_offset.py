@@ -231,6 +231,21 @@ def test_predicted_systematic_part_against_run(core_check):
                  f"mismatch {simulated:.2f} mV")
 
 
+def test_predicted_systematic_part_against_merged_top(tmp_path):
+    """The report's prediction stands for the merged extraction, so it is held to the merged top too."""
+    merged, bench = ROOT / "build/merged/rxmix.spice", ROOT / "build/bench/offset.spice"
+    for path in (merged, bench):
+        if not path.is_file():
+            pytest.fail(f"run `make benches extract` first: missing {path}")
+    prediction = offset.read_prediction(SIZES)
+    corner = read_spec(ROOT / "signoff/rxmix.limits.toml").corner(prediction["corner"])
+    run = run_deck(offset.top_deck(bench.read_text(), merged, corner, corner.vdd), tmp_path / "run", "offset.sp")
+    predicted, simulated = prediction["systematic_mv"], offset.read_offset(run / "ngspice.out")
+    judge_listed("offset_systematic_merged_tt", abs(predicted / simulated - 1) <= SIGMA_SHARE,
+                 f"merged rxmix at {corner.name}: predicted systematic part {predicted:.2f} mV, run without "
+                 f"mismatch {simulated:.2f} mV")
+
+
 def test_plain_core_has_no_systematic_part(tmp_path):
     """Without injectors the core is symmetric, so without mismatch its IF offset is zero."""
     design = Design(ROOT / "design/rxmix.toml")
