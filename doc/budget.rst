@@ -289,8 +289,8 @@ CI stages
 
 ``.ci/run`` prints the wall time of each stage. A run on a clean clone with an empty HOME
 (``d=$(mktemp -d) && cp -r ../shared $d/ && git clone -q . $d/main && cd $d/main &&
-HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``make`` taking
-``JOBS`` from ``nproc`` (8), gave:
+HOME=$(mktemp -d) CI=true bash .ci/run``) of commit ef23fe5 on the development machine, with
+``make`` taking ``JOBS`` from ``nproc`` (8) and pytest four workers, gave:
 
 .. list-table::
    :header-rows: 1
@@ -299,25 +299,29 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) on the development machine, with ``mak
      - Command
      - Wall time (s)
    * - install
-     - ``python3 -m pip install -q -e ".[test]"``
-     - 8
+     - ``python3 -m venv build/venv`` and ``build/venv/bin/python -m pip install -q -e ".[test]"``
+     - 31
    * - test
-     - ``make test`` (tables, sizing with the injector transients, netlists, then pytest with
-       the layouts, extractions and behavioural bench runs that the tests make themselves; 384
-       passed and 2 listed misses)
-     - 310
+     - ``make test`` (tables, sizing with the injector transients and the offset sensitivities,
+       netlists, layouts and merged extraction, then pytest in four workers with the runs that
+       the tests make themselves; 544 passed and 5 listed misses)
+     - 380
    * - signoff
      - ``make signoff`` (sizing, comparison of both cores and the top at five corners, loop gains,
        netlists, bench decks, layouts, ring checks, merged extraction, the linearity runs at two
-       corners, and ``signoff run`` with the conv, two-tone, p1db and sparam benches at five
-       corners and the open_injector_lvs and gm_quarter_width faults)
-     - 1064
+       corners, the 40 offset samples of ``make offset``, and ``signoff run`` with the conv,
+       two-tone, p1db, sparam, supply, start-up and offset benches and the open_injector_lvs and
+       gm_quarter_width faults)
+     - 1173
 
-The run took 23.0 minutes in all, with no other run on the machine. In that run the
-spec check of sign-off took 464 s and its faults check 119 s. The injector transients of
-``ascsize size`` take about 0.5 CPU-seconds each, 11 to 16 of them a sizing. ``make compare`` runs
-fifteen conv benches on the schematics, ten of the cores with ideal bias at 5 to 9 CPU-seconds
-each and five of the top with its bias cell. With the offset and start-up benches still to come,
-CI stands at about a third of its 60 minutes. The supply bench adds its 6.3 CPU-minutes (above)
-to sign-off, and ``tests/test_supply.py`` runs the same deck on the schematic at the twenty points,
-4.7 CPU-minutes and 2.4 minutes of wall time with two jobs.
+The run took 26.4 minutes in all, inside the 30 minutes on 8 cores of the plan, with no other run
+on the machine. In that run the spec check of sign-off took 459 s and its faults check 123 s.
+The slowest test is the open-injector case (``tests/test_open_injector.py``), about 4 minutes
+of one core for the layout of the opened copy and its two-tone run at tt, which the other test
+files share the machine with. The injector transients of ``ascsize size`` take about 0.5
+CPU-seconds each, 11 to 16 of them a sizing, and the offset sensitivities 21 short transients,
+about 30 CPU-seconds. ``make compare`` runs fifteen conv benches on the schematics, ten of the
+cores with ideal bias at 5 to 9 CPU-seconds each and five of the top with its bias cell.
+``make offset`` repeats the 40 samples of sign-off's offset row, about 9 CPU-minutes, so that the
+sizing report sets them beside the prediction. ``tests/test_supply.py`` runs the supply deck on
+the schematic at the twenty points, 4.7 CPU-minutes.

@@ -885,10 +885,10 @@ The IF nodes settle within a nanosecond, but the bias loops move more slowly onc
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
    * - 40 samples, tt
-     - -14.06
+     - -14.15
      - 4.39
-     - -27.24
-     - -0.88
+     - -27.32
+     - -0.98
    * - no mismatch, tt
      - -14.21
      -
@@ -915,13 +915,16 @@ The IF nodes settle within a nanosecond, but the bias loops move more slowly onc
      -
      -
 
-The samples come from ``signoff sim signoff/rxmix.toml offset -j 2`` and the runs without
-mismatch from the same command with ``--samples 0``. The row misses at its lower end. The spread
+The samples come from ``signoff run signoff/rxmix.toml`` on a clean clone of ef23fe5, and the
+runs without mismatch from ``signoff sim signoff/rxmix.toml offset --samples 0 -j 2`` before the
+start-up capacitor went in (the tt figure is the same in ``make offset`` of that clone). The row
+misses at its lower end. The spread
 alone, plus and minus 13.2 mV about zero, would fit, so the row misses by its systematic part.
 Each injector pulses at one LO crossing of two, and the switches commutate the LO-frequency part
 of the injected current to DC. Both injectors push the same output, while the schematic of the
-plain core with ideal bias reads no offset without mismatch (``tests/test_offset.py``). The injector study that follows addresses it, so the
-injector is left as it is and the row stays open in ``signoff/pending`` with its figures.
+plain core with ideal bias reads no offset without mismatch (``tests/test_offset.py``). The
+injector study that follows addresses it, so the injector is left as it is and the row stays open
+in ``signoff/pending`` with its figures.
 
 ``ascsize size`` predicts the offset at tt for the merged netlist, as sign-off judges it (section
 "Offset" of the sizing report). The sensitivities come from a transient of one side of rxmix_core
