@@ -86,6 +86,27 @@ proc feed {x y} {
     r via6 [- $x 1.0] [- $y 1.0] [+ $x 1.0] [+ $y 1.0]
 }
 
+# a cmim at cx cy with its top plate on TopMetal2 to a feed west of it and its bottom plate on a
+# Metal5 strap to a terminal, both kept clear up to x_east; returns the x of the feed and of the strap
+proc plate_terminals {name top_group top_net bottom_group bottom_net cx cy x_east} {
+    set w [expr {[size $name w] + 1.2}]
+    set h [expr {[size $name l] + 1.2}]
+    set x_feed [expr {$cx - $w / 2.0 - 2.5}]
+    set y_top [expr {$cy + $h / 2.0 - 2.0}]
+    plate_link $cx $cy [size $name w] [size $name l] west $x_feed $y_top
+    feed $x_feed $y_top
+    terminal $top_group $top_net [- $x_feed 0.3] [- $y_top 0.2] [+ $x_feed 0.3] [+ $y_top 0.2]
+    set y_bottom [expr {$cy - $h / 2.0 + 2.0}]
+    set x_bottom [expr {$cx - $w / 2.0 - 1.5}]
+    stack 3 5 [- $x_bottom 0.25] [- $y_bottom 0.15] [+ $x_bottom 0.25] [+ $y_bottom 0.15]
+    r m5 [- $x_bottom 0.4] [- $y_bottom 0.5] [expr {$cx - $w / 2.0 + 1.0}] [+ $y_bottom 0.5]
+    terminal $bottom_group $bottom_net [- $x_bottom 0.3] [- $y_bottom 0.2] [+ $x_bottom 0.3] [+ $y_bottom 0.2]
+    block m5 $name [- $x_feed 1.5] [expr {$cy - $h / 2.0}] $x_east [expr {$cy + $h / 2.0}]
+    block m4 $top_net [- $x_feed 0.4] [- $y_top 0.4] [+ $x_feed 0.4] [+ $y_top 0.4]
+    block m4 $bottom_net [- $x_bottom 0.4] [- $y_bottom 0.4] [+ $x_bottom 0.4] [+ $y_bottom 0.4]
+    return [list $x_feed $x_bottom]
+}
+
 # capacitor top plate to a feed
 proc plate_link {cx cy w l side x y} {
     set px0 [expr {$cx - $w / 2.0 + 0.2}]
@@ -1107,19 +1128,7 @@ proc main {} {
     # compensation capacitor east of the rows, its top plate on TopMetal2 to a feed west of it
     set cx_cap [expr {$x_in1 - $cc_w / 2.0}]
     place XCC $cc_cell $cx_cap $y_cap
-    set x_feed [expr {$cx_cap - $cc_w / 2.0 - 2.5}]
-    set y_ao [expr {$y_cap + $cc_h / 2.0 - 2.0}]
-    plate_link $cx_cap $y_cap [size CC w] [size CC l] west $x_feed $y_ao
-    feed $x_feed $y_ao
-    terminal AO AO [- $x_feed 0.3] [- $y_ao 0.2] [+ $x_feed 0.3] [+ $y_ao 0.2]
-    set y_vl [expr {$y_cap - $cc_h / 2.0 + 2.0}]
-    set x_vl [expr {$cx_cap - $cc_w / 2.0 - 1.5}]
-    stack 3 5 [- $x_vl 0.25] [- $y_vl 0.15] [+ $x_vl 0.25] [+ $y_vl 0.15]
-    r m5 [- $x_vl 0.4] [- $y_vl 0.5] [expr {$cx_cap - $cc_w / 2.0 + 1.0}] [+ $y_vl 0.5]
-    terminal VCMLO VCMLO [- $x_vl 0.3] [- $y_vl 0.2] [+ $x_vl 0.3] [+ $y_vl 0.2]
-    block m5 CC [- $x_feed 1.5] [expr {$y_cap - $cc_h / 2.0}] $width [expr {$y_cap + $cc_h / 2.0}]
-    block m4 AO [- $x_feed 0.4] [- $y_ao 0.4] [+ $x_feed 0.4] [+ $y_ao 0.4]
-    block m4 VCMLO [- $x_vl 0.4] [- $y_vl 0.4] [+ $x_vl 0.4] [+ $y_vl 0.4]
+    set x_feed [lindex [plate_terminals CC AO AO VCMLO VCMLO $cx_cap $y_cap $width] 0]
 
     # start-up capacitor in the resistor band west of CC, its top plate (X) on TopMetal2 to a feed
     # west of it and its bottom plate (VDDB) linked to the well's ring
@@ -1132,18 +1141,7 @@ proc main {} {
         error "no room for CSU between the resistors and CC"
     }
     place XCSU [devcell cap_cmim [list w [size CSU w] l [size CSU l] wmax [size CSU w] lmax [size CSU l]]] $cx_su $y_su
-    set y_x [expr {$y_su + $cs_h / 2.0 - 2.0}]
-    plate_link $cx_su $y_su [size CSU w] [size CSU l] west $x_sfeed $y_x
-    feed $x_sfeed $y_x
-    terminal X X [- $x_sfeed 0.3] [- $y_x 0.2] [+ $x_sfeed 0.3] [+ $y_x 0.2]
-    set y_vd [expr {$y_su - $cs_h / 2.0 + 2.0}]
-    set x_vd [expr {$cx_su - $cs_w / 2.0 - 1.5}]
-    stack 3 5 [- $x_vd 0.25] [- $y_vd 0.15] [+ $x_vd 0.25] [+ $y_vd 0.15]
-    r m5 [- $x_vd 0.4] [- $y_vd 0.5] [expr {$cx_su - $cs_w / 2.0 + 1.0}] [+ $y_vd 0.5]
-    terminal VDDB_c VDDB [- $x_vd 0.3] [- $y_vd 0.2] [+ $x_vd 0.3] [+ $y_vd 0.2]
-    block m5 CSU [- $x_sfeed 1.5] [expr {$y_su - $cs_h / 2.0}] [expr {$cx_su + $cs_w / 2.0}] [expr {$y_su + $cs_h / 2.0}]
-    block m4 X [- $x_sfeed 0.4] [- $y_x 0.4] [+ $x_sfeed 0.4] [+ $y_x 0.4]
-    block m4 VDDB [- $x_vd 0.4] [- $y_vd 0.4] [+ $x_vd 0.4] [+ $y_vd 0.4]
+    set x_vd [lindex [plate_terminals CSU X X VDDB_c VDDB $cx_su $y_su [expr {$cx_su + $cs_w / 2.0}]] 1]
     set x_ring [expr {min($x_vd, $rx1 - 0.5)}]
     link VDDB_c VDDB_p0 [- $x_ring $tie_reach] $x_ring $x_ring
 
