@@ -41,8 +41,9 @@ Findings of the first review
        wiring, and a 2 ns check of one injector at every corner at 1.2 V and 1.08 V that refuses a
        current between crossings above 10 % of the peak. The check refuses the sized injector
        at every corner and supply (column "Between / peak" of the section "Injectors" of the
-       sizing report, ``ascsize size design/rxmix.toml``): the stack meets the limit with a 100 MHz LO but not at 5.1 GHz with
-       the kit's lv PMOS, whatever its bias, size or LO swing. Listed as
+       sizing report, ``ascsize size design/rxmix.toml``): the stack meets the limit with a
+       100 MHz LO but not at 5.1 GHz with the kit's lv PMOS, whatever its bias, size or LO
+       swing. Listed as
        ascsize:sizing:injector_dynamic.
      - ``tests/test_injector.py`` (a stack at a 100 MHz LO is accepted and refused with 1.5 pF on
        its inner nodes, and the check's reading of pulses, lag and smear);
@@ -200,9 +201,9 @@ Cases of the second review
      - The sizing carries a white-noise floor of the SSB noise figure, over the stretch limit
        at tt for both cores (nf_ssb rows of the section "Rows at 1.2 V" of the sizing report,
        ``ascsize size design/rxmix.toml``; 13.8 dB for rxmix_core before the prediction carried
-       the layout's wiring and the quad's output conductance). With that earlier prediction a 2 x 35 ohm termination gave 12.6 dB
-       but left s11 1.5 dB inside its limit, and MG at gm/ID 18 gave 13.2 dB with the
-       switch-source node at 0.90 pF, so neither was taken.
+       the layout's wiring and the quad's output conductance). With that earlier prediction a
+       2 x 35 ohm termination gave 12.6 dB but left s11 1.5 dB inside its limit, and MG at gm/ID
+       18 gave 13.2 dB with the switch-source node at 0.90 pF, so neither was taken.
      - The sizing report; ``tests/test_predictions.py`` checks the noise arithmetic against hand
        cases. Open in ``signoff/pending`` (ascsize:study:noise).
    * - S5
@@ -279,9 +280,8 @@ Findings of the review of the merged netlists
        bias cell's description.
      - ``tests/test_gain_prediction.py`` at all five corners for both cores, every corner within
        1 dB (the section "Prediction against the conv bench" of the sizing report, from ``make
-       compare``), and ``tests/test_switch_quad.py`` against
-       ngspice at frozen LO phases. The bias cell's MG replica runs at the core's VDS
-       (rxmix design notes, Bias cell).
+       compare``), and ``tests/test_switch_quad.py`` against ngspice at frozen LO phases. The
+       bias cell's MG replica runs at the core's VDS (rxmix design notes, Bias cell).
 
 Findings while building
 -----------------------
