@@ -104,7 +104,7 @@ signoff: size compare loops netlist benches layout checks extract linearity offs
 # test files run side by side, each in one worker, so that a module's fixtures run once
 TEST_JOBS ?= 4
 
-test: size netlist layout extract
+test: size netlist benches layout extract
 	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 clean:
