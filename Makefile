@@ -6,7 +6,8 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT PDK
 
 CELLS := rxmix_core_plain rxmix_core rxmix_bias rxmix
-SCHEMATICS := $(CELLS) rxmix
+# every schematic but the testbenches, the drawn cells and the study cells alike
+SCHEMATICS := $(patsubst xschem/%.sch,%,$(filter-out xschem/tb_%.sch,$(wildcard xschem/*.sch)))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
