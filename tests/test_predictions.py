@@ -7,9 +7,10 @@ import pytest
 
 from ascsize import InputError
 from ascsize.bench import corner_libraries, run_deck
+from ascsize.core import NMOS
 from ascsize.design import Design
 from ascsize.lookup import load_table
-from ascsize.size import BOLTZMANN, NMOS, Device, Operating, pair_iip3, white_noise_figure
+from ascsize.operating import BOLTZMANN, Device, Operating, pair_iip3, white_noise_figure
 from ascsize.sizes import read_sizes
 from ascsize.spec import read_spec
 

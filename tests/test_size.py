@@ -4,8 +4,8 @@ import pytest
 
 from ascsize import InputError
 from ascsize.cli import main
+from ascsize.operating import square_mim
 from ascsize.passives import mim_capacitance
-from ascsize.size import square_mim
 
 from conftest import ROOT
 

@@ -5,9 +5,10 @@ import pytest
 
 from ascsize import InputError
 from ascsize.bench import corner_libraries, run_deck
+from ascsize.core import NMOS
 from ascsize.design import Design
 from ascsize.lookup import load_table
-from ascsize.size import NMOS, Device, switch_quad
+from ascsize.operating import Device, switch_quad
 from ascsize.sizes import read_sizes
 from ascsize.spec import read_spec
 

@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import InputError
+from .operating import Operating, grid
 from .passives import MIM_MAX_AREA_UM2, length_for, mim_capacitance, resistance
 
 NMOS = "sg13_lv_nmos"
@@ -164,7 +165,6 @@ class BiasModel:
         return self.sizes()
 
     def resistor(self, name, model, ohm, width):
-        from .size import grid
         return Part(name, model, l=round(grid(length_for(model, ohm, width)), 2), w=width)
 
     def fixed_part(self, name):
@@ -338,7 +338,6 @@ class BiasModel:
         current = self.tail_ratio * bias["mtr_ua"] * 1e-6
         node = bias["tail_level"]
         for _ in range(20):
-            from .size import Operating
             pair = Operating(table, mg, current / 2, bias["switch_level"] - node, node)
             node = bias["vcmrf"] - pair.vgs
             updated = mt.w * density_at(table, mt.l, bias["vtail"], node)

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -22,3 +23,22 @@ def read_sizing(path):
         return json.loads(path.read_text())
     except json.JSONDecodeError as err:
         raise InputError(f"{path}: garbled ({err})") from err
+
+
+def judge(row, value):
+    if row is None:
+        return None
+    low = value - row.min if row.min is not None else math.inf
+    high = row.max - value if row.max is not None else math.inf
+    return min(low, high)
+
+
+def limit_text(row):
+    if row is None:
+        return ""
+    parts = []
+    if row.min is not None:
+        parts.append(f">= {row.min:g}")
+    if row.max is not None:
+        parts.append(f"<= {row.max:g}")
+    return " and ".join(parts) + (f" {row.unit}" if row.unit else "")

@@ -7,9 +7,10 @@ from scipy.optimize import brentq
 
 from . import InputError
 from .bias import PMOS, density_at
+from .core import CORE
+from .operating import switch_quad
 from .passives import resistance
-from .report import read_sizing
-from .size import CORE, judge, limit_text, switch_quad
+from .report import judge, limit_text, read_sizing
 
 ROW = "tail_supply"
 SECTION = "## Tail current against the supply"

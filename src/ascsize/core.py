@@ -1,0 +1,417 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import InputError
+from .bias import BiasModel
+from .injector import Drive, Stack, internal_nodes, lo_amplitudes, simulate_all, size_stack
+from .lookup import load_table
+from .operating import (BOLTZMANN, Device, Operating, commutation, even_fingers, fingers, grid, pair_iip3,
+                        square_mim, switch_quad, white_noise_figure)
+from .passives import length_for, mim_capacitance, resistance
+
+KELVIN = 273.15
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+PLAIN = "rxmix_core_plain"
+CORE = "rxmix_core"
+CELLS = (PLAIN, CORE)
+
+
+@dataclass
+class Prediction:
+    corner: str
+    supply: float
+    values: dict = field(default_factory=dict)
+
+
+class CoreModel:
+    """rxmix_core_plain and rxmix_core from the tables: sizes at the sizing corner, predictions everywhere."""
+
+    def __init__(self, design, spec, lut_dir, runs="build/runs/size", jobs=1):
+        self.design = design
+        self.spec = spec
+        self.lut_dir = lut_dir
+        self.runs = Path(runs)
+        self.jobs = jobs
+        self.reference = spec.corner(design.sizing_corner)
+        self.tables = {}
+        self.sizes = {}
+        self.injector_runs = {}
+        self.bias_points = {}
+        self.notes = []
+        self.bias = BiasModel(design, spec, self.table, self)
+
+    def table(self, corner, device=NMOS):
+        key = (device, corner.process, corner.temp)
+        if key not in self.tables:
+            self.tables[key] = load_table(device, corner.process, int(corner.temp), lut_dir=self.lut_dir)
+        return self.tables[key]
+
+    def signal(self, name):
+        return self.design.field(f"signals.{name}")
+
+    def supplies(self, corner):
+        return sorted(set(self.design.field("headroom.supply", kind=list) + [corner.vdd]))
+
+    def bias_point(self, corner, supply):
+        """The bias cell's prediction at a corner and supply, with the core's tail that it sets."""
+        key = (corner.name, supply)
+        if key not in self.bias_points:
+            values = self.bias.predict(corner, supply)
+            current, node = self.bias.core_tail(corner, supply, values, self.mt, self.mg)
+            values.update(core_tail_ma=current * 1e3, core_tail_node=node)
+            self.bias_points[key] = values
+        return self.bias_points[key]
+
+    def tail_current(self, corner, supply):
+        return self.bias_point(corner, supply)["core_tail_ma"] * 1e-3
+
+    def levels(self, corner, supply):
+        """The core's tail node and switch-source level, as the bias cell sets them."""
+        point = self.bias_point(corner, supply)
+        return point["core_tail_node"], point["switch_level"]
+
+    # sizing
+
+    def size(self):
+        d = self.design
+        ref = self.reference
+        table = self.table(ref)
+        tail, source = d.headroom(ref.vdd)
+        current = d.field("tail.current_ma") * 1e-3
+
+        def transistor(name, choice, drain_current, vds, vsb):
+            density = float(table.at_gmid("id", choice.gmid, L=choice.l, VDS=vds, VSB=vsb))
+            entry = fingers(drain_current / density, table.record["width_um"])
+            return Device(name=name, l=choice.l, **entry)
+
+        self.mt = transistor("MT", d.device("MT"), current, tail, 0.0)
+        self.mg = transistor("MG", d.device("MG"), current / 2, source - tail, tail)
+
+        # the bias cell's replicas follow MT, MG and MS; the switches' finger width and L stay put
+        drop = d.field("headroom.load_drop_max")
+        self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
+        self.bias_sizes = self.bias.size(self.mt, self.mg, self.ms, current)
+
+        # switches at the crossing see the IF level, which depends on the load drop
+        for _ in range(3):
+            self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
+            drop = self.load_drop(current, drop)
+        self.drop = drop
+
+        # loads, two parallel parts per side
+        parts = d.field("loads.parts")
+        if parts != int(parts):
+            raise InputError(f"{d.path}: loads.parts must be a whole number")
+        self.load_parts = int(parts)
+        self.load_width = d.field("loads.width")
+        load_ohm = drop / (current / 2)
+        self.rl_plain = Device("RL_plain", w=self.load_width,
+                               l=round(grid(length_for("rppd", load_ohm * parts, self.load_width)), 2))
+
+        width = d.field("termination.width")
+        self.rt = Device("RT", w=width, l=round(grid(length_for("rppd", d.field("termination.ohm_per_half"), width)), 2))
+        width = d.field("gate_bias.width")
+        self.rb = Device("RB", w=width, l=round(grid(length_for("rhigh", d.field("gate_bias.ohm"), width)), 2))
+
+        # coupling capacitors from the gate capacitance they drive
+        mg = Operating(table, self.mg, current / 2, source - tail, tail)
+        ms = Operating(table, self.ms, current / 4, ref.vdd - drop - source, source)
+        self.crf = self.square_mim("CRF", d.field("coupling.rf_ratio") * mg["cgg"])
+        self.clo = self.square_mim("CLO", d.field("coupling.lo_ratio") * 2 * ms["cgg"])
+
+        self.size_injector()
+        self.check_injectors()
+
+        # the core's loads keep the plain core's output level at the sizing corner
+        share = self.injector_runs[ref.name, ref.vdd]["average"] / (current / 2)
+        load_ohm = drop / (current / 2 * (1 - share))
+        self.rl_core = Device("RL", w=self.load_width,
+                              l=round(grid(length_for("rppd", load_ohm * parts, self.load_width)), 2))
+
+        self.sizes = {}
+        for name, device in (("MT", self.mt), ("MG1", self.mg), ("MG2", self.mg),
+                             ("MS1", self.ms), ("MS2", self.ms), ("MS3", self.ms), ("MS4", self.ms)):
+            self.sizes[name] = {"kind": NMOS, "w": device.w, "wf": device.wf, "ng": device.ng, "l": device.l}
+        for device, kind in ((self.rl_plain, "rppd"), (self.rt, "rppd"), (self.crf, "cap_cmim"),
+                             (self.clo, "cap_cmim"), (self.rb, "rhigh")):
+            self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
+        stack = self.stack
+        for name, width in (("MP1", stack.limit_w), ("MP2", stack.limit_w), ("MP3", stack.top_w),
+                            ("MP4", stack.bottom_w), ("MP5", stack.top_w), ("MP6", stack.bottom_w)):
+            self.sizes[name] = {"kind": PMOS, "l": stack.l, **even_fingers(width, stack.finger_w)}
+        for device, kind in ((self.rl_core, "rppd"), (self.cinj, "cap_cmim")):
+            self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
+        self.sizes.update(self.bias_sizes)
+        return self.sizes
+
+    def square_mim(self, name, capacitance):
+        return square_mim(name, capacitance)
+
+    def load_drop(self, current, drop):
+        """Largest drop at the sizing corner that keeps the switches saturated everywhere."""
+        d = self.design
+        margin = d.field("headroom.saturation_margin")
+        allowed_drop = d.field("headroom.load_drop_max")
+        self.drop_limits = []
+        low_margin = d.field("headroom.low_supply_switch_margin", positive=False)
+        for corner in self.spec.corners:
+            for supply in self.supplies(corner):
+                needed = margin if supply >= corner.vdd else low_margin
+                bias = self.tail_current(corner, supply) / current
+                scale = bias * self.load_factor(corner)
+                _, source = self.levels(corner, supply)
+                vds = max(supply - drop * scale - source, 0.05)
+                full = Operating(self.table(corner), self.ms, current / 2 * bias, vds, source)
+                allowed = (supply - source - full["vdsat"] - needed) / scale
+                self.drop_limits.append((corner.name, supply, allowed))
+                allowed_drop = min(allowed_drop, allowed)
+        if allowed_drop <= 0:
+            raise InputError(f"{d.path}: no load drop keeps the switches saturated at every corner")
+        return allowed_drop
+
+    def load_factor(self, corner):
+        ref = self.reference
+        return resistance("rppd", 4.0, 10.0, corner.res, corner.temp) / resistance("rppd", 4.0, 10.0, ref.res, ref.temp)
+
+    # injectors
+
+    def injector_choice(self, name):
+        return self.design.field(f"injector.{name}")
+
+    def make_stack(self, top_width):
+        finger = self.table(self.reference, PMOS).record["width_um"]
+        if top_width is None:
+            top_width = self.injector_choice("start_width")
+        top = even_fingers(top_width, finger)["w"]
+        return Stack(top_w=top,
+                     bottom_w=even_fingers(top * self.injector_choice("bottom_ratio"), finger)["w"],
+                     limit_w=even_fingers(top * self.injector_choice("limit_ratio"), finger)["w"],
+                     finger_w=finger, l=self.injector_choice("l"),
+                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3)
+
+    def injector_bias(self, corner, supply):
+        """VCMINJ and VB as the bias cell's PMOS replicas set them."""
+        point = self.bias_point(corner, supply)
+        return point["vcminj"], point["vb"]
+
+    def pmos_gates(self, corner, stack, supply, vcminj):
+        """Gate capacitance of the two LO devices on one LO side, at the crossing."""
+        table = self.table(corner, PMOS)
+        vsg = supply - vcminj
+        top = stack.top_w * table.look("cgg", L=stack.l, VGS=vsg, VDS=0.1, VSB=0.0)
+        bottom = stack.bottom_w * table.look("cgg", L=stack.l, VGS=max(vsg - 0.1, 0.0), VDS=0.1, VSB=0.1)
+        return float(top + bottom)
+
+    def switch_gates(self, corner, supply):
+        """Gate capacitance of the two switches on one LO side, at the crossing."""
+        _, source = self.levels(corner, supply)
+        current = self.tail_current(corner, supply)
+        return 2 * Operating(self.table(corner), self.ms, current / 4, supply - self.drop - source, source)["cgg"]
+
+    def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None):
+        """Peak LO per side at the switch gates, and at the injector gates for rxmix_core."""
+        branches = {"switch": (mim_capacitance(self.clo.w, self.clo.l, corner.cap), switch_gates)}
+        if cell == CORE:
+            stack = stack or self.stack
+            vcminj, _ = self.injector_bias(corner, supply)
+            gates = self.pmos_gates(corner, stack, supply, vcminj)
+            coupling = cinj if cinj is not None else mim_capacitance(self.cinj.w, self.cinj.l, corner.cap)
+            branches["injector"] = (coupling, gates)
+        return lo_amplitudes(self.signal("source_ohm"), self.signal("lo_open_circuit_v"),
+                             self.signal("lo_ghz"), branches)
+
+    def drive(self, corner, supply, stack, cinj=None):
+        _, source = self.levels(corner, supply)
+        vcminj, vb = self.injector_bias(corner, supply)
+        amplitude = self.lo_levels(corner, supply, CORE, self.switch_gates(corner, supply), stack, cinj)["injector"]
+        return Drive(supply=supply, tail=source, vcminj=vcminj, vb=vb, amplitude=amplitude,
+                     lo_ghz=self.signal("lo_ghz"))
+
+    def cinj_for(self, stack):
+        ref = self.reference
+        vcminj, _ = self.injector_bias(ref, ref.vdd)
+        return self.square_mim("CINJ", self.injector_choice("coupling_ratio")
+                               * self.pmos_gates(ref, stack, ref.vdd, vcminj))
+
+    def size_injector(self):
+        """Widths for the charge per crossing at the sizing corner, with CINJ following the gates."""
+        ref = self.reference
+
+        def drive(stack):
+            cinj = self.cinj_for(stack)
+            return self.drive(ref, ref.vdd, stack, mim_capacitance(cinj.w, cinj.l, ref.cap))
+
+        charge = self.injector_choice("charge_fc") * 1e-15
+        self.stack, _ = size_stack(self.make_stack, drive, ref, self.runs / "sizing", charge)
+        self.cinj = self.cinj_for(self.stack)
+
+    def check_injectors(self):
+        """The 2 ns check of one injector into a fixed tail node at every corner and supply."""
+        tasks = []
+        keys = []
+        for corner in self.spec.corners:
+            for supply in self.supplies(corner):
+                keys.append((corner.name, supply))
+                tasks.append((self.stack, self.drive(corner, supply, self.stack), corner,
+                              self.runs / f"check_{corner.name}_{supply:g}"))
+        for key, task, result in zip(keys, tasks, simulate_all(tasks, self.jobs)):
+            corner = task[2]
+            upper, lower = internal_nodes(self.table(corner, PMOS), self.stack, task[1], result)
+            wiring = self.stack.internal_pf
+            result.update(upper_pf=upper * 1e12 + wiring, lower_pf=lower * 1e12 + wiring, vcminj=task[1].vcminj,
+                          vb=task[1].vb, amplitude=task[1].amplitude)
+            self.injector_runs[key] = result
+
+    # predictions
+
+    def predict(self, corner, supply, cell=PLAIN):
+        d = self.design
+        table = self.table(corner)
+        tail, source = self.levels(corner, supply)
+        current = self.tail_current(corner, supply)
+        loads = self.rl_core if cell == CORE else self.rl_plain
+        rl = resistance("rppd", loads.w, loads.l, corner.res, corner.temp) / self.load_parts
+        p = Prediction(corner.name, supply)
+        v = p.values
+        v["cell"] = cell
+
+        # injector currents from the transient at this corner and supply
+        injected = crossing = between = 0.0
+        if cell == CORE:
+            run = self.injector_runs[corner.name, supply]
+            injected, crossing, between = run["average"], run["crossing"], run["between"]
+            v["injector_ma"] = injected * 1e3
+            v["injector_peak_ma"] = run["peak"] * 1e3
+            v["injector_crossing_ma"] = crossing * 1e3
+            v["injector_between_ma"] = between * 1e3
+            v["injector_share"] = injected / (current / 2)
+            v["injector_accepted"] = run["accepted"]
+            v["vcminj"], v["vb"] = run["vcminj"], run["vb"]
+
+        drop = rl * (current / 2 - injected)
+        level = supply - drop
+        v["current_ma"] = current * 1e3
+        v["load_ohm"] = rl
+        v["load_drop"] = drop
+        v["if_level"] = level
+
+        mt = Operating(table, self.mt, current, tail, 0.0)
+        mg = Operating(table, self.mg, current / 2, source - tail, tail)
+        ms = Operating(table, self.ms, (current / 2 - crossing) / 2, level - source, source)
+        ms_full = Operating(table, self.ms, current / 2 - between, level - source, source)
+        point = self.bias_point(corner, supply)
+        v["vtail"], v["vcmrf"], v["vcmlo"] = point["vtail"], point["vcmrf"], point["vcmlo"]
+        v["tail_node"], v["switch_level"] = tail, source
+        v["bias"] = dict(point)
+        v["supply_ma"] = current * 1e3 + point["bias_ma"]
+        v["margin_mt"] = tail - mt["vdsat"]
+        v["margin_mg"] = source - tail - mg["vdsat"]
+        v["margin_ms"] = level - source - ms_full["vdsat"]
+        v["gmid_mg"] = mg["gm"] / mg["id"]
+
+        rf = 2 * math.pi * self.signal("rf_ghz") * 1e9
+        intermediate = 2 * math.pi * self.signal("if_mhz") * 1e6
+
+        # ideal commutating gain
+        ideal = 2 / math.pi * mg["gm"] * rl
+
+        # switch-source node: MG drain, two switch sources and the limit device's drain against
+        # the switches' input conductance; the schematic has none of the layout's wiring
+        wiring = d.field("wiring.switch_source_ff") * 1e-15
+        node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"])
+        node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
+        shunt_g = mg["gds"]
+        if cell == CORE:
+            limit = self.limit_operating(corner, supply, run)
+            node_c += limit["cdd"] + limit["cjd"]
+            shunt_g += limit["gds"]
+            wiring += d.field("wiring.injector_drain_ff") * 1e-15
+        node = abs(node_g / (node_g + shunt_g + 1j * rf * (node_c + wiring)))
+        schematic_node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
+        v["node_pf"] = (node_c + wiring) * 1e12
+
+        # LO amplitude at the switch gates, and how sharply the pairs commutate
+        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"])
+        lo_gate = 2 * levels["switch"]
+        window = 2 * ms["id"] / ms["gm"]
+        switching = commutation(lo_gate, window)
+        v["lo_gate_v"] = lo_gate
+        if cell == CORE:
+            v["lo_injector_v"] = 2 * levels["injector"]
+
+        # the quad's output conductance over an LO period shunts the loads, then the IF pole
+        quad = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level, shunt_g)
+        output_ohm = 1 / (1 / rl + quad["conductance"])
+        if_c = self.signal("if_load_pf") * 1e-12 + quad["drain_c"]
+        output = output_ohm / rl * abs(1 / (1 + 1j * intermediate * output_ohm * if_c))
+        v["quad_conductance_ms"] = quad["conductance"] * 1e3
+        v["switch_source_low"], v["switch_source_high"] = quad["source_low"], quad["source_high"]
+
+        # RF coupling into the MG gates
+        c_rf = mim_capacitance(self.crf.w, self.crf.l, corner.cap)
+        rb = resistance("rhigh", self.rb.w, self.rb.l, corner.res, corner.temp)
+
+        def rf_gate(extra):
+            gate = 1 / (1j * rf * (mg["cgg"] + extra) + 1 / rb)
+            return gate, abs(gate / (gate + 1 / (1j * rf * c_rf)))
+
+        gate_rf, coupling = rf_gate(d.field("wiring.rf_gate_ff") * 1e-15)
+        schematic_gate, schematic_coupling = rf_gate(0.0)
+
+        gain = ideal * node * switching * output * coupling
+        v["gain_db"] = 20 * math.log10(gain)
+        v["schematic_gain_db"] = 20 * math.log10(ideal * schematic_node * switching * output * schematic_coupling)
+        v["gain_schematic_node_db"] = 20 * math.log10(schematic_node)
+        v["gain_schematic_coupling_db"] = 20 * math.log10(schematic_coupling)
+        for name, factor in (("ideal", ideal), ("node", node), ("switching", switching),
+                             ("output", output), ("coupling", coupling)):
+            v[f"gain_{name}_db"] = 20 * math.log10(factor)
+
+        # termination and input match
+        rt = 2 * resistance("rppd", self.rt.w, self.rt.l, corner.res, corner.temp)
+        source_ohm = self.signal("source_ohm")
+
+        def match(gate):
+            branch = 2 * (1 / (1j * rf * c_rf) + gate)
+            port = 1 / (1 / rt + 1 / branch)
+            return branch, port, 20 * math.log10(abs((port - source_ohm) / (port + source_ohm)))
+
+        branch, port, v["s11_db"] = match(gate_rf)
+        v["schematic_s11_db"] = match(schematic_gate)[2]
+        pin_share = abs(port / (port + source_ohm))
+
+        # transconductor intercept, referred to the available power of the source
+        gate_ip3 = pair_iip3(table, self.mg, current, source - tail, tail)
+        source_ip3 = gate_ip3 / coupling / pin_share
+        v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
+
+        # white-noise floor of the single-sideband noise figure, flicker and injectors left out
+        kelvin = corner.temp + KELVIN
+        pair_pin = 2 * mg["sid"] / mg["gm"]**2 / coupling**2
+        conducting = 2 * math.asin(min(1.0, window / lo_gate)) / math.pi
+        v["nf_white_db"] = white_noise_figure(kelvin, source_ohm, rt, branch, pair_pin, rl,
+                                              2 * ms["sid"] * conducting, gain)
+        v["gamma_mg"] = mg["sid"] / (4 * BOLTZMANN * kelvin * mg["gm"])
+        return p
+
+    def limit_operating(self, corner, supply, run):
+        """Drain capacitance and conductance of the limit device at the run's mean node voltage."""
+        table = self.table(corner, PMOS)
+        _, source = self.levels(corner, supply)
+        stack = self.stack
+        point = dict(L=stack.l, VGS=min(max(run["n2"] - run["vb"], 0.0), 1.5),
+                     VDS=min(max(run["n2"] - source, 0.0), 1.5), VSB=min(max(supply - run["n2"], 0.0), 0.8))
+        return {name: stack.limit_w * float(table.look(name, **point)) for name in ("cdd", "cjd", "gds")}
+
+    def predictions(self):
+        result = []
+        for cell in CELLS:
+            for corner in self.spec.corners:
+                result.append(self.predict(corner, corner.vdd, cell))
+            for corner in self.spec.corners:
+                for supply in self.supplies(corner):
+                    if supply != corner.vdd:
+                        result.append(self.predict(corner, supply, cell))
+        return result
