@@ -355,6 +355,28 @@ internal nodes drains through the limit device over much of the 98 ps between cr
 injector with a ripple at twice the LO frequency. Its average share still relieves the loads and
 raises the conv gain on the schematic by 1.3 to 1.7 dB at every corner over the plain core.
 
+The limit is out of reach for any injector whose current holds only a DC part and a part at twice
+the LO frequency. Such a current, never negative and peaking at both crossings, is at best the
+raised cosine (1 + cos(4 pi phi)) / 2 of the LO phase phi in periods, and at the edges of the
+middle quarter of each interval between crossings (phi = 3/16) it keeps (1 + cos(4 pi x 3/16)) / 2
+= 0.146 of its peak. Holding the middle quarter under 10 % therefore needs current harmonics at four times the
+LO frequency (20.4 GHz) and above. ``python3 doc/study/injector_harmonics.py`` runs the check of
+the series stack and of the both-orders candidate at the five corners at 1.2 V, and prints
+gm / (2 pi cgg) of each both-orders device from the tables at L = 0.13 um and at the node
+voltages of the run at each crossing, at tt and ss_hot. Every device lies below 20.4 GHz there.
+The comparison shows only that the harmonics that the limit needs lie above the fT that the
+injector devices have at the bias of the check. It does not bound the current: fT is a
+small-signal figure at one operating point, while the pulse is a large-signal event, and the
+kit's lv PMOS reaches 20.4 GHz with a larger VSG and VDS together, whose least values the script
+prints as well.
+
+The check also gives the trough (the least current over the last two LO periods) and the lag of
+the peak behind each crossing. The LO sources of the check deck cross at phase 0 and 0.5 of the
+LO period, which the switch gates share, and the lag is the time of the largest current in the
+half period centred on a crossing less the time of that crossing, so a peak ahead of its crossing
+reads negative. The reported lag is the mean over both crossings, and each crossing's own lag,
+peak and charge are kept beside it.
+
 Noise budget
 ------------
 

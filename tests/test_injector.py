@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from ascsize import InputError
-from ascsize.injector import (BETWEEN_LIMIT, Drive, Stack, diode_vsg, figures, internal_nodes, judge,
-                              lo_amplitudes, simulate)
+from ascsize.injector import (BETWEEN_LIMIT, Drive, Stack, deck, diode_vsg, figures, half_width, internal_nodes,
+                              judge, lo_amplitudes, node_capacitances, simulate)
 from ascsize.bench import run_deck
+from ascsize.design import Design
 from ascsize.lookup import load_table
 from ascsize.spec import read_spec
 
@@ -15,13 +16,14 @@ from conftest import ROOT
 LO_GHZ = 5.1
 
 
-def write_run(path, current, lo_ghz=LO_GHZ, periods=10, steps=400):
+def write_run(path, current, lo_ghz=LO_GHZ, periods=10, steps=400, nodes=("n1", "n2")):
     """A run file as the check writes it, with the current given as a function of LO phase."""
     period = 1 / (lo_ghz * 1e9)
     time = np.arange(periods * steps + 1) * period / steps
     values = current(np.mod(time / period, 1.0))
-    lines = ["time i(vtail) v(n1) v(n2)"]
-    lines += [f"{t:.6e} {i:.6e} 1.1 1.0" for t, i in zip(time, values)]
+    levels = " ".join(f"{1.1 - 0.1 * index:g}" for index in range(len(nodes)))
+    lines = ["time i(vtail) " + " ".join(f"v({node})" for node in nodes)]
+    lines += [f"{t:.6e} {i:.6e} {levels}" for t, i in zip(time, values)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -31,6 +33,18 @@ def pulses(phase, width=0.05, floor=0.0, lag=0.0):
     shifted = np.mod(phase - lag, 0.5)
     distance = np.minimum(shifted, 0.5 - shifted)
     return 1e-3 * (floor + (1 - floor) * np.exp(-0.5 * (distance / width) ** 2))
+
+
+def train(peaks=(1.0, 1.0), floors=(0.0, 0.0), shifts=(0.0, 0.0)):
+    """Raised cosines at twice the LO frequency in mA, one per half period around the crossings at
+    phase 0 and 0.5, each with its own peak, floor and shift in periods."""
+    def current(phase):
+        kind = (np.abs(phase - 0.5) < 0.25).astype(int)
+        centre = 0.5 * kind
+        offset = np.mod(phase - centre - np.take(shifts, kind) + 0.5, 1.0) - 0.5
+        floor = np.take(floors, kind)
+        return 1e-3 * (floor + (np.take(peaks, kind) - floor) * (1 + np.cos(4 * np.pi * offset)) / 2)
+    return current
 
 
 @pytest.mark.parametrize("between, accepted", [(0.0999e-3, True), (0.1001e-3, False)])
@@ -75,6 +89,102 @@ def test_between_is_the_larger_of_both_half_periods(tmp_path, first, second):
 
     result = figures(write_run(tmp_path / "run.txt", current), LO_GHZ)
     assert result["between"] == pytest.approx(0.3e-3, rel=1e-6)
+
+
+def test_raised_cosine_is_read_exactly(tmp_path):
+    result = figures(write_run(tmp_path / "run.txt", train(floors=(0.2, 0.2))), LO_GHZ)
+    assert result["peak"] == pytest.approx(1e-3, rel=1e-6)
+    assert result["trough"] == pytest.approx(0.2e-3, rel=1e-6)
+    assert result["lag_ps"] == pytest.approx(0.0, abs=1e-3)
+    # at the edges of the middle quarter the raised cosine keeps (1 + cos(3 pi / 4)) / 2 of its swing
+    assert result["between"] == pytest.approx(1e-3 * (0.2 + 0.8 * (1 - math.sqrt(0.5)) / 2), rel=1e-6)
+    half = 1 / (LO_GHZ * 1e9) / 2
+    for charge in result["charges"]:
+        assert charge == pytest.approx(0.6e-3 * half, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift", [0.0123, -0.0217])
+def test_lag_has_the_sign_of_the_shift(tmp_path, shift):
+    result = figures(write_run(tmp_path / "run.txt", train(shifts=(shift, shift))), LO_GHZ)
+    lag = shift / (LO_GHZ * 1e9) * 1e12
+    assert result["lag_ps"] == pytest.approx(lag, abs=0.01)
+    assert result["lags_ps"] == pytest.approx((lag, lag), abs=0.01)
+    assert result["peak"] == pytest.approx(1e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("shifts", [(0.02, -0.01), (-0.01, 0.02)])
+def test_lag_is_the_mean_of_both_crossings(tmp_path, shifts):
+    result = figures(write_run(tmp_path / "run.txt", train(shifts=shifts)), LO_GHZ)
+    period_ps = 1e12 / (LO_GHZ * 1e9)
+    assert result["lags_ps"] == pytest.approx(tuple(shift * period_ps for shift in shifts), abs=0.01)
+    assert result["lag_ps"] == pytest.approx(0.005 * period_ps, abs=0.01)
+
+
+@pytest.mark.parametrize("peaks", [(1.0, 0.4), (0.4, 1.0)])
+def test_unequal_peaks_in_both_orders(tmp_path, peaks):
+    result = figures(write_run(tmp_path / "run.txt", train(peaks=peaks, shifts=(0.01, 0.01))), LO_GHZ)
+    assert result["peak"] == pytest.approx(1e-3, rel=1e-4)
+    assert result["peaks"] == pytest.approx(tuple(1e-3 * peak for peak in peaks), rel=1e-4)
+    assert result["crossings"][0] / result["crossings"][1] == pytest.approx(peaks[0] / peaks[1], rel=0.01)
+    half = 1 / (LO_GHZ * 1e9) / 2
+    assert result["charges"] == pytest.approx(tuple(1e-3 * peak / 2 * half for peak in peaks), rel=0.01)
+
+
+@pytest.mark.parametrize("floors", [(0.3, 0.1), (0.1, 0.3)])
+def test_trough_is_the_least_of_both_half_periods(tmp_path, floors):
+    # shifted by 20 samples so that each floor lies inside its own half period
+    result = figures(write_run(tmp_path / "run.txt", train(floors=floors, shifts=(0.05, 0.05))), LO_GHZ)
+    assert result["trough"] == pytest.approx(0.1e-3, rel=1e-6)
+
+
+def test_both_orders_run_is_read_by_its_nodes(tmp_path):
+    nodes = Stack(150.0, 150.0, 150.0, 5.0, 0.13, arrangement="both_orders").nodes
+    result = figures(write_run(tmp_path / "run.txt", train(), nodes=nodes), LO_GHZ, nodes=nodes)
+    assert [result[node] for node in nodes] == pytest.approx([1.1, 1.0, 0.9])
+
+
+def test_both_orders_run_without_its_shared_node_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", train(), nodes=("na", "nb"))
+    with pytest.raises(InputError, match=r"no column v\(ns\)"):
+        figures(path, LO_GHZ, nodes=("na", "nb", "ns"))
+
+
+def test_garbled_node_column_fails(tmp_path):
+    nodes = ("na", "nb", "ns")
+    path = write_run(tmp_path / "run.txt", train(), nodes=nodes)
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000].rsplit(" ", 1)[0] + " 0.9.1"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match="unreadable number"):
+        figures(path, LO_GHZ, nodes=nodes)
+
+
+def test_both_orders_run_shorter_than_three_periods_fails(tmp_path):
+    nodes = ("na", "nb", "ns")
+    with pytest.raises(InputError, match="fewer than 3 LO periods"):
+        figures(write_run(tmp_path / "run.txt", train(), periods=2, nodes=nodes), LO_GHZ, nodes=nodes)
+
+
+def test_unknown_arrangement_fails():
+    with pytest.raises(InputError, match="arrangement 'parallel'"):
+        Stack(100.0, 100.0, 100.0, 5.0, 0.13, arrangement="parallel")
+
+
+@pytest.mark.parametrize("width, half", [(150.0, 80.0), (100.0, 50.0), (10.0, 10.0)])
+def test_half_width_in_even_fingers(width, half):
+    assert half_width(width, 5.0) == half
+
+
+def test_both_orders_deck(root):
+    corner = read_spec(root / "signoff/rxmix.limits.toml").corner("tt")
+    stack = Stack(150.0, 150.0, 150.0, 5.0, 0.13, internal_pf=0.045, arrangement="both_orders")
+    text = deck(stack, Drive(1.2, 0.405, 0.482, 0.65, 0.233, LO_GHZ), corner)
+    assert "xlimit ns vb vddm vddm sg13_lv_pmos w=150u l=0.13u ng=30" in text
+    for line in ("xupper_a na gp ns", "xlower_a tail gn na", "xupper_b nb gn ns", "xlower_b tail gp nb"):
+        assert f"{line} vddm sg13_lv_pmos w=80u l=0.13u ng=16" in text
+    assert [line for line in text.splitlines() if line.startswith("c")] == [
+        "cna na 0 0.045p", "cnb nb 0 0.045p", "cns ns 0 0.045p"]
+    assert "wrdata injector.txt i(vtail) v(na) v(nb) v(ns)" in text
 
 
 def test_missing_run_fails(tmp_path):
@@ -127,6 +237,42 @@ def test_stack_with_large_internal_nodes_is_refused(slow_lo):
     result = slow_lo[1.5]
     assert not result["accepted"], result
     assert result["between"] > 2 * BETWEEN_LIMIT * result["peak"]
+
+
+# the drive that the sizing gives at tt and 1.2 V (sizing report, sections Bias cell and Injectors)
+# with VB at 0.65 V for the limit device at VDDM
+@pytest.fixture(scope="module")
+def arrangements(tmp_path_factory):
+    spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
+    corner = spec.corner("tt")
+    wiring = Design(ROOT / "design/rxmix.toml").field("wiring.injector_node_ff") * 1e-3
+    both = Stack(150.0, 150.0, 150.0, 5.0, 0.13, internal_pf=wiring, arrangement="both_orders")
+    series = Stack(100.0, 100.0, 100.0, 5.0, 0.13, internal_pf=wiring)
+    return {
+        "both_orders": simulate(both, Drive(1.2, 0.405, 0.482, 0.65, 0.233, LO_GHZ), corner,
+                                tmp_path_factory.mktemp("both_orders")),
+        "series": simulate(series, Drive(1.2, 0.405, 0.482, 0.482, 0.233, LO_GHZ), corner,
+                           tmp_path_factory.mktemp("series")),
+    }
+
+
+def test_both_orders_pulses_at_both_crossings(arrangements):
+    result = arrangements["both_orders"]
+    first, second = result["crossings"]
+    assert 0.5 < first / second < 2, result
+    assert 0.5 < (first - result["trough"]) / (second - result["trough"]) < 2, result
+    assert result["charges"][0] == pytest.approx(result["charges"][1], rel=0.05), result
+    assert result["trough"] < 0.5 * result["peak"], result
+    assert 0 < result["lag_ps"] < 0.25e12 / (LO_GHZ * 1e9), result
+
+
+def test_series_stack_pulses_at_one_crossing_of_two(arrangements):
+    # about 0.45 and 0.78 mA at the crossings on a trough of 0.30 mA, and 48 against 67 fC in the
+    # half periods around them: the pulse above the trough is three times larger at one crossing
+    result = arrangements["series"]
+    first, second = sorted(result["crossings"])
+    assert (second - result["trough"]) > 2 * (first - result["trough"]), result
+    assert min(result["charges"]) < 0.8 * max(result["charges"]), result
 
 
 def test_lo_amplitude_by_hand():
@@ -228,6 +374,31 @@ def test_internal_nodes_against_ac(pmos_tt, tmp_path):
     upper, lower = internal_nodes(pmos_tt, stack, drive, operating)
     assert upper == pytest.approx(float(read_columns_once(tmp_path / "ac1.txt", "c1")), rel=0.25)
     assert lower == pytest.approx(float(read_columns_once(tmp_path / "ac2.txt", "c2")), rel=0.25)
+
+
+def test_both_orders_nodes_against_ac(pmos_tt, tmp_path):
+    # the stacks at a crossing with both LO gates frozen at VCMINJ: the admittance of each inner node
+    stack = Stack(top_w=150.0, bottom_w=150.0, limit_w=150.0, finger_w=5.0, l=0.13, arrangement="both_orders")
+    drive = Drive(supply=1.2, tail=0.405, vcminj=0.482, vb=0.65, amplitude=0.233, lo_ghz=LO_GHZ)
+    devices = [f"{name} {drain} {gate.replace('gp', 'g').replace('gn', 'g')} {source} vddm sg13_lv_pmos "
+               f"w={width:g}u l=0.13u ng={round(width / 5)}" for name, drain, gate, source, width in stack.devices()]
+    lines = ["inner nodes of one both-orders injector", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+             "vdd vddm 0 1.2", "vtail tail 0 0.405", "vb vb 0 0.65", "vg g 0 0.482", *devices,
+             *(f"i{node} 0 {node} dc 0 ac 0" for node in stack.nodes),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+             *(f"let {node}_dc = v({node})" for node in stack.nodes),
+             f"wrdata op.txt {' '.join(f'{node}_dc' for node in stack.nodes)}"]
+    for node in stack.nodes:
+        lines += [f"alter i{node} ac = 1", "ac lin 1 1g 1g",
+                  f"let c = imag(1 / v({node})) / (2 * pi * 1e9)", f"wrdata ac_{node}.txt c",
+                  f"alter i{node} ac = 0"]
+    lines += ["quit", ".endc", ".end"]
+    run_deck("\n".join(lines) + "\n", tmp_path)
+    operating = {node: read_columns_once(tmp_path / "op.txt", f"{node}_dc") for node in stack.nodes}
+    predicted = node_capacitances(pmos_tt, stack, drive, operating)
+    assert internal_nodes(pmos_tt, stack, drive, operating) == predicted
+    for node in stack.nodes:
+        assert predicted[node] == pytest.approx(read_columns_once(tmp_path / f"ac_{node}.txt", "c"), rel=0.25), node
 
 
 def read_columns_once(path, name):

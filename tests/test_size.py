@@ -67,7 +67,7 @@ def test_negative_injector_charge_names_file_and_field(tmp_path, tables, capsys)
     path = design_copy(tmp_path, "charge_fc = 60.0", "charge_fc = -60.0")
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
                  "--runs", str(tmp_path / "runs")]) == 2
-    assert f"{path}: injector.charge_fc must be positive" in capsys.readouterr().err
+    assert f"{path}: injector.series.charge_fc must be positive" in capsys.readouterr().err
     assert not (tmp_path / "sizes").exists()
 
 
@@ -75,7 +75,14 @@ def test_missing_injector_field_names_file_and_field(tmp_path, tables, capsys):
     path = design_copy(tmp_path, "limit_density = 30.0", "")
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
                  "--runs", str(tmp_path / "runs")]) == 2
-    assert f"{path}: missing value injector.limit_density" in capsys.readouterr().err
+    assert f"{path}: missing value injector.series.limit_density" in capsys.readouterr().err
+
+
+def test_unknown_injector_arrangement_names_file_and_field(tmp_path, tables, capsys):
+    path = design_copy(tmp_path, 'arrangement = "series"', 'arrangement = "nokit"')
+    assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
+                 "--runs", str(tmp_path / "runs")]) == 2
+    assert f"{path}: injector.arrangement 'nokit' is not one of" in capsys.readouterr().err
 
 
 def test_missing_bias_choice_names_file_and_field(tmp_path, tables, capsys):

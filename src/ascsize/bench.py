@@ -11,9 +11,13 @@ from .spectrum import GRID_POINTS, amplitude, db, open_circuit, resample
 # largest time step of the 5 GHz benches
 MAX_STEP_PS = 2.0
 SIGNAL_PORTS = ("VDDM", "VSS", "RFP", "RFN", "LOP", "LON", "IFP", "IFN")
+CORE_BIAS_PORTS = ("VTAIL", "VCMRF", "VCMLO", "VB", "VCMINJ")
 BIAS_PORTS = {
     "rxmix_core_plain": ("VTAIL", "VCMRF", "VCMLO"),
-    "rxmix_core": ("VTAIL", "VCMRF", "VCMLO", "VB", "VCMINJ"),
+    "rxmix_core": CORE_BIAS_PORTS,
+    # the core generator's study cell, named after the arrangement that is not drawn
+    "rxmix_core_series": CORE_BIAS_PORTS,
+    "rxmix_core_both_orders": CORE_BIAS_PORTS,
 }
 
 

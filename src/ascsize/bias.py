@@ -148,11 +148,20 @@ class BiasModel:
         # sinks for the PMOS replicas of VB and VCMINJ
         self.mnd = part("MND", NMOS, self.choice("sink_fingers"), finger, self.choice("reference_l"))
         sink_current = units["sink"] * self.unit / self.mnd.ng
-        self.mvb = part("MVB", PMOS, self.choice("level_fingers"), self.choice("level_finger_width"), self.core.injector_choice("l"))
-        self.mvi = part("MVI", PMOS, self.choice("level_fingers"), self.choice("level_finger_width"), self.core.injector_choice("l"))
-        for name, replica, key in (("MSB", self.mvb, "limit_density"), ("MSI", self.mvi, "crossing_density")):
-            wanted = self.core.injector_choice(key) * 1e-6 * replica.w
-            setattr(self, name.lower(), part(name, NMOS, max(1, round(wanted / sink_current)), finger, self.mnd.l))
+        # VB's replica follows the drawn injector; the other arrangement's VB is predicted from the
+        # replica it would get, for the study cell
+        level_l = self.core.injector_choice("l")
+        self.vb_replicas = {}
+        for arrangement in self.core.arrangements:
+            replica = part("MVB", PMOS, self.core.injector_choice("replica_fingers", arrangement),
+                           self.choice("level_finger_width"), level_l)
+            wanted = self.core.injector_choice("limit_density", arrangement) * 1e-6 * replica.w
+            self.vb_replicas[arrangement] = (replica, part("MSB", NMOS, max(1, round(wanted / sink_current)),
+                                                           finger, self.mnd.l))
+        self.mvb, self.msb = self.vb_replicas[self.core.arrangement]
+        self.mvi = part("MVI", PMOS, self.choice("level_fingers"), self.choice("level_finger_width"), level_l)
+        wanted = self.core.injector_choice("crossing_density") * 1e-6 * self.mvi.w
+        self.msi = part("MSI", NMOS, max(1, round(wanted / sink_current)), finger, self.mnd.l)
 
         self.size_reference()
         devices = self.design.data.get("bias", {}).get("devices")
@@ -311,6 +320,9 @@ class BiasModel:
             v[name] = supply - vsg_level
             v[f"{name}_ua"] = current * 1e6
             v[f"{name}_density"] = current / replica_device.w * 1e6
+        for arrangement, (replica_device, sink) in self.vb_replicas.items():
+            vsg_level = vgs_for(ptable, replica_device, sink_unit * sink.ng, 0.0, diode=True)
+            v[f"vb_{arrangement}"] = supply - vsg_level
 
         # saturation margins of the bias cell's own devices
         v["margin_mpa"] = margin(ptable, self.mirror["MPA"], vsg, supply - vcmrf)

@@ -3,7 +3,7 @@ import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import InputError
+from . import InputError, crossing
 from .bench import bias_ports, conv_deck, conv_figures, corner_libraries, run_deck
 from .measure import conv as top_conv
 from .design import Design
@@ -11,23 +11,25 @@ from .report import read_sizing, replace_section
 from .spec import read_spec
 
 SECTION = "## Prediction against the conv bench"
+CROSSING_SECTION = "## Switch pair current at the crossing"
 MERGED_SECTION = "## Prediction against the conv bench after extraction"
 TOLERANCE_DB = 1.0
-# drain current of the limit device of the injector that feeds XP, and the LO at both kinds of gate
-INJECTOR_PROBE = "@n.xdut.xmp1.nsg13_lv_pmos[ids]"
+# the LO at both kinds of gate
 SWITCH_GATE = "v(xdut.glp)"
 INJECTOR_GATE = "v(xdut.gip)"
 TOP = "rxmix"
 # the top holds rxmix_core, whose prediction it carries with the bias cell's current added
 TOP_CORE = "rxmix_core"
 TOP_BENCH = "build/bench/conv.spice"
+CORES = ("rxmix_core_plain", "rxmix_core")
 
 
 def register(sub):
     parser = sub.add_parser("compare", help="run the conv bench on schematic netlists and set it beside the prediction")
     parser.add_argument("design", help="design choices, design/rxmix.toml")
     parser.add_argument("--cell", action="append", dest="cells",
-                        help="cell to compare (repeatable); default rxmix_core_plain and rxmix_core")
+                        help="cell to compare (repeatable); default rxmix_core_plain, rxmix_core, rxmix and "
+                        "every other core that has predictions and a netlist")
     parser.add_argument("--netlists", help="folder of the netlists; default build/netlist, or build/merged "
                         "with --extracted")
     parser.add_argument("--extracted", action="store_true",
@@ -60,17 +62,27 @@ def simulate(design, spec, prediction, netlist, cell, folder, extracted=False):
     corner = spec.corner(prediction["corner"])
     bias = {name: prediction[name.lower()] for name in bias_ports(cell)}
     # Magic names the extracted devices its own way, so only nets are probed there
-    probes = (SWITCH_GATE,)
+    probes = [SWITCH_GATE]
+    side = None
+    if not extracted:
+        side = crossing.tail_side(netlist, cell)
+        probes += [probe for probe in side.probes if probe not in probes]
+        if "injector_ma" in prediction and not side.injectors:
+            raise InputError(f"{netlist}: {cell} has an injector prediction but no injector device at "
+                             f"{crossing.TAIL_NODE}")
     if "injector_ma" in prediction:
-        probes = (SWITCH_GATE, INJECTOR_GATE) if extracted else (INJECTOR_PROBE, SWITCH_GATE, INJECTOR_GATE)
+        probes.append(INJECTOR_GATE)
     deck = conv_deck(netlist, cell, corner, prediction["supply"], bias,
                      rf_ghz=design.field("signals.rf_ghz"), lo_ghz=design.field("signals.lo_ghz"),
                      source_ohm=design.field("signals.source_ohm"),
                      lo_open_circuit=design.field("signals.lo_open_circuit_v"),
                      load_pf=design.field("signals.if_load_pf"), probes=probes)
     run = run_deck(deck, folder)
-    return conv_figures(run / "conv.txt", rf_ghz=design.field("signals.rf_ghz"),
-                        lo_ghz=design.field("signals.lo_ghz"), probes=probes)
+    figures = conv_figures(run / "conv.txt", rf_ghz=design.field("signals.rf_ghz"),
+                           lo_ghz=design.field("signals.lo_ghz"), probes=probes)
+    if side:
+        figures["crossing"] = crossing.figures(run / "conv.txt", side, design.field("signals.lo_ghz"))
+    return figures
 
 
 def entry(design, spec, prediction, netlist, cell, folder, extracted=False):
@@ -85,13 +97,18 @@ def entry(design, spec, prediction, netlist, cell, folder, extracted=False):
     if INJECTOR_GATE in figures:
         row.update(predicted_lo_injector_v=prediction["lo_injector_v"],
                    simulated_lo_injector_v=swing(figures[INJECTOR_GATE]))
-    if INJECTOR_PROBE in figures:
-        injector = figures[INJECTOR_PROBE]
-        if not injector["mean"] > 0:
-            raise InputError(f"{folder}: the injector's mean drain current {injector['mean']:g} A is not positive")
-        row.update(predicted_injector_ma=prediction["injector_ma"], simulated_injector_ma=injector["mean"] * 1e3,
+    pair = figures.get("crossing")
+    if pair:
+        row.update(injector_devices=pair["injectors"], crossing_rising_ma=pair["rising_ma"],
+                   crossing_falling_ma=pair["falling_ma"], crossing_ma=pair["mean_ma"],
+                   between_crossings_ma=pair["between_ma"], crossing_periods=pair["periods"])
+    if pair and "injector_ma" in prediction:
+        if not pair["injector_mean_ma"] > 0:
+            raise InputError(f"{folder}: the injector's mean drain current {pair['injector_mean_ma']:g} mA "
+                             "is not positive")
+        row.update(predicted_injector_ma=prediction["injector_ma"], simulated_injector_ma=pair["injector_mean_ma"],
                    predicted_injector_peak_ma=prediction["injector_peak_ma"],
-                   simulated_injector_peak_ma=injector["max"] * 1e3)
+                   simulated_injector_peak_ma=pair["injector_peak_ma"])
     return row
 
 
@@ -192,8 +209,9 @@ def section(result, command, extracted=False):
                  f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
                  "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
                  "predicted bias as ideal bench sources, against the schematic gain. A gain miss of more than "
-                 f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the drain current of MP1, "
-                 "the limit device that feeds XP, over the same window. The rxmix rows run sign-off's own "
+                 f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the summed drain current "
+                 "of the injector devices whose drain is XP (MP1 in the series arrangement) over the same "
+                 "window. The rxmix rows run sign-off's own "
                  f"conv deck ({TOP_BENCH}) on the top with its bias cell, against the prediction of "
                  "rxmix_core at the bias cell's predicted levels, and its current is the summed supply "
                  "current of VDDM and VDDB.", ""]
@@ -224,9 +242,51 @@ def section(result, command, extracted=False):
     return "\n".join(lines) + "\n"
 
 
+def default_cells(predictions, netlists, extracted=False):
+    """The two cores and the top, then every other cell that has predictions and a netlist."""
+    named = []
+    for row in predictions:
+        cell = row.get("cell") if isinstance(row, dict) else None
+        if not isinstance(cell, str):
+            raise InputError(f"prediction entry without cell: {row!r}")
+        if cell not in CORES and cell not in named:
+            named.append(cell)
+    cells = [*CORES, TOP]
+    for cell in named:
+        # study cells are drawn as schematics only
+        if extracted and not (Path(netlists) / f"{cell}.spice").is_file():
+            print(f"ascsize compare: {cell} has no netlist in {netlists}, left out")
+            continue
+        cells.append(cell)
+    for netlist in sorted(Path(netlists).glob("rxmix_core*.spice")):
+        if netlist.stem not in cells:
+            print(f"ascsize compare: {netlist} has no predictions, left out")
+    return cells
+
+
+def crossing_section(result, command):
+    rows = [row for row in result if "crossing_ma" in row]
+    periods = "/".join(str(count) for count in sorted({row["crossing_periods"] for row in rows}))
+    lines = [CROSSING_SECTION, "",
+             f"Made by `{command}`, from the same schematic conv runs. The switch pair's current is I(MG1) "
+             f"less the summed drain currents of the PMOS devices whose drain is {crossing.TAIL_NODE}, found "
+             "in each cell's netlist. It is interpolated at every zero crossing of v(GLP) - v(GLN) over the "
+             f"last {periods} whole LO periods of the run and averaged over the rising and the falling "
+             "crossings apart. Between crossings is its mean at the midpoints of consecutive crossings. "
+             "The merged extraction renames devices, so this figure is never taken from it.", "",
+             "| Cell | Corner | Injector devices at XP | Rising crossing (mA) | Falling crossing (mA) | "
+             "Mean at the crossing (mA) | Between crossings (mA) |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        devices = ", ".join(row["injector_devices"]) or "none"
+        lines.append(f"| {row['cell']} | {row['corner']} | {devices} | {row['crossing_rising_ma']:.3f} | "
+                     f"{row['crossing_falling_ma']:.3f} | {row['crossing_ma']:.3f} | "
+                     f"{row['between_crossings_ma']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
 def run(args):
-    cells = args.cells or ["rxmix_core_plain", "rxmix_core", TOP]
     netlists = args.netlists or ("build/merged" if args.extracted else "build/netlist")
+    cells = args.cells or default_cells(read_predictions(args.sizes), netlists, args.extracted)
     result = []
     if TOP in cells:
         result += compare_top(args.design, netlists, args.sizes, args.runs, args.bench, args.jobs, args.extracted)
@@ -240,6 +300,8 @@ def run(args):
     command = (f"ascsize compare {args.design} " + ("--extracted " if args.extracted else "")
                + " ".join(f"--cell {cell}" for cell in cells))
     replace_section(sizes / "rxmix_report.md", title, section(result, command, args.extracted))
+    if any("crossing_ma" in row for row in result):
+        replace_section(sizes / "rxmix_report.md", CROSSING_SECTION, crossing_section(result, command))
     for row in result:
         print(f"ascsize compare: {row['cell']} {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
               f"simulated {row['simulated_gain_db']:.2f} dB")

@@ -4,7 +4,8 @@ from pathlib import Path
 
 from . import InputError
 from .bias import BiasModel
-from .injector import Drive, Stack, internal_nodes, lo_amplitudes, simulate_all, size_stack
+from .injector import (ARRANGEMENTS, Drive, Stack, half_width, node_capacitances, lo_amplitudes, simulate_all,
+                       size_stack)
 from .lookup import load_table
 from .operating import (BOLTZMANN, Device, Operating, commutation, even_fingers, fingers, grid, pair_iip3,
                         square_mim, switch_quad, white_noise_figure)
@@ -16,6 +17,13 @@ PMOS = "sg13_lv_pmos"
 PLAIN = "rxmix_core_plain"
 CORE = "rxmix_core"
 CELLS = (PLAIN, CORE)
+# choices that each injector arrangement makes for itself
+ARRANGED = ("charge_fc", "start_width", "bottom_ratio", "limit_ratio", "limit_density", "replica_fingers")
+
+
+def study_cell(arrangement):
+    """The core with the injector arrangement that is not drawn, a schematic for comparison only."""
+    return f"rxmix_core_{arrangement}"
 
 
 @dataclass
@@ -38,8 +46,17 @@ class CoreModel:
         self.tables = {}
         self.sizes = {}
         self.injector_runs = {}
+        self.study_runs = {}
         self.bias_points = {}
         self.notes = []
+        self.arrangement = design.field("injector.arrangement", kind=str)
+        if self.arrangement not in ARRANGEMENTS:
+            raise InputError(f"{design.path}: injector.arrangement {self.arrangement!r} is not one of "
+                             f"{', '.join(ARRANGEMENTS)}")
+        self.other = next(name for name in ARRANGEMENTS if name != self.arrangement)
+        self.arrangements = (self.arrangement, self.other)
+        self.study_cell = study_cell(self.other)
+        self.cells = CELLS + (self.study_cell,)
         self.bias = BiasModel(design, spec, self.table, self)
 
     def table(self, corner, device=NMOS):
@@ -137,10 +154,9 @@ class CoreModel:
         for device, kind in ((self.rl_plain, "rppd"), (self.rt, "rppd"), (self.crf, "cap_cmim"),
                              (self.clo, "cap_cmim"), (self.rb, "rhigh")):
             self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
-        stack = self.stack
-        for name, width in (("MP1", stack.limit_w), ("MP2", stack.limit_w), ("MP3", stack.top_w),
-                            ("MP4", stack.bottom_w), ("MP5", stack.top_w), ("MP6", stack.bottom_w)):
-            self.sizes[name] = {"kind": PMOS, "l": stack.l, **even_fingers(width, stack.finger_w)}
+        for stack in self.stacks.values():
+            for name, width in self.injector_devices(stack):
+                self.sizes[name] = {"kind": PMOS, "l": stack.l, **even_fingers(width, stack.finger_w)}
         for device, kind in ((self.rl_core, "rppd"), (self.cinj, "cap_cmim")):
             self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
         self.sizes.update(self.bias_sizes)
@@ -177,24 +193,44 @@ class CoreModel:
 
     # injectors
 
-    def injector_choice(self, name):
+    def injector_choice(self, name, arrangement=None):
+        if name in ARRANGED:
+            return self.design.field(f"injector.{arrangement or self.arrangement}.{name}")
         return self.design.field(f"injector.{name}")
 
-    def make_stack(self, top_width):
+    def cell_arrangement(self, cell):
+        """The injector arrangement of a core cell, None for the plain core."""
+        return {CORE: self.arrangement, self.study_cell: self.other}.get(cell)
+
+    def make_stack(self, top_width, arrangement=None):
+        arrangement = arrangement or self.arrangement
         finger = self.table(self.reference, PMOS).record["width_um"]
         if top_width is None:
-            top_width = self.injector_choice("start_width")
+            top_width = self.injector_choice("start_width", arrangement)
         top = even_fingers(top_width, finger)["w"]
         return Stack(top_w=top,
-                     bottom_w=even_fingers(top * self.injector_choice("bottom_ratio"), finger)["w"],
-                     limit_w=even_fingers(top * self.injector_choice("limit_ratio"), finger)["w"],
+                     bottom_w=even_fingers(top * self.injector_choice("bottom_ratio", arrangement), finger)["w"],
+                     limit_w=even_fingers(top * self.injector_choice("limit_ratio", arrangement), finger)["w"],
                      finger_w=finger, l=self.injector_choice("l"),
-                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3)
+                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3, arrangement=arrangement)
 
-    def injector_bias(self, corner, supply):
-        """VCMINJ and VB as the bias cell's PMOS replicas set them."""
+    @staticmethod
+    def injector_devices(stack):
+        """Schematic names and widths of both injectors of an arrangement."""
+        if stack.arrangement == "series":
+            return (("MP1", stack.limit_w), ("MP2", stack.limit_w), ("MP3", stack.top_w),
+                    ("MP4", stack.bottom_w), ("MP5", stack.top_w), ("MP6", stack.bottom_w))
+        upper = half_width(stack.top_w, stack.finger_w)
+        lower = half_width(stack.bottom_w, stack.finger_w)
+        devices = [("MPL1", stack.limit_w), ("MPL2", stack.limit_w)]
+        for side in "AB":
+            devices += [(f"MP{side}1", upper), (f"MP{side}2", lower), (f"MP{side}3", upper), (f"MP{side}4", lower)]
+        return tuple(devices)
+
+    def injector_bias(self, corner, supply, arrangement=None):
+        """VCMINJ and VB as the bias cell's PMOS replicas set them, VB for the arrangement's replica."""
         point = self.bias_point(corner, supply)
-        return point["vcminj"], point["vb"]
+        return point["vcminj"], point[f"vb_{arrangement or self.arrangement}"]
 
     def pmos_gates(self, corner, stack, supply, vcminj):
         """Gate capacitance of the two LO devices on one LO side, at the crossing."""
@@ -213,8 +249,9 @@ class CoreModel:
     def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None):
         """Peak LO per side at the switch gates, and at the injector gates for rxmix_core."""
         branches = {"switch": (mim_capacitance(self.clo.w, self.clo.l, corner.cap), switch_gates)}
-        if cell == CORE:
-            stack = stack or self.stack
+        arrangement = self.cell_arrangement(cell)
+        if arrangement:
+            stack = stack or self.stacks[arrangement]
             vcminj, _ = self.injector_bias(corner, supply)
             gates = self.pmos_gates(corner, stack, supply, vcminj)
             coupling = cinj if cinj is not None else mim_capacitance(self.cinj.w, self.cinj.l, corner.cap)
@@ -224,7 +261,7 @@ class CoreModel:
 
     def drive(self, corner, supply, stack, cinj=None):
         _, source = self.levels(corner, supply)
-        vcminj, vb = self.injector_bias(corner, supply)
+        vcminj, vb = self.injector_bias(corner, supply, stack.arrangement)
         amplitude = self.lo_levels(corner, supply, CORE, self.switch_gates(corner, supply), stack, cinj)["injector"]
         return Drive(supply=supply, tail=source, vcminj=vcminj, vb=vb, amplitude=amplitude,
                      lo_ghz=self.signal("lo_ghz"))
@@ -243,26 +280,37 @@ class CoreModel:
             cinj = self.cinj_for(stack)
             return self.drive(ref, ref.vdd, stack, mim_capacitance(cinj.w, cinj.l, ref.cap))
 
+        # the drawn arrangement sets CINJ, which the study cell shares
         charge = self.injector_choice("charge_fc") * 1e-15
         self.stack, _ = size_stack(self.make_stack, drive, ref, self.runs / "sizing", charge)
         self.cinj = self.cinj_for(self.stack)
+        other, _ = size_stack(lambda width: self.make_stack(width, self.other),
+                              lambda stack: self.drive(ref, ref.vdd, stack), ref, self.runs / f"sizing_{self.other}",
+                              self.injector_choice("charge_fc", self.other) * 1e-15)
+        self.stacks = {self.arrangement: self.stack, self.other: other}
 
     def check_injectors(self):
         """The 2 ns check of one injector into a fixed tail node at every corner and supply."""
         tasks = []
         keys = []
-        for corner in self.spec.corners:
-            for supply in self.supplies(corner):
-                keys.append((corner.name, supply))
-                tasks.append((self.stack, self.drive(corner, supply, self.stack), corner,
-                              self.runs / f"check_{corner.name}_{supply:g}"))
+        for arrangement, stack in self.stacks.items():
+            suffix = "" if arrangement == self.arrangement else f"_{arrangement}"
+            for corner in self.spec.corners:
+                for supply in self.supplies(corner):
+                    keys.append((arrangement, corner.name, supply))
+                    tasks.append((stack, self.drive(corner, supply, stack), corner,
+                                  self.runs / f"check_{corner.name}_{supply:g}{suffix}"))
         for key, task, result in zip(keys, tasks, simulate_all(tasks, self.jobs)):
-            corner = task[2]
-            upper, lower = internal_nodes(self.table(corner, PMOS), self.stack, task[1], result)
-            wiring = self.stack.internal_pf
-            result.update(upper_pf=upper * 1e12 + wiring, lower_pf=lower * 1e12 + wiring, vcminj=task[1].vcminj,
-                          vb=task[1].vb, amplitude=task[1].amplitude)
-            self.injector_runs[key] = result
+            stack, drive, corner = task[:3]
+            nodes = node_capacitances(self.table(corner, PMOS), stack, drive, result)
+            result.update(nodes_pf={node: value * 1e12 + stack.internal_pf for node, value in nodes.items()},
+                          limited=stack.limited_nodes, vcminj=drive.vcminj, vb=drive.vb, amplitude=drive.amplitude)
+            result["limited_pf"] = max(result["nodes_pf"][node] for node in stack.limited_nodes)
+            runs = self.injector_runs if key[0] == self.arrangement else self.study_runs
+            runs[key[1:]] = result
+
+    def runs_of(self, arrangement):
+        return self.injector_runs if arrangement == self.arrangement else self.study_runs
 
     # predictions
 
@@ -271,7 +319,8 @@ class CoreModel:
         table = self.table(corner)
         tail, source = self.levels(corner, supply)
         current = self.tail_current(corner, supply)
-        loads = self.rl_core if cell == CORE else self.rl_plain
+        arrangement = self.cell_arrangement(cell)
+        loads = self.rl_core if arrangement else self.rl_plain
         rl = resistance("rppd", loads.w, loads.l, corner.res, corner.temp) / self.load_parts
         p = Prediction(corner.name, supply)
         v = p.values
@@ -279,8 +328,8 @@ class CoreModel:
 
         # injector currents from the transient at this corner and supply
         injected = crossing = between = 0.0
-        if cell == CORE:
-            run = self.injector_runs[corner.name, supply]
+        if arrangement:
+            run = self.runs_of(arrangement)[corner.name, supply]
             injected, crossing, between = run["average"], run["crossing"], run["between"]
             v["injector_ma"] = injected * 1e3
             v["injector_peak_ma"] = run["peak"] * 1e3
@@ -299,7 +348,9 @@ class CoreModel:
 
         mt = Operating(table, self.mt, current, tail, 0.0)
         mg = Operating(table, self.mg, current / 2, source - tail, tail)
-        ms = Operating(table, self.ms, (current / 2 - crossing) / 2, level - source, source)
+        # the switches at the crossing share the pair current less the injector's average over the LO
+        # period, which is what the node between MG and the switches sees through the period
+        ms = Operating(table, self.ms, (current / 2 - injected) / 2, level - source, source)
         ms_full = Operating(table, self.ms, current / 2 - between, level - source, source)
         point = self.bias_point(corner, supply)
         v["vtail"], v["vcmrf"], v["vcmlo"] = point["vtail"], point["vcmrf"], point["vcmlo"]
@@ -323,8 +374,8 @@ class CoreModel:
         node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"])
         node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
         shunt_g = mg["gds"]
-        if cell == CORE:
-            limit = self.limit_operating(corner, supply, run)
+        if arrangement:
+            limit = self.tail_devices(corner, supply, run, self.stacks[arrangement])
             node_c += limit["cdd"] + limit["cjd"]
             shunt_g += limit["gds"]
             wiring += d.field("wiring.injector_drain_ff") * 1e-15
@@ -338,7 +389,7 @@ class CoreModel:
         window = 2 * ms["id"] / ms["gm"]
         switching = commutation(lo_gate, window)
         v["lo_gate_v"] = lo_gate
-        if cell == CORE:
+        if arrangement:
             v["lo_injector_v"] = 2 * levels["injector"]
 
         # the quad's output conductance over an LO period shunts the loads, then the IF pole
@@ -396,18 +447,44 @@ class CoreModel:
         v["gamma_mg"] = mg["sid"] / (4 * BOLTZMANN * kelvin * mg["gm"])
         return p
 
-    def limit_operating(self, corner, supply, run):
-        """Drain capacitance and conductance of the limit device at the run's mean node voltage."""
+    def tail_devices(self, corner, supply, run, stack, phases=16):
+        """Drain capacitance and conductance on the tail node of the injector devices that reach it.
+
+        The series stack's limit device sits at its run's mean node voltage. The both-orders
+        injector reaches the tail node through its two lower LO devices, whose gates swing with
+        the LO, so theirs are averaged over an LO period.
+        """
         table = self.table(corner, PMOS)
         _, source = self.levels(corner, supply)
-        stack = self.stack
-        point = dict(L=stack.l, VGS=min(max(run["n2"] - run["vb"], 0.0), 1.5),
-                     VDS=min(max(run["n2"] - source, 0.0), 1.5), VSB=min(max(supply - run["n2"], 0.0), 0.8))
-        return {name: stack.limit_w * float(table.look(name, **point)) for name in ("cdd", "cjd", "gds")}
+        names = ("cdd", "cjd", "gds")
+
+        def look(width, vsg, vsd, vbs):
+            point = dict(L=stack.l, VGS=min(max(vsg, 0.0), 1.5), VDS=min(max(vsd, 0.0), 1.5),
+                         VSB=min(max(vbs, 0.0), 0.8))
+            return {name: width * float(table.look(name, **point)) for name in names}
+
+        if stack.arrangement == "series":
+            return look(stack.limit_w, run["n2"] - run["vb"], run["n2"] - source, supply - run["n2"])
+
+        # a lower device's channel leads to its inner node, not to ground, so its conductance acts
+        # in series with that node's capacitance
+        omega = 2 * math.pi * self.signal("rf_ghz") * 1e9
+        lower = half_width(stack.bottom_w, stack.finger_w)
+        total = {name: 0.0 for name in names}
+        for node in ("na", "nb"):
+            inner = run["nodes_pf"][node] * 1e-12
+            for phase in range(phases):
+                gate = run["vcminj"] + run["amplitude"] * math.sin(2 * math.pi * phase / phases)
+                values = look(lower, run[node] - gate, run[node] - source, supply - run[node])
+                admittance = 1 / (1 / max(values["gds"], 1e-12) + 1 / (1j * omega * inner))
+                total["cdd"] += (values["cdd"] + admittance.imag / omega) / phases
+                total["cjd"] += values["cjd"] / phases
+                total["gds"] += admittance.real / phases
+        return total
 
     def predictions(self):
         result = []
-        for cell in CELLS:
+        for cell in self.cells:
             for corner in self.spec.corners:
                 result.append(self.predict(corner, corner.vdd, cell))
             for corner in self.spec.corners:

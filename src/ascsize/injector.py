@@ -15,11 +15,17 @@ STEPS_PER_PERIOD = 400
 # the middle quarter of each interval between crossings
 BETWEEN_SPAN = 1 / 16
 SEED = 1
+ARRANGEMENTS = ("series", "both_orders")
 
 
 @dataclass(frozen=True)
 class Stack:
-    """One injector: LO device at VDDM, LO device below it, limit device into the tail node."""
+    """One injector in one of two arrangements.
+
+    series: LO device at VDDM, LO device below it, limit device into the tail node.
+    both_orders: limit device at VDDM onto a shared node, then two stacks into the tail node, one
+    with its upper LO device on LO+ and one with it on LO-, each LO device half its position's width.
+    """
 
     top_w: float
     bottom_w: float
@@ -27,6 +33,34 @@ class Stack:
     finger_w: float
     l: float
     internal_pf: float = 0.0
+    arrangement: str = "series"
+
+    def __post_init__(self):
+        if self.arrangement not in ARRANGEMENTS:
+            raise InputError(f"injector arrangement {self.arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
+
+    def devices(self):
+        """(name, drain, gate, source, width) of every device."""
+        if self.arrangement == "series":
+            return [("xtop", "n1", "gp", "vddm", self.top_w),
+                    ("xbottom", "n2", "gn", "n1", self.bottom_w),
+                    ("xlimit", "tail", "vb", "n2", self.limit_w)]
+        upper = half_width(self.top_w, self.finger_w)
+        lower = half_width(self.bottom_w, self.finger_w)
+        return [("xlimit", "ns", "vb", "vddm", self.limit_w),
+                ("xupper_a", "na", "gp", "ns", upper),
+                ("xlower_a", "tail", "gn", "na", lower),
+                ("xupper_b", "nb", "gn", "ns", upper),
+                ("xlower_b", "tail", "gp", "nb", lower)]
+
+    @property
+    def nodes(self):
+        return ("n1", "n2") if self.arrangement == "series" else ("na", "nb", "ns")
+
+    @property
+    def limited_nodes(self):
+        """Nodes held to INTERNAL_LIMIT_PF; the shared node of both_orders is judged by the waveform."""
+        return ("n1", "n2") if self.arrangement == "series" else ("na", "nb")
 
 
 @dataclass(frozen=True)
@@ -44,25 +78,30 @@ def fingers(width, finger):
     return max(1, round(width / finger))
 
 
+def half_width(width, finger):
+    """Half of a position's width in an even number of fingers."""
+    return round(max(2, 2 * round(width / (4 * finger))) * finger, 2)
+
+
 def deck(stack, drive, corner):
     period = 1 / (drive.lo_ghz * 1e9)
     step = period / STEPS_PER_PERIOD
     lines = [
-        f"injector check {corner.name}",
+        f"injector check {stack.arrangement} {corner.name}",
         corner_libraries(corner),
         f"vdd vddm 0 {drive.supply:g}",
         f"vtail tail 0 {drive.tail:.6f}",
         f"vb vb 0 {drive.vb:.6f}",
+        # both gates cross VCMINJ at phase 0 and 0.5 of the LO period, and the switch gates are
+        # taken to cross at the same instants, so lag is measured from those phases
         f"vgp gp 0 sin({drive.vcminj:.6f} {drive.amplitude:.6f} {drive.lo_ghz:g}g)",
         f"vgn gn 0 sin({drive.vcminj:.6f} {-drive.amplitude:.6f} {drive.lo_ghz:g}g)",
     ]
-    for name, drain, gate, source, width in (("xtop", "n1", "gp", "vddm", stack.top_w),
-                                              ("xbottom", "n2", "gn", "n1", stack.bottom_w),
-                                              ("xlimit", "tail", "vb", "n2", stack.limit_w)):
+    for name, drain, gate, source, width in stack.devices():
         lines.append(f"{name} {drain} {gate} {source} vddm sg13_lv_pmos w={width:g}u l={stack.l:g}u "
                      f"ng={fingers(width, stack.finger_w)}")
     if stack.internal_pf > 0:
-        lines += [f"cn1 n1 0 {stack.internal_pf:g}p", f"cn2 n2 0 {stack.internal_pf:g}p"]
+        lines += [f"c{node} {node} 0 {stack.internal_pf:g}p" for node in stack.nodes]
     lines += [
         f".tran {step:.4g} {drive.stop_ns:g}n 0 {step:.4g}",
         ".control",
@@ -72,7 +111,7 @@ def deck(stack, drive, corner):
         "set wr_vecnames",
         "run",
         "linearize",
-        "wrdata injector.txt i(vtail) v(n1) v(n2)",
+        f"wrdata injector.txt i(vtail) {' '.join(f'v({node})' for node in stack.nodes)}",
         "quit",
         ".endc",
         ".end",
@@ -87,52 +126,106 @@ def judge(peak, between):
     return between <= BETWEEN_LIMIT * peak
 
 
-def figures(path, lo_ghz, periods=2):
-    """Average, peak, at-crossing and between-crossing current over the last whole LO periods.
+def figures(path, lo_ghz, periods=2, nodes=("n1", "n2")):
+    """Current figures over the last whole LO periods, and the mean voltage of each inner node.
 
     The current between crossings is the largest current in the middle quarter of each
     interval between LO crossings, where the LO at the gates is near its peak. A pulse that
     lags its crossing by a quarter period lands there, so lag cannot pass for a clean pulse.
+    The crossings sit at phase 0 and 0.5 of the LO period. Peak, lag and charge are also given
+    for each of the two, over the half period centred on it: lag is the time of the largest
+    current less the crossing, negative for a peak ahead of it.
     """
-    data = read_columns(path, ["i(vtail)", "v(n1)", "v(n2)"])
+    data = read_columns(path, ["i(vtail)"] + [f"v({node})" for node in nodes])
     time = data["time"]
     period = 1 / (lo_ghz * 1e9)
     stop = time[-1]
     start = stop - periods * period
     if start < time[0] + period:
         raise InputError(f"{path}: the run holds fewer than {periods + 1} LO periods")
-    window = time >= start - 1e-18
-    time = time[window]
-    current = data["i(vtail)"][window]
+    current = data["i(vtail)"]
     if not np.all(np.isfinite(current)):
         raise InputError(f"{path}: current is not finite")
-    phase = np.mod(time / period, 1.0)
+    window = time >= start - 1e-18
+    phase = np.mod(time[window] / period, 1.0)
+    inside = current[window]
+
     between = []
     for centre in (0.25, 0.75):
         near = np.abs(phase - centre) < BETWEEN_SPAN
         if not np.any(near):
             raise InputError(f"{path}: no samples between crossings")
-        between.append(float(current[near].max()))
+        between.append(float(inside[near].max()))
     crossing = np.minimum(np.abs(phase - 0.5), np.minimum(phase, 1 - phase)) < 1 / 200
     if not np.any(crossing):
         raise InputError(f"{path}: no samples at the crossings")
+    at_crossings = []
+    for centre in (0.0, 0.5):
+        near = np.abs(np.mod(phase - centre + 0.5, 1.0) - 0.5) < 1 / 200
+        if not np.any(near):
+            raise InputError(f"{path}: no samples at the crossing at phase {centre:g}")
+        at_crossings.append(float(np.mean(inside[near])))
+
     grid = np.linspace(start, stop, periods * STEPS_PER_PERIOD, endpoint=False)
-    average = float(np.mean(np.interp(grid, time, current)))
-    peak = float(current.max())
-    return {
+    average = float(np.mean(np.interp(grid, time[window], inside)))
+    halves = half_periods(time, current, period, start, stop, path)
+    result = {
         "average": average,
-        "peak": peak,
-        "crossing": float(np.mean(current[crossing])),
+        "peak": float(inside.max()),
+        "trough": float(inside.min()),
+        "crossing": float(np.mean(inside[crossing])),
         "between": max(between),
         "charge": average * period / 2,
-        "n1": float(np.mean(data["v(n1)"][window])),
-        "n2": float(np.mean(data["v(n2)"][window])),
+        "lag_ps": float(np.mean(halves["lag"])) * 1e12,
+        "crossings": tuple(at_crossings),
+        "peaks": tuple(float(value) for value in halves["peak"]),
+        "lags_ps": tuple(float(value) * 1e12 for value in halves["lag"]),
+        "charges": tuple(float(value) for value in halves["charge"]),
     }
+    for node in nodes:
+        result[node] = float(np.mean(data[f"v({node})"][window]))
+    return result
+
+
+def half_periods(time, current, period, start, stop, path):
+    """Peak, lag and charge of the half period around each crossing from start on, averaged
+    separately over the crossings at phase 0 and at phase 0.5."""
+    half = period / 2
+    slack = period * 1e-4
+    found = {0: [], 1: []}
+    for index in range(math.ceil((start - slack) / half), math.floor((stop - half / 2 + slack) / half) + 1):
+        centre = index * half
+        near = (time >= centre - half / 2 - slack) & (time < centre + half / 2 - slack)
+        times, values = time[near], current[near]
+        if values.size < 5:
+            raise InputError(f"{path}: too few samples around the crossing at {centre * 1e12:.1f} ps")
+        top = int(np.argmax(values))
+        moment = times[top]
+        if 0 < top < values.size - 1:
+            moment = vertex(times[top - 1:top + 2], values[top - 1:top + 2])
+        grid = np.linspace(centre - half / 2, centre + half / 2, STEPS_PER_PERIOD // 2 + 1)
+        charge = np.trapezoid(np.interp(grid, time, current), grid)
+        found[index % 2].append((float(values.max()), moment - centre, float(charge)))
+    if not found[0] or not found[1]:
+        raise InputError(f"{path}: the last LO periods hold no half period around one of the crossings")
+    means = [np.mean(np.array(found[kind]), axis=0) for kind in (0, 1)]
+    return {"peak": [mean[0] for mean in means], "lag": [mean[1] for mean in means],
+            "charge": [mean[2] for mean in means]}
+
+
+def vertex(times, values):
+    """Time of the top of the parabola through three samples."""
+    scale = times[2] - times[1]
+    offsets = (times - times[1]) / scale
+    curve, slope, _ = np.linalg.solve(np.vander(offsets, 3), values)
+    if curve >= 0:
+        return float(times[1])
+    return float(times[1] - slope / (2 * curve) * scale)
 
 
 def simulate(stack, drive, corner, folder):
     run = run_deck(deck(stack, drive, corner), folder, "injector.sp")
-    result = figures(run / "injector.txt", drive.lo_ghz)
+    result = figures(run / "injector.txt", drive.lo_ghz, nodes=stack.nodes)
     result["accepted"] = judge(result["peak"], result["between"])
     return result
 
@@ -150,22 +243,33 @@ def simulate_all(tasks, jobs):
         return list(pool.map(_task, tasks))
 
 
-def internal_nodes(table, stack, drive, result):
-    """Capacitance (F) of the node under the top device and of the node above the limit device."""
-    def caps(width, vgs, vds, vsb, side):
-        point = dict(L=stack.l, VGS=min(max(vgs, 0.0), 1.5), VDS=min(max(vds, 0.0), 1.5),
-                     VSB=min(max(vsb, 0.0), 0.8))
+def node_capacitances(table, stack, drive, result):
+    """Capacitance (F) of every inner node from the tables at the run's mean node voltages, by node
+    name, without the wiring. The LO gates are taken at VCMINJ."""
+    def caps(width, gate, drain, source, side):
+        point = dict(L=stack.l, VGS=min(max(source - gate, 0.0), 1.5),
+                     VDS=min(max(source - drain, 0.0), 1.5), VSB=min(max(drive.supply - source, 0.0), 0.8))
         if side == "drain":
             return width * (table.look("cdd", **point) + table.look("cjd", **point))
         return width * (table.look("cgs", **point) + table.look("cjs", **point))
 
-    supply = drive.supply
-    n1, n2 = result["n1"], result["n2"]
-    upper = (caps(stack.top_w, supply - drive.vcminj, supply - n1, 0.0, "drain")
-             + caps(stack.bottom_w, n1 - drive.vcminj, n1 - n2, supply - n1, "source"))
-    lower = (caps(stack.bottom_w, n1 - drive.vcminj, n1 - n2, supply - n1, "drain")
-             + caps(stack.limit_w, n2 - drive.vb, n2 - drive.tail, supply - n2, "source"))
-    return float(upper), float(lower)
+    level = {"vddm": drive.supply, "tail": drive.tail, "vb": drive.vb, "gp": drive.vcminj, "gn": drive.vcminj}
+    level.update({node: result[node] for node in stack.nodes})
+    total = {node: 0.0 for node in stack.nodes}
+    for _, drain, gate, source, width in stack.devices():
+        for node, side in ((drain, "drain"), (source, "source")):
+            if node in total:
+                total[node] += float(caps(width, level[gate], level[drain], level[source], side))
+    return total
+
+
+def internal_nodes(table, stack, drive, result):
+    """Inner node capacitances (F) without the wiring: for series the node under the top device and
+    the node above the limit device as a pair, for both_orders a dict by node name."""
+    total = node_capacitances(table, stack, drive, result)
+    if stack.arrangement == "series":
+        return total["n1"], total["n2"]
+    return total
 
 
 def diode_vsg(table, density, l, supply):

@@ -31,20 +31,41 @@ PERIODS_AVERAGE = 10
 STEPS_PER_PERIOD = 400
 STEPS = {"gate": 2e-3, "beta": 0.01, "length": 2e-3, "level": 2e-3}
 
-# side A of rxmix_core: instance, kind, drain, gate source, source, bulk
-SIDE = (
-    ("MS1", NMOS, "d1", "vms1", "xp", "0"),
-    ("MS2", NMOS, "d2", "vms2", "xp", "0"),
-    ("MG1", NMOS, "xp", "vmg1", "t", "0"),
-    ("MP3", PMOS, "ia1", "vmp3", "vddm", "vddm"),
-    ("MP4", PMOS, "ia2", "vmp4", "ia1", "vddm"),
-    ("MP1", PMOS, "xp", "vmp1", "ia2", "vddm"),
+# side A of rxmix_core for each injector arrangement: instance, kind, drain, gate source, source,
+# bulk, and what drives the gate (a bias level, with the LO's sign where the LO rides on it)
+QUAD = (
+    ("MS1", NMOS, "d1", "vms1", "xp", "0", ("VCMLO", 1)),
+    ("MS2", NMOS, "d2", "vms2", "xp", "0", ("VCMLO", -1)),
+    ("MG1", NMOS, "xp", "vmg1", "t", "0", ("tail", 0)),
 )
-GROUPS = {"MS1": "switch quad", "MS2": "switch quad", "MP1": "injectors", "MP3": "injectors",
-          "MP4": "injectors"}
-# levels of the bias cell that both sides share, and the gate sources that carry them
-LEVELS = {"VB": ("vmp1",), "VCMINJ": ("vmp3", "vmp4"), "VCMLO": ("vms1", "vms2"), "tail": ("vmg1",)}
+SIDES = {
+    "series": QUAD + (
+        ("MP3", PMOS, "ia1", "vmp3", "vddm", "vddm", ("VCMINJ", 1)),
+        ("MP4", PMOS, "ia2", "vmp4", "ia1", "vddm", ("VCMINJ", -1)),
+        ("MP1", PMOS, "xp", "vmp1", "ia2", "vddm", ("VB", 0)),
+    ),
+    "both_orders": QUAD + (
+        ("MPL1", PMOS, "sa", "vmpl1", "vddm", "vddm", ("VB", 0)),
+        ("MPA1", PMOS, "ia1", "vmpa1", "sa", "vddm", ("VCMINJ", 1)),
+        ("MPA2", PMOS, "xp", "vmpa2", "ia1", "vddm", ("VCMINJ", -1)),
+        ("MPA3", PMOS, "ic1", "vmpa3", "sa", "vddm", ("VCMINJ", -1)),
+        ("MPA4", PMOS, "xp", "vmpa4", "ic1", "vddm", ("VCMINJ", 1)),
+    ),
+}
+INNER_NODES = {"series": ("ia1", "ia2"), "both_orders": ("ia1", "ic1", "sa")}
 LEVEL_DEVICES = {"VB": "MVB, MSB", "VCMINJ": "MVI, MSI", "VCMLO": "MSR", "tail": "MT, MTR"}
+
+
+def group(name):
+    return "switch quad" if name.startswith("MS") else "injectors"
+
+
+def levels(arrangement):
+    """Levels of the bias cell that both sides share, and the gate sources that carry them."""
+    result = {name: [] for name in LEVEL_DEVICES}
+    for _, _, _, source, _, _, (level, _) in SIDES[arrangement]:
+        result[level].append(source)
+    return {name: tuple(sources) for name, sources in result.items()}
 
 
 @lru_cache(maxsize=None)
@@ -144,6 +165,7 @@ class Side:
     switch_source_pf: float = 0.0
     inner_pf: float = 0.0
     shifts: dict = field(default_factory=dict)
+    arrangement: str = "series"
 
 
 def side_deck(side):
@@ -160,21 +182,23 @@ def side_deck(side):
         f"vd1 d1 0 {side.if_level:.6f}",
         f"vd2 d2 0 {side.if_level:.6f}",
         f"vt t 0 {side.tail_node:.6f}",
-        f"vms1 gms1 0 sin({side.vcmlo + shift.get('vms1', 0.0):.7f} {side.lo_switch:.6f} {side.lo_ghz:g}g)",
-        f"vms2 gms2 0 sin({side.vcmlo + shift.get('vms2', 0.0):.7f} {-side.lo_switch:.6f} {side.lo_ghz:g}g)",
-        f"vmg1 gmg1 0 {side.vcmrf + shift.get('vmg1', 0.0):.7f}",
-        f"vmp3 gmp3 0 sin({side.vcminj + shift.get('vmp3', 0.0):.7f} {side.lo_injector:.6f} {side.lo_ghz:g}g)",
-        f"vmp4 gmp4 0 sin({side.vcminj + shift.get('vmp4', 0.0):.7f} {-side.lo_injector:.6f} {side.lo_ghz:g}g)",
-        f"vmp1 gmp1 0 {side.vb + shift.get('vmp1', 0.0):.7f}",
     ]
-    for name, kind, drain, gate, source, bulk in SIDE:
+    level_of = {"VCMLO": side.vcmlo, "tail": side.vcmrf, "VCMINJ": side.vcminj, "VB": side.vb}
+    swing_of = {"VCMLO": side.lo_switch, "VCMINJ": side.lo_injector}
+    for name, kind, drain, gate, source, bulk, (level, sign) in SIDES[side.arrangement]:
+        dc = level_of[level] + shift.get(gate, 0.0)
+        if sign:
+            lines.append(f"{gate} g{gate[1:]} 0 sin({dc:.7f} {sign * swing_of[level]:.6f} {side.lo_ghz:g}g)")
+        else:
+            lines.append(f"{gate} g{gate[1:]} 0 {dc:.7f}")
+    for name, kind, drain, gate, source, bulk, _ in SIDES[side.arrangement]:
         entry = side.devices[name]
         lines.append(f"x{name.lower()} {drain} g{gate[1:]} {source} {bulk} {kind} w={entry['w']:.6g}u "
                      f"l={entry['l']:.6g}u ng={entry['ng']}")
     if side.switch_source_pf > 0:
         lines.append(f"cxp xp 0 {side.switch_source_pf:g}p")
     if side.inner_pf > 0:
-        lines += [f"cia1 ia1 0 {side.inner_pf:g}p", f"cia2 ia2 0 {side.inner_pf:g}p"]
+        lines += [f"c{node} {node} 0 {side.inner_pf:g}p" for node in INNER_NODES[side.arrangement]]
     lines += [
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
@@ -215,15 +239,15 @@ def _side_task(args):
     return side_figures(run / "side.txt", side.lo_ghz)
 
 
-def perturbations():
+def perturbations(arrangement="series"):
     """Every change that the sensitivities need, as ((device or "level", term), step)."""
     cases = []
-    for name, *_ in SIDE:
+    for name, *_ in SIDES[arrangement]:
         if name == "MG1":
             continue
         for term in ("gate", "beta", "length"):
             cases.append(((name, term), STEPS[term]))
-    for level in LEVELS:
+    for level in levels(arrangement):
         cases.append((("level", level), STEPS["level"]))
     return cases
 
@@ -232,10 +256,10 @@ def perturbed(side, key, step):
     """A copy of side with one device term or one shared level moved by step."""
     owner, term = key
     if owner == "level":
-        return replace(side, shifts={source: step for source in LEVELS[term]})
+        return replace(side, shifts={source: step for source in levels(side.arrangement)[term]})
     devices = {name: dict(entry) for name, entry in side.devices.items()}
     if term == "gate":
-        source = next(gate for name, _, _, gate, _, _ in SIDE if name == owner)
+        source = next(entry[3] for entry in SIDES[side.arrangement] if entry[0] == owner)
         # a PMOS threshold moves the other way in VGS, which the variance does not see
         return replace(side, shifts={source: step})
     if term == "beta":
@@ -249,7 +273,7 @@ def perturbed(side, key, step):
 
 def side_runs(side, folder, jobs=1):
     """The nominal side and every perturbation, each in its own run folder."""
-    cases = [(("nominal", None), 0.0)] + perturbations()
+    cases = [(("nominal", None), 0.0)] + perturbations(side.arrangement)
     tasks = [(side if key[0] == "nominal" else perturbed(side, key, step),
               Path(folder) / "_".join(str(part) for part in key if part is not None).lower())
              for key, step in cases]
@@ -341,8 +365,11 @@ def diode_vgs(table, name, entry, current):
 
 def side_from(design, sizes, row, corner, wiring=True):
     """The side of the core that the prediction row describes, with the layout's wiring or without."""
+    arrangement = design.field("injector.arrangement", kind=str)
+    if arrangement not in SIDES:
+        raise InputError(f"{design.path}: injector.arrangement {arrangement!r} is not one of {', '.join(SIDES)}")
     devices = {}
-    for name, kind, *_ in SIDE:
+    for name, kind, *_ in SIDES[arrangement]:
         if name not in sizes:
             raise InputError(f"the sizes hold no {name}")
         entry = sizes[name]
@@ -357,7 +384,8 @@ def side_from(design, sizes, row, corner, wiring=True):
         return Side(corner=corner, supply=row["supply"], devices=devices, if_level=row["if_level"],
                     tail_node=row["tail_node"], vcmrf=row["vcmrf"], vcmlo=row["vcmlo"], vb=row["vb"],
                     vcminj=row["vcminj"], lo_switch=row["lo_gate_v"] / 2, lo_injector=row["lo_injector_v"] / 2,
-                    lo_ghz=design.field("signals.lo_ghz"), switch_source_pf=switch_source, inner_pf=inner)
+                    lo_ghz=design.field("signals.lo_ghz"), switch_source_pf=switch_source, inner_pf=inner,
+                    arrangement=arrangement)
     except KeyError as err:
         raise InputError(f"the prediction of rxmix_core at {corner.name} has no {err}") from err
 
@@ -402,7 +430,7 @@ def predict(design, sizes, row, corner, lut_dir, folder, form="merged", wiring=T
                 continue
             sigma = mos_sigmas(sizes[owner], netlist_form)[term]
             # the mirror device on side B carries the same contribution
-            terms.append({"device": owner, "group": GROUPS[owner], "term": term, "sigma": sigma,
+            terms.append({"device": owner, "group": group(owner), "term": term, "sigma": sigma,
                           "sensitivity": sensitivity, "mv": abs(sensitivity * sigma) * 1e3, "count": 2})
         level_sigmas, gmids = bias_sigmas(tables, sizes, row["bias"], row["supply"], netlist_form)
         for level, devices in LEVEL_DEVICES.items():

@@ -179,45 +179,67 @@ def bias_section(model, predictions):
     return lines, misses
 
 
+NODE_NAMES = {"n1": "under the top LO device", "n2": "above the limit device", "na": "between the LO devices of "
+              "the stack whose upper device takes LO+", "nb": "between those of the other stack",
+              "ns": "the limit device's drain, shared by both stacks"}
+
+
 def injector_section(model):
-    stack = model.stack
     ref = model.reference
-    sizing = model.injector_runs[ref.name, ref.vdd]
     lines = ["", "## Injectors", "",
-             f"Each injector is a {stack.top_w:g} um and a {stack.bottom_w:g} um LO device and a "
-             f"{stack.limit_w:g} um limit device (L = {stack.l:g} um), sized for "
-             f"{model.injector_choice('charge_fc'):g} fC per crossing at {ref.name}, which gave "
-             f"{sizing['charge'] * 1e15:.1f} fC. Each row is a {STOP_NS:g} ns transient of one injector into "
-             "the tail node held at its tabled voltage, with the LO at the injector gates as predicted and "
-             "VCMINJ and VB from diode replicas at the supply. The current between crossings is the largest "
-             "current in the middle quarter of each interval between crossings; an injector whose current "
-             f"there exceeds {BETWEEN_LIMIT:.0%} of its peak is refused. The internal nodes are the node "
-             "under the top LO device and the node above the limit device, from the tables at the run's "
-             f"mean node voltages with {stack.internal_pf * 1e3:g} fF of wiring on each, which the transient "
-             f"carries too, against {INTERNAL_LIMIT_PF:g} pF.", "",
-             "| Corner | Supply (V) | VCMINJ (V) | VB (V) | LO at injector gates (V pk per side) | "
-             "Average (mA) | Share of pair current | Peak (mA) | At crossing (mA) | Between crossings (mA) | "
-             "Between / peak | Internal nodes (pF) | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"Each row is a {STOP_NS:g} ns transient of one injector into the tail node held at its tabled "
+             "voltage, with the LO at the injector gates as predicted and VCMINJ and VB from diode replicas at "
+             "the supply. The current between crossings is the largest current in the middle quarter of each "
+             f"interval between crossings; an injector whose current there exceeds {BETWEEN_LIMIT:.0%} of its peak "
+             "is refused. The trough is the least current over the last two LO periods, and the lag is the time "
+             "of the largest current after the crossing of the gates' LO, averaged over both crossings. Node "
+             "capacitances come from the tables at the run's mean node voltages, with "
+             f"{model.stack.internal_pf * 1e3:g} fF of wiring on each, which the transient carries too. The "
+             f"{INTERNAL_LIMIT_PF:g} pF limit holds on nodes between two LO devices and on the series stack's "
+             "node above its limit device; the both-orders limit device's drain stores the pulse charge and is "
+             "judged by the waveform."]
     misses = []
-    for corner in model.spec.corners:
-        for supply in model.supplies(corner):
-            current = model.tail_current(corner, supply)
-            run = model.injector_runs[corner.name, supply]
-            verdict = "accepted" if run["accepted"] else "REFUSED"
-            if not run["accepted"]:
-                misses.append(f"rxmix_core: injector refused at {corner.name}, {supply:g} V: between crossings "
-                              f"{run['between'] / run['peak']:.0%} of the peak")
-            nodes = f"{run['upper_pf']:.3f} / {run['lower_pf']:.3f}"
-            if max(run["upper_pf"], run["lower_pf"]) > INTERNAL_LIMIT_PF:
-                nodes += " MISS"
-                misses.append(f"rxmix_core: injector internal node over {INTERNAL_LIMIT_PF:g} pF at "
-                              f"{corner.name}, {supply:g} V")
-            lines.append(f"| {corner.name} | {supply:g} | {run['vcminj']:.3f} | {run['vb']:.3f} | "
-                         f"{run['amplitude']:.3f} | {run['average'] * 1e3:.3f} | "
-                         f"{run['average'] / (current / 2):.3f} | {run['peak'] * 1e3:.3f} | "
-                         f"{run['crossing'] * 1e3:.3f} | {run['between'] * 1e3:.3f} | "
-                         f"{run['between'] / run['peak']:.2f} | {nodes} | {verdict} |")
+    for arrangement in model.arrangements:
+        stack = model.stacks[arrangement]
+        runs = model.runs_of(arrangement)
+        drawn = arrangement == model.arrangement
+        cell = "rxmix_core" if drawn else model.study_cell
+        sizing = runs[ref.name, ref.vdd]
+        if arrangement == "series":
+            shape = (f"a {stack.top_w:g} um and a {stack.bottom_w:g} um LO device over a {stack.limit_w:g} um "
+                     "limit device")
+        else:
+            shape = (f"a {stack.limit_w:g} um limit device at VDDM over two stacks in both LO orders of "
+                     f"{stack.top_w:g} um and {stack.bottom_w:g} um per position, each device half of it")
+        nodes_text = "; ".join(f"{node} is {NODE_NAMES[node]}" for node in sizing["nodes_pf"])
+        lines += ["", f"### {cell} ({arrangement}{', drawn' if drawn else ', schematic only'})", "",
+                  f"Each injector is {shape} (L = {stack.l:g} um), sized for "
+                  f"{model.injector_choice('charge_fc', arrangement):g} fC per crossing at {ref.name}, which gave "
+                  f"{sizing['charge'] * 1e15:.1f} fC. Nodes: {nodes_text}.", "",
+                  "| Corner | Supply (V) | VCMINJ (V) | VB (V) | LO at injector gates (V pk per side) | "
+                  "Average (mA) | Share of pair current | Peak (mA) | Trough (mA) | Trough / peak | Lag (ps) | "
+                  "At crossing (mA) | Between crossings (mA) | Between / peak | Nodes (pF) | Verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in model.spec.corners:
+            for supply in model.supplies(corner):
+                current = model.tail_current(corner, supply)
+                run = runs[corner.name, supply]
+                verdict = "accepted" if run["accepted"] else "REFUSED"
+                if drawn and not run["accepted"]:
+                    misses.append(f"rxmix_core: injector refused at {corner.name}, {supply:g} V: between crossings "
+                                  f"{run['between'] / run['peak']:.0%} of the peak")
+                nodes = " / ".join(f"{node} {value:.3f}" for node, value in run["nodes_pf"].items())
+                if run["limited_pf"] > INTERNAL_LIMIT_PF:
+                    nodes += " MISS"
+                    if drawn:
+                        misses.append(f"rxmix_core: injector node over {INTERNAL_LIMIT_PF:g} pF at "
+                                      f"{corner.name}, {supply:g} V")
+                lines.append(f"| {corner.name} | {supply:g} | {run['vcminj']:.3f} | {run['vb']:.3f} | "
+                             f"{run['amplitude']:.3f} | {run['average'] * 1e3:.3f} | "
+                             f"{run['average'] / (current / 2):.3f} | {run['peak'] * 1e3:.3f} | "
+                             f"{run['trough'] * 1e3:.3f} | {run['trough'] / run['peak']:.2f} | {run['lag_ps']:.1f} | "
+                             f"{run['crossing'] * 1e3:.3f} | {run['between'] * 1e3:.3f} | "
+                             f"{run['between'] / run['peak']:.2f} | {nodes} | {verdict} |")
     return lines, misses
 
 
