@@ -319,9 +319,10 @@ on the machine. In that run the spec check of sign-off took 459 s and its faults
 The slowest test is the open-injector case (``tests/test_open_injector.py``), about 4 minutes
 of one core for the layout of the opened copy and its two-tone run at tt, which the other test
 files share the machine with. The injector transients of ``ascsize size`` take about 0.5
-CPU-seconds each, 11 to 16 of them a sizing, and the offset sensitivities 21 short transients,
-about 30 CPU-seconds. ``make compare`` runs fifteen conv benches on the schematics, ten of the
-cores with ideal bias at 5 to 9 CPU-seconds each and five of the top with its bias cell.
+CPU-seconds each, 30 to 40 of them a sizing of both injector arrangements, and the offset
+sensitivities 21 to 25 short transients, about 30 CPU-seconds. ``make compare`` runs twenty conv
+benches on the schematics, fifteen of the three cores with ideal bias at 5 to 9 CPU-seconds each
+and five of the top with its bias cell.
 ``make offset`` repeats the 40 samples of sign-off's offset row, about 9 CPU-minutes, so that the
 sizing report sets them beside the prediction. ``tests/test_supply.py`` runs the supply deck on
 the schematic at the twenty points, 4.7 CPU-minutes.

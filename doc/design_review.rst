@@ -3,7 +3,8 @@ Design review
 
 The design review of the rxmix plan (findings R1 to R13) was written before design work began,
 a second reading of the plan and the specification added five cases (S1 to S5), and a review of
-the change to merged sign-off netlists added five more (C1 to C5). Each finding is listed here with the failing case, its severity, the fix taken in this
+the change to merged sign-off netlists added five more (C1 to C5), and a review of the both-orders injector added
+five (D1 to D5). Each finding is listed here with the failing case, its severity, the fix taken in this
 project or the reason for none, and the test or run that covers it. "Not yet covered" marks a part
 that is not built, and the open item that holds it is named in ``signoff/pending``.
 
@@ -282,6 +283,60 @@ Findings of the review of the merged netlists
        1 dB (the section "Prediction against the conv bench" of the sizing report, from ``make
        compare``), and ``tests/test_switch_quad.py`` against ngspice at frozen LO phases. The
        bias cell's MG replica runs at the core's VDS (rxmix design notes, Bias cell).
+
+Findings of the review of the both-orders injector
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The candidate was judged at VCMINJ 0.60 V and an ideal VB, while the bias cell makes
+       0.482 V at tt. Widened there to 60 fC its shared node passes 0.3 pF and the core grows
+       past its width, and kept at 100 um it loses 1.2 to 1.3 dB of gain.
+     - high
+     - The injector study runs each point at the bias cell's own VCMINJ, with VB from a VB
+       replica of the density scanned, at every corner. Its table (rxmix design notes, Injector
+       study) chose 120 um per position, the widest that fits the core's one injector row, and a
+       VB replica of 25 uA/um. The 0.3 pF limit holds on the nodes between LO devices, and the
+       shared node is judged by its waveform.
+     - The injector study, the gain row of sign-off, and section Injectors of the sizing report.
+   * - D2
+     - The static variant at the shared VB would carry more than MG.
+     - high
+     - Not yet covered, because the static variant is not built.
+     - Not yet covered (ascsize:cell:rxmix_core_static).
+   * - D3
+     - Device currents are not probed on the merged netlist, and after the change MP1 no longer
+       reaches XP.
+     - medium-high
+     - ``ascsize compare`` takes the switch pair's current at the crossing from the schematic
+       runs alone. It finds the PMOS devices whose drains are XP in each netlist and refuses a
+       merged netlist.
+     - ``tests/test_crossing_current.py``, including a calculation from the device currents at
+       one crossing of rxmix_core at tt.
+   * - D4
+     - The fault patches relabel MP1's drain. A via per stack would let one cut open half an
+       injector.
+     - medium
+     - Both lower drains of an injector join one Metal5 bus with one riser and one via to XP.
+       The patches and the open-injector study cut that connection.
+     - open_injector_lvs in sign-off's faults, ``tests/test_layout_injectors.py`` and
+       ``tests/test_open_injector.py``.
+   * - D5
+     - The switch-source node took the limit device's cdd, cjd and gds.
+     - medium
+     - The node takes the two lower LO devices of each injector, averaged over the LO period.
+       Each device's conductance acts in series with its inner node's capacitance. The switches
+       at the crossing share the pair current less the injector's average.
+     - ``tests/test_gain_prediction.py`` at five corners on the schematic and on the merged
+       extraction.
 
 Findings while building
 -----------------------

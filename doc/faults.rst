@@ -26,25 +26,30 @@ and so does a fault that changes the schematic and the layout alike (no_startup)
 Open injector on the schematic
 ------------------------------
 
-In rxmix_core the injector of the switch-source node XP is the stack MP3 (gate GIP), MP4 (gate
-GIN) and the limit device MP1 (gate VB), whose drain is XP. The patch
-``tests/faults/open_injector_schematic.patch`` renames the label at the drain of MP1 in the
-rxmix_core schematic from XP to MP1_OPEN, a net with no other connection, so that injector no
-longer reaches XP. The injector of XN (MP5, MP6 and MP2) and the rest of the core are unchanged.
-The layout form of the fault is described under Open injector in the layout.
+In rxmix_core the injector of the switch-source node XP is the limit device MPL1 (gate VB) from
+VDDM to SA and two stacks from SA, MPA1 over MPA2 and MPA3 over MPA4, whose lower drains (MPA2 and
+MPA4) are XP. The patch ``tests/faults/open_injector_schematic.patch`` renames the labels at both
+lower drains in the rxmix_core schematic from XP to INJA_OPEN, a net that joins the two drains and
+nothing else, as the drain bus does in the layout once its via is cut. That injector then no
+longer reaches XP. The injector of XN (MPL2 and MPB1 to MPB4) and the rest of the core are
+unchanged. The layout form of the fault is described under Open injector in the layout.
 
-The figures below were made by ``python3 doc/study/open_injector.py``. The script copies
-``xschem`` twice into ``build/study/open_injector``, writes the sizes of
-``design/sizes/rxmix.toml`` into each copy as the Tcl dictionary of ``ascsize export``, applies
-the patch to the second copy and netlists both with xschem as ``make netlist`` does. It stops
-when a netlist holds an unevaluated size or when the two netlists differ anywhere but in the
-drain of MP1. It then runs the conv bench and the two-tone bench on both netlists at the five
-corners of the specification, 20 ngspice runs of one thread and one folder each, six at a time.
-A failed run or a missing output stops the study. The last run took 10.1 CPU-minutes, with 48 to
-59 CPU-seconds for each two-tone run and 7 to 8 for each conv run.
+The figures below were made by ``python3 doc/study/open_injector.py``. The script copies ``xschem``
+twice into ``build/study/open_injector``, writes the sizes of ``design/sizes/rxmix.toml`` into each
+copy as the Tcl dictionary of ``ascsize export``, applies the patch to the second copy and netlists
+both with xschem as ``make netlist`` does. It finds the PMOS devices whose drains are XP in the
+intact netlist, and it stops when a netlist holds an unevaluated size, when no such device exists,
+or when the opened netlist differs from the intact one anywhere but in moving exactly those drains
+to INJA_OPEN. It then runs the conv bench and the two-tone bench on both netlists at the five
+corners of the specification, 20 ngspice runs of one thread and one folder each, six at a time. A
+failed run or a missing output stops the study. The last run took 10.1 CPU-minutes, with 48 to 59
+CPU-seconds for each two-tone run and 7 to 8 for each conv run.
 
-The run is on the schematic netlist, without layout parasitics, and the bias ports are ideal
-bench sources. The sizes were those of ``design/sizes/rxmix.toml`` with a SHA-256 beginning
+The figures below are of the first design, made while rxmix_core held one series stack on each
+side (MP3, MP4 and the limit device MP1, whose drain was XP) and the patch renamed MP1's drain.
+They have not been made again for the injector in both LO orders. The run is on the schematic
+netlist, without layout parasitics, and the bias ports are ideal bench sources. The sizes were
+those of ``design/sizes/rxmix.toml`` with a SHA-256 beginning
 8d1e8d945566c0f1, which has MP1 to MP6 at 100 um in 20 fingers and L = 0.13 um, RL of 4 by
 7.08 um and CINJ of 30.53 um square. The bias is the sizing's prediction for rxmix_core at 1.2 V:
 
@@ -329,12 +334,15 @@ is too close to the limit to serve as the catch after extraction.
 Open injector in the layout
 ---------------------------
 
-In the layout of rxmix_core each injector's drain bus meets its switch-source bus through one
-via, drawn by one line of ``layout/rxmix_core.tcl``. The patch ``tests/faults/open_injector.patch``
-deletes the line of injector A (MP1 to XP). Sign-off runs it as the [[fault]] open_injector_lvs,
-whose build is ``make layout extract`` and which must fail LVS. ``signoff run signoff/rxmix.toml`` caught
-it: LVS of rxmix_core found 27 nets in the layout against 26 in the schematic, with the drain of
-MP1 on a net of its own.
+In the layout of rxmix_core the lower drains of each injector's two stacks join one drain bus,
+which meets its switch-source bus through one via, drawn by one line of
+``layout/rxmix_core.tcl``. The patch ``tests/faults/open_injector.patch`` deletes the line of
+injector A (the drains of MPA2 and MPA4 to XP). Sign-off runs it as the [[fault]]
+open_injector_lvs, whose build is ``make layout extract`` and which must fail LVS. ``signoff run
+signoff/rxmix.toml --only faults -j 2`` caught it: LVS of rxmix_core found 29 nets in the layout
+against 28 in the schematic, and LVS of rxmix 47 against 46, with the two PMOS drains of the cut
+bus on a net of their own. With the series stack the same cut left MP1's drain alone on its net
+(27 nets against 26).
 
 The same opening judged on the iip3 row is the [[fault]] open_injector_iip3. Its patch
 ``tests/faults/open_injector_iip3.patch`` deletes the same line and also the ``extracted`` keys of
@@ -343,9 +351,11 @@ longer matches the schematic. Sign-off then simulates its own extraction of the 
 every finger as a device, and that costs about 40 CPU-minutes a corner for the two-tone deck
 (Budget, Fault budget), so the entry carries ``release = true`` and runs only at a release.
 
-``python3 doc/study/open_injector_iip3.py`` builds the opened layout in a copy of the repository
-(the patch, then ``make export netlist benches layout extract``) and runs the sign-off two-tone
-deck on the merged extraction of the intact and of the opened top at the five corners:
+The figures below were made with the series stack and have not been made again for the injector
+in both LO orders. ``python3 doc/study/open_injector_iip3.py`` builds the opened layout in a copy
+of the repository (the patch, then ``make export netlist benches layout extract``) and runs the
+sign-off two-tone deck on the merged extraction of the intact and of the opened top at the five
+corners:
 
 .. list-table:: Two-tone bench of rxmix on the merged extraction, intact and with injector A open, 1.2 V
    :header-rows: 1

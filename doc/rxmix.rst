@@ -52,12 +52,12 @@ levels.
      - switch gate level, through the LO bias resistors
 
 Every inner net of the schematic carries a label of the same name in the layout's top cell (GRP,
-GRN, T, XP, XN, GLP and GLN, and in rxmix_core GIP, GIN, IA1, IA2, IB1 and IB2), so that the
-merged netlist of ``make extract`` keeps the names that the testbenches probe. Each label is a
+GRN, T, XP, XN, GLP and GLN, and in rxmix_core GIP, GIN, SA, SB, IA1, IC1, IB1 and ID1), so that
+the merged netlist of ``make extract`` keeps the names that the testbenches probe. Each label is a
 point on metal drawn for that net, clear of vias. The XP and XN labels sit at the west ends of
-their buses, away from the injectors' drain vias, so that the open-injector fault still leaves
-MP1's drain on a net of its own. ``layout/extract.tcl`` stops when a net of the schematic is
-missing from the merged netlist.
+their buses, away from the injectors' drain vias, so that the open-injector fault still leaves the
+drain bus of injector A (the drains of MPA2 and MPA4) on a net of its own. ``layout/extract.tcl``
+stops when a net of the schematic is missing from the merged netlist.
 
 Sizing
 ------
@@ -253,15 +253,19 @@ within 2.6 % of the prediction at every corner.
 Core with injectors (rxmix_core)
 --------------------------------
 
-rxmix_core is the plain core with one PMOS current injector on each switch-source node. From VDDM
-down, the injector of XP is MP3 (gate GIP), MP4 (gate GIN) and the limit device MP1 (gate VB),
-whose drain is XP. The injector of XN is its mirror image, MP5 (gate GIN), MP6 (gate GIP) and MP2.
-Current flows only while both LO devices conduct, which is near each LO crossing. CINJ1 and CINJ2
-couple LOP and LON to GIP and GIN, and rhigh resistors of the gate-bias size set their level from
-VCMINJ. The loads are rppd resistors like the plain core's, longer by the share of the pair
-current that the injector supplies, so that the IF level at tt equals the plain core's. Both
-cores come from one device list in ``xschem/gen_core.py`` and differ only in the injectors and
-the load length.
+rxmix_core is the plain core with one PMOS current injector on each switch-source node. In the
+injector of XP the limit device MPL1 (gate VB) runs from VDDM to the node SA, which feeds two
+half-width stacks into XP in both LO orders: MPA1 (gate GIP) over MPA2 (gate GIN) through IA1, and
+MPA3 (gate GIN) over MPA4 (gate GIP) through IC1. The injector of XN is its mirror image, MPL2, MPB1
+to MPB4, SB, IB1 and ID1. A stack conducts only while both of its LO devices do, which is near each
+LO crossing. ``xschem/gen_core.py`` also writes the first design, one series stack on each side
+(MP3, MP4 and the limit device MP1 at the tail node), as the study cell rxmix_core_series, and
+``design/rxmix.toml`` (section injector, arrangement) chooses which of the two is rxmix_core. CINJ1
+and CINJ2 couple LOP and LON to GIP and GIN, and rhigh resistors of the gate-bias size set their
+level from VCMINJ. The loads are rppd resistors like the plain core's, longer by the share of the
+pair current that the injector supplies, so that the IF level at tt equals the plain core's. Both
+cores come from one device list in ``xschem/gen_core.py`` and differ only in the injectors and the
+load length.
 
 .. list-table:: Ports added to those of the plain core
    :header-rows: 1
@@ -271,37 +275,63 @@ the load length.
      - Description
    * - VB
      - input
-     - gate of the limit devices MP1 and MP2
+     - gate of the limit devices MPL1 and MPL2
    * - VCMINJ
      - input
      - injector gate level, through the injector bias resistors
 
-The injector is sized by its charge per crossing. ``design/rxmix.toml`` asks for 60 fC at tt,
-about a quarter of the pair current over the 98 ps between crossings. The three devices
-of a stack have equal widths at L = 0.13 um. ``ascsize size`` runs the 2 ns check below at tt,
-scales the widths by the ratio of the asked to the simulated charge, rounds them to even counts
-of 5 um fingers and runs again, at most six times. The run carries the 45 fF of wiring that
-extraction of the layout found on each inner node of a stack. The result is 100 um (20 fingers)
-each, which gives 57.4 fC. CINJ is five times the gate capacitance of the two LO devices on one LO side.
-VCMINJ and VB come from the bias cell's diode-connected PMOS replicas at the supply, so they
-follow the PMOS threshold over the corners and the supply (0.482 V at tt and 1.2 V).
+The injector is sized by its charge per crossing at tt, which ``design/rxmix.toml`` sets for each
+arrangement (75 fC for the both-orders injector, 60 fC for the series stack). Every position of a
+stack (the limit device and each LO position) has the same width at L = 0.13 um, and each LO
+position is split into the two half-width devices of the two stacks. ``ascsize size`` runs the
+2 ns check below at tt, scales the widths by the ratio of the asked to the simulated charge, rounds
+them to even counts of 5 um fingers and runs again, at most six times. The run carries the wiring
+that extraction of the layout found on each node (section wiring of ``design/rxmix.toml``). The
+result and its charge are in section Injectors of the sizing report (``ascsize size
+design/rxmix.toml``). CINJ is five times the gate capacitance of the LO devices on one LO side,
+and the study cell rxmix_core_series shares it. VCMINJ and VB come from the bias cell's
+diode-connected PMOS replicas at the supply, so they follow the PMOS threshold over the corners and
+the supply. The VB replica runs at 25 uA/um, the density chosen by the injector study below, so
+the limit device at VDDM sets the injector's current between crossings.
 
-That level puts 0.70 V across the LO devices at the crossing, so the device that turns off reaches
-its threshold only near the LO peak, not after a quarter of the LO swing. A quarter-swing level
-(VCMINJ near 0.60 V at tt) was rejected: at the same width it gives less than half the charge
-(0.255 mA against 0.487 mA average), so a stack sized for 49 fC would take its internal nodes to
-about 0.5 pF and double the injector's load on the LO, and its current between crossings at
-5.1 GHz is higher still (81 % of the peak against 77 %, ``doc/study/injector_reach.py``).
+The series stack's VCMINJ puts 0.70 V across the LO devices at the crossing, so the device that
+turns off reaches its threshold only near the LO peak, not after a quarter of the LO swing. A
+quarter-swing level (VCMINJ near 0.60 V at tt) was rejected for it: at the same width it gives
+less than half the charge (0.255 mA against 0.487 mA average), and its current between crossings
+at 5.1 GHz is higher still (81 % of the peak against 77 %, ``doc/study/injector_reach.py``). The
+both-orders injector keeps the same VCMINJ.
 
 The layout of rxmix_core (``layout/rxmix_core.tcl``) sets the injector's procedures and then runs
 the plain core's script, so both cores are drawn by the same code. The injectors sit in one row
-between the switch-source buses and the quad, in the order DPa, MP3, MP4, MP1, MP2, MP6, MP5, DPb,
-with injector B mirrored about the centre line. The row lies in an N-well inside an N+ ring tied
-to VDDM, within the inner P+ ring of the core. The gate lines of GIP and GIN leave the row to the
-east, where CINJ1 and CINJ2 sit above and below the LO capacitors and the injector bias resistors
-and the VB and VCMINJ trunks share a channel with the LO feeds, away from the RF and IF wiring.
-Each injector's drain bus meets the XP or XN bus through a single via, drawn by one line of the
-script, which the open_injector_lvs fault removes. The cell is 233.28 by 171.56 um.
+between the switch-source buses and the quad, in the order DPa, MPA2, MPA1, MPL1, MPA3, MPA4,
+MPB4, MPB3, MPL2, MPB1, MPB2, DPb, with injector B mirrored about the centre line. The row lies in
+an N-well inside an N+ ring tied to VDDM, within the inner P+ ring of the core. Each device has one
+Metal3 strap below its centre line and one above. SA and the lower drains take the lower straps,
+so SA runs as one strap over MPA1, MPL1 and MPA3, and each node between two LO devices as one
+upper strap over its two devices. The limit device's supply strap lies between those of IA1 and
+IC1 and reaches the ring on Metal5. The gate lines of GIP and GIN leave the row to the east, where
+CINJ1 and CINJ2 sit above and below the LO capacitors and the injector bias resistors and the VB
+and VCMINJ trunks share a channel with the LO feeds, away from the RF and IF wiring.
+
+The lower drain straps of an injector lie at the two ends of its half of the row and join one
+Metal5 bus, and a single Metal4 riser takes that bus to the XP or XN bus through one via, drawn by
+one line of the script, which the open_injector_lvs fault removes. The stacks onto the straps and
+the riser sit in gaps between the quad's Metal4 trunks that are free on both sides of the centre.
+Every width is read from the sizes, and each finger count must be even. With the committed sizes
+(limit devices of 120 um in 24 fingers, LO devices of 60 um in 12) the cell is 249.12 by 171.39 um
+(``make layout``). Its merged extraction (``make extract``) holds 26 to 27 fF of wiring on each of
+IA1, IC1, IB1 and ID1, 56 and 57 fF on SA and SB, and 186 and 189 fF on XP and XN, which the
+wiring entries of ``design/rxmix.toml`` carry into the sizing.
+
+The same script was run on the committed sizes with other injector entries, as
+``tests/test_layout_injectors.py`` does. It drew the cell with limit and LO devices of 12 and 6,
+16 and 8, 20 and 10, 24 and 12, 28 and 14, 30 and 16, 20 and 16, and 40 and 10 fingers. With LO
+devices of 4 fingers it stops, because the drain strap next to the centre leaves no gap between
+the quad trunks for its stack. In copies of the project with 12 and 6 and with 30 and 16 fingers in
+``design/sizes/rxmix.toml``, ``signoff run signoff/rxmix.toml --only drc,lvs`` passed every cell
+that was drawn. One row of both injectors fits the top's 250 um up to limit devices of 24 fingers
+with LO devices of 12 (249.12 um wide). At 150 and 80 um (30 and 16 fingers) the cell is 271.56 by
+171.56 um, so those sizes need another arrangement, such as one row for each injector.
 
 Injector check
 --------------
@@ -424,7 +454,7 @@ replicas and two PMOS level replicas. It runs from VDDB and sets every bias inpu
      - switch gate level
    * - VB
      - output
-     - gate of the limit devices MP1 and MP2
+     - gate of the limit devices MPL1 and MPL2
    * - VCMINJ
      - output
      - injector gate level
@@ -654,8 +684,8 @@ ports are those of the plan's top cell: VDDM, VDDB, VSS, RFP, RFN, LOP, LON, IFP
 lists. The layout (``layout/rxmix.tcl``) places the bias cell at the origin and the core over it,
 with a VSS strip over both cells' rings between them, and straps each of the bias cell's north
 pins to the core's south pin of the same net. The RF, LO and IF pins stay where the core puts
-them. The bias cell is 233.28 by 44.62 um and the top 233.28 by 218.11 um, inside the plan's
-250 by 250 um.
+them. The bias cell is 236.88 by 44.62 um and the top 236.88 by 218.11 um (``make layout``),
+inside the plan's 250 by 250 um.
 
 The sign-off benches (``xschem/tb_conv.sch``, ``xschem/tb_sparam.sch``, ``xschem/tb_twotone.sch``
 and ``xschem/tb_p1db.sch``, decks in ``build/bench`` from ``make benches``) drive the top from the

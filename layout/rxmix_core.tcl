@@ -7,16 +7,23 @@ set well_edge 0.35
 set well_clear 1.0
 set cap_gap 2.0
 
-# injector A west of the centre feeds XP, injector B mirrors it and feeds XN
+# Injector A west of the centre feeds XP, injector B mirrors it and feeds XN. On each side the
+# limit device sits between its two stacks, so that SA and SB take one lower strap each and the
+# two lower drains of each injector lie at the ends.
 set injector_devices {
-    MP3 {even VDDM odd IA1 gate GIP}
-    MP4 {even IA1 odd IA2 gate GIN}
-    MP1 {even XP odd IA2 gate VB}
-    MP2 {even XN odd IB2 gate VB}
-    MP6 {even IB1 odd IB2 gate GIP}
-    MP5 {even VDDM odd IB1 gate GIN}
+    MPA2 {even XP odd IA1 gate GIN}
+    MPA1 {even SA odd IA1 gate GIP}
+    MPL1 {even VDDM odd SA gate VB}
+    MPA3 {even SA odd IC1 gate GIN}
+    MPA4 {even XP odd IC1 gate GIP}
+    MPB4 {even XN odd ID1 gate GIP}
+    MPB3 {even SB odd ID1 gate GIN}
+    MPL2 {even VDDM odd SB gate VB}
+    MPB1 {even SB odd IB1 gate GIP}
+    MPB2 {even XN odd IB1 gate GIN}
 }
-set injector_lowers {IA1 XP IB1 XN}
+set injector_lowers {SA XP SB XN}
+set injector_labels {SA IA1 IC1 SB IB1 ID1}
 
 proc injector_items {} {
     global dummy_fingers injector_devices
@@ -86,20 +93,21 @@ proc ntie {x0 y0 x1 y1} {
 }
 
 proc injector_plan {} {
-    global tap_gap ring_w well_edge well_clear cap_gap
-    foreach device {MP1 MP2 MP3 MP4 MP5 MP6} {
+    global tap_gap ring_w well_edge well_clear cap_gap injector_devices
+    foreach {device -} $injector_devices {
         if {[size $device kind] ne "sg13_lv_pmos"} {error "$device is [size $device kind], the layout draws sg13_lv_pmos"}
         set total [expr {[size $device wf] * [size $device ng]}]
         if {abs($total - [size $device w]) > 0.001 * $total} {
             error "$device has w [size $device w] but wf times ng is $total"
         }
+        if {[size $device ng] % 2} {error "$device has an odd finger count, so injector B is no mirror image of injector A"}
         foreach key {wf l} {
-            if {[size $device $key] != [size MP1 $key]} {error "$device and MP1 differ in $key and cannot share a row"}
+            if {[size $device $key] != [size MPL1 $key]} {error "$device and MPL1 differ in $key and cannot share a row"}
         }
     }
-    set w [size MP1 wf]
-    set l [size MP1 l]
-    if {$l >= 0.42} {error "MP1 has l $l, but the injector row takes its LO gates from the gate bars drawn below 0.42 um"}
+    set w [size MPL1 wf]
+    set l [size MPL1 l]
+    if {$l >= 0.42} {error "MPL1 has l $l, but the injector row takes its LO gates from the gate bars drawn below 0.42 um"}
     set row [row_width [injector_items] $l]
     set channel [channel_plan]
     set cap_h [expr {[size CINJ l] + 1.2}]
@@ -110,11 +118,52 @@ proc injector_plan {} {
         column [expr {[size CINJ w] + 1.2}] above [+ $cap_h $cap_gap] below [+ $cap_h $cap_gap]]
 }
 
+# slots of x0 to x1 at least 0.5 wide that keep space from every {net t0 t1} in blocked, both
+# there and in the mirror image about xc
+proc clear_slots {x0 x1 blocked xc} {
+    set mirrored [lmap item $blocked {lassign $item net t0 t1; list $net [expr {2 * $xc - $t1}] [expr {2 * $xc - $t0}]}]
+    set slots {}
+    foreach slot [free_spans $x0 $x1 $blocked 0.3] {
+        lassign $slot f0 f1
+        foreach mirror [free_spans $x0 $x1 $mirrored 0.3] {
+            lassign $mirror m0 m1
+            if {min($f1, $m1) - max($f0, $m0) >= 0.5} {lappend slots [list [max $f0 $m0] [min $f1 $m1]]}
+        }
+    }
+    return $slots
+}
+
+# centre and width of a piece at most widest wide in the widest slot, nearest to target among equals
+proc best_slot {slots target widest} {
+    set best ""
+    foreach slot $slots {
+        lassign $slot f0 f1
+        set width [expr {min($widest, $f1 - $f0)}]
+        set x [expr {min(max($target, $f0 + $width / 2.0), $f1 - $width / 2.0)}]
+        if {$best eq "" || $width > [lindex $best 1] + 0.01 || ($width > [lindex $best 1] - 0.01 && abs($x - $target) < abs([lindex $best 0] - $target))} {
+            set best [list $x $width]
+        }
+    }
+    return $best
+}
+
+# Metal3 up to Metal5 on a strap segment of side A, clear of the Metal4 trunks on both sides
+proc strap_stack {segment blocked xc what} {
+    lassign $segment - net s0 b0 s1 b1
+    set slots [clear_slots [+ $s0 0.1] [- $s1 0.1] $blocked $xc]
+    if {![llength $slots]} {error "no room for the $what stack on $net between the quad trunks"}
+    set x [c [lindex [best_slot $slots [expr {($s0 + $s1) / 2.0}] 0.5] 0]]
+    foreach side [list $x [expr {2 * $xc - $x}]] {
+        stack 3 5 [- $side 0.25] [+ $b0 0.1] [+ $side 0.25] [- $b1 0.1]
+    }
+    return $x
+}
+
 proc draw_injectors {band} {
-    global tap_gap ring_w well_edge cap_gap injector_lowers trunk_w
+    global tap_gap ring_w well_edge cap_gap injector_lowers injector_labels trunk_w
     dict with band {}
-    set w [size MP1 wf]
-    set l [size MP1 l]
+    set w [size MPL1 wf]
+    set l [size MPL1 l]
     set y [expr {$y0 + [band_below] + $w / 2.0}]
 
     # row
@@ -123,10 +172,10 @@ proc draw_injectors {band} {
     set row_x1 [expr {2 * $xc - $row_x0}]
     set placed [row_draw $items $row_x0 $y $w $l $injector_lowers sg13_lv_pmos]
     set segments [straps $placed $y $w $l $injector_lowers]
-    # inner stack nodes, named over the first finger's gate, clear of the strap vias
+    # nodes inside each injector, named over the first finger's gate, clear of the strap vias
     foreach segment $segments {
         lassign $segment - net s0 b0 s1 b1
-        if {$net in {IA1 IA2 IB1 IB2} && ![info exists named($net)]} {
+        if {$net in $injector_labels && ![info exists named($net)]} {
             net_label $net m3 [expr {$s0 + 0.1 + [pitch $l] / 2.0}] [expr {($b0 + $b1) / 2.0}]
             set named($net) 1
         }
@@ -144,19 +193,22 @@ proc draw_injectors {band} {
     ntie $rx1 [- $ry0 $ring_w] [+ $rx1 $ring_w] [+ $ry1 $ring_w]
     tie_dummies $placed $y $w $l $rx0 $rx1 $xc
 
-    # supply straps out to the ring sides
+    # The limit devices' supply straps lie between the stacks' inner nodes, so they reach the
+    # ring sides on Metal5. A strap inside the active area meets the ring through the dummy
+    # plate, an outer one needs its own via.
+    set from [expr {[outside $w] ? 1 : 2}]
+    set drains_a {}
     foreach segment $segments {
         lassign $segment - net s0 b0 s1 b1
-        if {$net ne "VDDM"} continue
-        # straps inside the active area meet the ring through the dummy plates, outer ones need their own via
-        set from [expr {[outside $w] ? 1 : 2}]
-        if {$s0 < $xc} {
-            r m3 [- $rx0 $ring_w -0.1] $b0 $s1 $b1
-            stack $from 3 [- $rx0 $ring_w -0.2] [+ $b0 0.1] [- $rx0 0.2] [- $b1 0.1]
-        } else {
-            r m3 $s0 $b0 [+ $rx1 $ring_w -0.1] $b1
-            stack $from 3 [+ $rx1 0.2] [+ $b0 0.1] [+ $rx1 $ring_w -0.2] [- $b1 0.1]
-        }
+        if {$net eq "VDDM" && $s0 < $xc} {set vdd_a $segment}
+        if {$net eq "XP"} {lappend drains_a $segment}
+    }
+    if {![info exists vdd_a] || [llength $drains_a] != 2} {error "the injector row of side A has no supply strap or not two lower drain straps"}
+    set x_vs [strap_stack $vdd_a $trunks $xc "supply"]
+    lassign $vdd_a - - - b0 - b1
+    foreach x_ring [list [- $rx0 [/ $ring_w 2]] [+ $rx1 [/ $ring_w 2]]] x_strap [list $x_vs [expr {2 * $xc - $x_vs}]] {
+        stack $from 5 [- $x_ring [/ $ring_w 2] -0.2] [+ $b0 0.1] [+ $x_ring [/ $ring_w 2] -0.2] [- $b1 0.1]
+        r m5 $x_ring $b0 $x_strap $b1
     }
 
     # ring to the loads' VDDM strap, west of the quads and loads
@@ -173,10 +225,10 @@ proc draw_injectors {band} {
     set plan [channel_plan]
     foreach key {vb gip gin rbi vcm} {set x_$key [+ $channel [dict get $plan $key]]}
 
-    # VB on the bottom gate line of MP1 and MP2, out to its trunk
-    set mp1 [lindex $placed [lsearch -index 1 $placed MP1]]
-    set x_mp1 [expr {[dict get $mp1 x] - [inst_w [dict get $mp1 nf] $l] / 2.0}]
-    set y_b1 [gate_line $placed $y $w $l bottom VB $x_mp1 [+ $x_vb 0.3]]
+    # VB on the bottom gate line of MPL1 and MPL2, out to its trunk
+    set limit [lindex $placed [lsearch -index 1 $placed MPL1]]
+    set x_limit [expr {[dict get $limit x] - [inst_w [dict get $limit nf] $l] / 2.0}]
+    set y_b1 [gate_line $placed $y $w $l bottom VB $x_limit [+ $x_vb 0.3]]
     r m4 [- $x_vb [/ $trunk_w 2]] 0 [+ $x_vb [/ $trunk_w 2]] [+ $y_b1 0.3]
     via 3 [- $x_vb 0.25] [- $y_b1 0.15] [+ $x_vb 0.25] [+ $y_b1 0.15]
 
@@ -216,37 +268,23 @@ proc draw_injectors {band} {
     net_label GIP m3 [- $x_gip 0.6] $y_gip
     net_label GIN m3 [- $x_gin 0.6] $y_gin
 
-    # drain risers, in the widest slot between the quad and transconductor trunks that is free
-    # on both sides of the centre
-    foreach segment $segments {
-        lassign $segment - net s0 b0 s1 b1
-        if {$net eq "XP"} {set drain_a [list $s0 $b0 $s1 $b1]}
-        if {$net eq "XN"} {set drain_b [list $s0 $b0 $s1 $b1]}
+    # Both lower drain straps of an injector join one Metal5 bus, and one riser takes the bus
+    # down to the switch-source bus, in a slot clear of the quad and transconductor trunks on
+    # both sides of the centre.
+    set pads {}
+    foreach segment $drains_a {
+        lappend pads [strap_stack $segment $trunks $xc "drain"]
     }
-    lassign $drain_a a0 d0 a1 d1
-    lassign $drain_b b0 - b1 -
-    set blocked [concat $trunks $mg_trunks]
-    set slots {}
-    foreach slot [free_spans [+ $a0 0.1] [- $a1 0.1] $blocked 0.3] {
-        lassign $slot f0 f1
-        foreach mirror [free_spans [expr {2 * $xc - $b1 + 0.1}] [expr {2 * $xc - $b0 - 0.1}] \
-                [lmap trunk $blocked {lassign $trunk net t0 t1; list $net [expr {2 * $xc - $t1}] [expr {2 * $xc - $t0}]}] 0.3] {
-            lassign $mirror m0 m1
-            if {min($f1, $m1) - max($f0, $m0) >= 0.5} {lappend slots [list [max $f0 $m0] [min $f1 $m1]]}
-        }
+    lassign [lsort -real $pads] p0 p1
+    lassign [lindex $drains_a 0] - - - d0 - d1
+    foreach x0 [list $p0 [expr {2 * $xc - $p1}]] x1 [list $p1 [expr {2 * $xc - $p0}]] {
+        r m5 [- $x0 0.3] $d0 [+ $x1 0.3] $d1
     }
+    set blocked [concat $trunks $mg_trunks [lmap x $pads {list XP [- $x 0.3] [+ $x 0.3]}]]
+    lassign $xp_bus bus0 - bus1
+    set slots [clear_slots [max [+ $p0 0.3] $bus0] [min [- $p1 0.3] $bus1] $blocked $xc]
     if {![llength $slots]} {error "no room for the injector drain risers between the quad and transconductor trunks"}
-    set mid [expr {($a0 + $a1) / 2.0}]
-    set best ""
-    foreach slot $slots {
-        lassign $slot f0 f1
-        set riser [expr {min(1.0, $f1 - $f0)}]
-        set x [expr {min(max($mid, $f0 + $riser / 2.0), $f1 - $riser / 2.0)}]
-        if {$best eq "" || $riser > [lindex $best 1] + 0.01 || ($riser > [lindex $best 1] - 0.01 && abs($x - $mid) < abs([lindex $best 0] - $mid))} {
-            set best [list $x $riser]
-        }
-    }
-    lassign $best x_a riser
+    lassign [best_slot $slots [expr {($p0 + $p1) / 2.0}] 1.0] x_a riser
     set x_a [c $x_a]
     set x_b [expr {2 * $xc - $x_a}]
     set half [expr {$riser / 2.0}]
@@ -254,7 +292,7 @@ proc draw_injectors {band} {
     lassign $xn_bus - y_xn -
     foreach x [list $x_a $x_b] y_bus [list $y_xp $y_xn] {
         r m4 [- $x $half] [- $y_bus [/ $bus_h 2]] [+ $x $half] $d1
-        via 3 [- $x $half -0.05] [+ $d0 0.05] [+ $x $half -0.05] [- $d1 0.05]
+        via 4 [- $x $half -0.05] [+ $d0 0.05] [+ $x $half -0.05] [- $d1 0.05]
     }
     # Each drain bus meets its tail-node bus through one via, so that an open injector shows in LVS.
     via 3 [- $x_a $half -0.05] [- $y_xp 0.45] [+ $x_a $half -0.05] [+ $y_xp 0.45]

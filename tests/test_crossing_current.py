@@ -16,7 +16,8 @@ PERIOD = 1 / LO_HZ
 SAMPLES = 400
 CASES = ROOT / "tests/cases/crossing_cores.spice"
 MG1 = "@n.xdut.xmg1.nsg13_lv_nmos[ids]"
-MP1 = "@n.xdut.xmp1.nsg13_lv_pmos[ids]"
+# the drawn core's lower LO devices, whose drains are XP
+INJECTORS = ("@n.xdut.xmpa2.nsg13_lv_pmos[ids]", "@n.xdut.xmpa4.nsg13_lv_pmos[ids]")
 
 
 def waveforms(rising, falling, between, phase=0.0, periods=60, samples=SAMPLES):
@@ -153,8 +154,8 @@ def test_devices_of_both_stacks_at_the_tail_node():
     assert side.injectors[1].probe == "@n.xdut.xmpa4.nsg13_lv_pmos[ids]"
 
 
-@pytest.mark.parametrize("cell, expected", [("rxmix_core_plain", []), ("rxmix_core", ["MP1"]),
-                                            ("rxmix_core_both_orders", ["MPA2", "MPA4"])])
+@pytest.mark.parametrize("cell, expected", [("rxmix_core_plain", []), ("rxmix_core", ["MPA2", "MPA4"]),
+                                            ("rxmix_core_series", ["MP1"])])
 def test_devices_of_the_drawn_cores(cell, expected):
     netlist = ROOT / "build/netlist" / f"{cell}.spice"
     if not netlist.is_file():
@@ -250,7 +251,7 @@ def first_crossing(path, rising):
     share = (0 - gates[k]) / (gates[k + 1] - gates[k])
     at = time[k] + share * (time[k + 1] - time[k])
     transconductor = column[MG1][k] + share * (column[MG1][k + 1] - column[MG1][k])
-    injector = column[MP1][k] + share * (column[MP1][k + 1] - column[MP1][k])
+    injector = sum(column[name][k] + share * (column[name][k + 1] - column[name][k]) for name in INJECTORS)
     # PSP gives the PMOS's ids as the current out of its drain into XP
     return at, (transconductor - injector) * 1e3
 
@@ -269,4 +270,4 @@ def test_pair_current_against_device_currents(core_run, rising):
     reported = row["crossing_rising_ma" if rising else "crossing_falling_ma"]
     assert reported == pytest.approx(expected, rel=0.15)
     assert reported == pytest.approx(result["rising_ma" if rising else "falling_ma"], rel=1e-12)
-    assert row["injector_devices"] == ["MP1"]
+    assert row["injector_devices"] == ["MPA2", "MPA4"]

@@ -21,6 +21,9 @@ LO_HZ = 5.1e9
 OFFSET_TOLERANCE_MV = 0.01
 # 40 samples scatter sigma by about 11 %, so 30 % is close to three of those and still catches a factor of 2
 SIGMA_SHARE = 0.30
+# a symmetric injector has no systematic part, where a share of the run cannot judge the prediction;
+# below this both must simply be small against the specification's 20 mV
+SYSTEMATIC_FLOOR_MV = 0.5
 INSTANCES = 200
 
 
@@ -221,12 +224,23 @@ def test_predicted_sigma_against_40_samples(core_check):
                  f"{simulated:.2f} mV over 40 samples")
 
 
+def systematic_agrees(predicted, simulated):
+    return abs(predicted - simulated) <= max(SIGMA_SHARE * abs(simulated), SYSTEMATIC_FLOOR_MV)
+
+
+@pytest.mark.parametrize("predicted, simulated, agrees", [
+    (-10.0, -7.8, True), (-10.0, -7.6, False), (-7.6, -10.0, True), (-13.1, -10.0, False),
+    (0.4, -0.05, True), (-0.1, 0.45, False), (0.0, 0.0, True)])
+def test_systematic_agreement_just_inside_and_past(predicted, simulated, agrees):
+    assert systematic_agrees(predicted, simulated) is agrees
+
+
 def test_predicted_systematic_part_against_run(core_check):
     prediction, runs = core_check
     predicted, simulated = prediction["systematic_mv"], runs["nominal_mv"]
     print(f"rxmix_core schematic at tt: predicted systematic part {predicted:.2f} mV, {simulated:.2f} mV without "
           "mismatch")
-    judge_listed("offset_systematic_core_schematic", abs(predicted / simulated - 1) <= SIGMA_SHARE,
+    judge_listed("offset_systematic_core_schematic", systematic_agrees(predicted, simulated),
                  f"rxmix_core schematic at tt: predicted systematic part {predicted:.2f} mV, run without "
                  f"mismatch {simulated:.2f} mV")
 
@@ -241,7 +255,7 @@ def test_predicted_systematic_part_against_merged_top(tmp_path):
     corner = read_spec(ROOT / "signoff/rxmix.limits.toml").corner(prediction["corner"])
     run = run_deck(offset.top_deck(bench.read_text(), merged, corner, corner.vdd), tmp_path / "run", "offset.sp")
     predicted, simulated = prediction["systematic_mv"], offset.read_offset(run / "ngspice.out")
-    judge_listed("offset_systematic_merged_tt", abs(predicted / simulated - 1) <= SIGMA_SHARE,
+    judge_listed("offset_systematic_merged_tt", systematic_agrees(predicted, simulated),
                  f"merged rxmix at {corner.name}: predicted systematic part {predicted:.2f} mV, run without "
                  f"mismatch {simulated:.2f} mV")
 

@@ -1,17 +1,17 @@
 #!/usr/bin/env python3
 """The both-orders injector against the series stack, at the bias cell's own VB and VCMINJ.
 
-Run from the repository root after make netlist benches:
-    python3 doc/study/injector_study.py [--jobs N] [--widths 100,150] [--replicas 2,3,4]
+Run from the repository root after make size netlist benches:
+    python3 doc/study/injector_study.py [--jobs N] [--widths 100,120,150] [--replicas 6:6,3:6,2:5]
 
 Each point puts the both-orders injector (width per position W, the limit device W and each LO
-device W/2) into the rxmix schematic netlist in place of the series stack, and widens the VB
-replica MVB to a number of its own fingers on its unchanged sink, which sets the replica's density.
-At every corner the point runs the sign-off conv deck (gain, VB and VCMINJ at the schematic
-operating point, the switch pair's current at the crossing), the sign-off offset deck without
-mismatch (the systematic IF offset), the conv deck at ff_hot and 1.08 V, and the 2 ns injector
-check at the schematic operating point and at the bias cell's predicted levels. The series
-stack of the drawn core runs the same way as the reference row.
+device W/2) into the rxmix schematic netlist as its core, and sets the VB replica MVB and its sink
+MSB to the given finger counts, which sets the replica's density. The series stack runs the same
+way as the reference row, with the 30 uA/um replica it was sized with. At every corner each point
+runs the sign-off conv deck (gain, VB and VCMINJ at the schematic operating point, the switch
+pair's current at the crossing), the sign-off offset deck without mismatch (the systematic IF
+offset), the conv deck at ff_hot and 1.08 V, and the 2 ns injector check at the schematic
+operating point and at the bias cell's predicted levels. The loads stay those of the netlist.
 """
 import argparse
 import json
@@ -34,6 +34,7 @@ from ascsize.lookup import load_table  # noqa: E402
 from ascsize.measure import conv as conv_figures  # noqa: E402
 from ascsize.offset import read_offset, top_deck as offset_top_deck  # noqa: E402
 from ascsize.report import read_sizing  # noqa: E402
+from ascsize.sizes import read_sizes  # noqa: E402
 from ascsize.spec import read_spec  # noqa: E402
 
 FOLDER = ROOT / "build/study/injector"
@@ -41,10 +42,10 @@ COMMAND = "python3 doc/study/injector_study.py"
 FINGER_UM = 5.0
 LOW_SUPPLY = ("ff_hot", 1.08)
 PROBE_DATA = "probes.txt"
-# the drawn core with its 120-finger injector row, and the growth per finger from the core drawn
-# with 168 fingers (261.88 um); a single row is assumed
-CORE_WIDTH_UM = 233.28
-WIDTH_PER_FINGER_UM = (261.88 - 233.28) / 48
+# widths of rxmix_core drawn by make layout with one injector row: the series stack in 120 fingers,
+# and the both-orders injector in 120 and in 144 fingers
+CORE_WIDTH_UM = {"series": (120, 233.28), "both_orders": (120, 236.88)}
+WIDTH_PER_FINGER_UM = (249.12 - 236.88) / 24
 
 
 def even(width):
@@ -59,32 +60,40 @@ def subckt(text, name):
     return match
 
 
-def candidate_netlist(top_text, candidate_text, width, replica_fingers):
-    """The top with the both-orders core at width per position and MVB widened."""
-    core = subckt(candidate_text, "rxmix_core_both_orders").group(0)
-    core = core.replace(".subckt rxmix_core_both_orders", ".subckt rxmix_core", 1)
+def with_core(top_text, core_text, name):
+    """The top with its rxmix_core replaced by the subcircuit name of core_text."""
+    core = subckt(core_text, name).group(0).replace(f".subckt {name}", ".subckt rxmix_core", 1)
+    old = subckt(top_text, "rxmix_core")
+    return top_text[:old.start()] + core + top_text[old.end():]
+
+
+def with_replica(text, replica, sink):
+    """The VB replica MVB and its sink MSB at the given finger counts, each at its own finger width."""
+    for device, count in (("MVB", replica), ("MSB", sink)):
+        def refinger(match):
+            finger = float(match.group(2)) / int(match.group(4))
+            return f"{match.group(1)} w={count * finger:g}u l={match.group(3)} ng={count} m=1"
+
+        text, found = re.subn(rf"(?m)^(X{device} .*? sg13_lv_[np]mos) w=(\S+)u l=(\S+) ng=(\d+) m=1", refinger, text)
+        if found != 1:
+            raise InputError(f"the bias cell has no {device} to resize")
+    return text
+
+
+def candidate_netlist(top_text, candidate_text, name, width, replica, sink):
+    """The top with the both-orders core at width per position and the VB replica resized."""
+    text = with_core(top_text, candidate_text, name)
     limit_w, limit_ng = even(width)
     half_w, half_ng = even(width / 2)
 
     def resize(match):
-        name = match.group(1)
-        w, ng = (limit_w, limit_ng) if name.startswith("MPL") else (half_w, half_ng)
+        w, ng = (limit_w, limit_ng) if match.group(1).startswith("MPL") else (half_w, half_ng)
         return f"{match.group(0).split(' w=')[0]} w={w:g}u l=0.13u ng={ng} m=1"
 
-    core, count = re.subn(r"(?m)^X(MPL\d|MP[AB]\d) .*? sg13_lv_pmos w=\S+ l=\S+ ng=\d+ m=1", resize, core)
+    text, count = re.subn(r"(?m)^X(MPL\d|MP[AB]\d) .*? sg13_lv_pmos w=\S+ l=\S+ ng=\d+ m=1", resize, text)
     if count != 10:
         raise InputError(f"the candidate core holds {count} injector devices, expected 10")
-    old = subckt(top_text, "rxmix_core")
-    text = top_text[:old.start()] + core + top_text[old.end():]
-    def widen(match):
-        finger = float(match.group(1)) / int(match.group(3))
-        return (f"XMVB VB VB VDDB VDDB sg13_lv_pmos w={replica_fingers * finger:g}u l={match.group(2)} "
-                f"ng={replica_fingers} m=1")
-
-    text, count = re.subn(r"(?m)^XMVB VB VB VDDB VDDB sg13_lv_pmos w=(\S+)u l=(\S+) ng=(\d+) m=1", widen, text)
-    if count != 1:
-        raise InputError("the bias cell has no VB replica MVB to widen")
-    return text
+    return with_replica(text, replica, sink)
 
 
 def tail_devices(netlist):
@@ -146,7 +155,7 @@ def check_task(args):
     result = injector.simulate(stack, drive, corner, folder)
     result["vb"], result["vcminj"], result["tail"] = drive.vb, drive.vcminj, drive.tail
     table = load_table("sg13_lv_pmos", corner.process, int(corner.temp), lut_dir=lut)
-    result["nodes_pf"] = {node: value * 1e12 + stack.internal_pf for node, value in
+    result["nodes_pf"] = {node: value * 1e12 + stack.wiring(node) for node, value in
                           injector.node_capacitances(table, stack, drive, result).items()}
     return result
 
@@ -166,8 +175,9 @@ def core_width(width, arrangement):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--widths", default="100,150")
-    parser.add_argument("--replicas", default="6,10,14")
+    parser.add_argument("--widths", default="100,120,150")
+    parser.add_argument("--replicas", default="6:6,3:6,2:5",
+                        help="VB replica as MVB:MSB finger counts (1 um and 5 um fingers)")
     parser.add_argument("--design", default=str(ROOT / "design/rxmix.toml"))
     args = parser.parse_args(argv)
 
@@ -176,19 +186,27 @@ def main(argv=None):
     lo_ghz = design.field("signals.lo_ghz")
     predictions = read_sizing(ROOT / "build/sizes/rxmix_predictions.json")
     top_text = (ROOT / "build/netlist/rxmix.spice").read_text()
-    candidate_text = (ROOT / "build/netlist/rxmix_core_both_orders.spice").read_text()
+    drawn = design.field("injector.arrangement", kind=str)
+    cores = {arrangement: ("rxmix_core" if arrangement == drawn else f"rxmix_core_{arrangement}")
+             for arrangement in ("series", "both_orders")}
+    texts = {arrangement: (ROOT / f"build/netlist/{name}.spice").read_text() for arrangement, name in cores.items()}
     FOLDER.mkdir(parents=True, exist_ok=True)
 
-    points = [("series", "series", None, None)]
+    # the series stack with the replica it was designed with, 30 uA/um
+    points = [("series", "series", None, (2, 6))]
     for width in (float(v) for v in args.widths.split(",")):
-        for fingers in (int(v) for v in args.replicas.split(",")):
-            points.append((f"both_w{width:g}_mvb{fingers}", "both_orders", width, fingers))
+        for pair in args.replicas.split(","):
+            replica, sink = (int(v) for v in pair.split(":"))
+            points.append((f"both_w{width:g}_mvb{replica}_msb{sink}", "both_orders", width, (replica, sink)))
 
     tasks, keys = [], []
     for name, arrangement, width, fingers in points:
         netlist = FOLDER / name / "rxmix.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        text = top_text if arrangement == "series" else candidate_netlist(top_text, candidate_text, width, fingers)
+        if arrangement == "series":
+            text = with_replica(with_core(top_text, texts["series"], cores["series"]), *fingers)
+        else:
+            text = candidate_netlist(top_text, texts["both_orders"], cores["both_orders"], width, *fingers)
         netlist.write_text(text)
         devices = tail_devices(netlist)
         for corner in spec.corners:
@@ -206,6 +224,7 @@ def main(argv=None):
     # injector checks at the schematic operating point and at the predicted bias levels
     tasks, keys = [], []
     lut = ROOT / "build/lut"
+    sizes = read_sizes(ROOT / "design/sizes/rxmix.toml")
     replica_finger = design.field("bias.level_finger_width")
     for name, arrangement, width, fingers in points:
         for corner in spec.corners:
@@ -213,13 +232,17 @@ def main(argv=None):
             row = next(r for r in predictions if r["cell"] == "rxmix_core" and r["corner"] == corner.name
                        and r["supply"] == corner.vdd)
             if arrangement == "series":
-                stack = injector.Stack(top_w=100.0, bottom_w=100.0, limit_w=100.0, finger_w=FINGER_UM, l=0.13,
+                series = sizes["MP1"]["w"]
+                stack = injector.Stack(top_w=series, bottom_w=series, limit_w=series, finger_w=FINGER_UM, l=0.13,
                                        internal_pf=design.field("wiring.injector_node_ff") * 1e-3)
             else:
                 stack = injector.Stack(top_w=width, bottom_w=width, limit_w=width, finger_w=FINGER_UM, l=0.13,
                                        internal_pf=design.field("wiring.injector_node_ff") * 1e-3,
+                                       shared_pf=design.field("wiring.injector_shared_ff") * 1e-3,
                                        arrangement="both_orders")
-            predicted_vb = predicted_level(row, fingers * replica_finger, corner, lut) if fingers else row["vb"]
+            replica, sink = fingers
+            current = row["bias"]["vb_ua"] * 1e-6 * sink / sizes["MSB"]["ng"]
+            predicted_vb = predicted_level(current, replica * replica_finger, corner, lut)
             for source, vb, vcminj, tail in (("schematic", conv["vb"], conv["vcminj"], conv["xp"]),
                                              ("predicted", predicted_vb, row["vcminj"], row["switch_level"])):
                 drive = injector.Drive(supply=corner.vdd, tail=tail, vcminj=vcminj, vb=vb,
@@ -238,8 +261,9 @@ def main(argv=None):
         drop = spec.corner(reference).vdd - results[name, "conv", reference, spec.corner(reference).vdd]["if_cm_v"]
         load_db = 20 * np.log10(series_drop / drop)
         fingers_in_row = core_width(width or 100.0, arrangement)
+        base_fingers, base_width = CORE_WIDTH_UM[arrangement]
         entry = {"point": name, "arrangement": arrangement, "width_um": width, "replica_fingers": fingers,
-                 "row_fingers": fingers_in_row, "core_width_um": CORE_WIDTH_UM + WIDTH_PER_FINGER_UM * (fingers_in_row - 120),
+                 "row_fingers": fingers_in_row, "core_width_um": base_width + WIDTH_PER_FINGER_UM * (fingers_in_row - base_fingers),
                  "load_db": float(load_db), "corners": {}}
         for corner in spec.corners:
             item = dict(results[name, "conv", corner.name, corner.vdd])
@@ -257,10 +281,10 @@ def main(argv=None):
     return 0
 
 
-def predicted_level(row, replica_width, corner, lut):
-    """VB of the widened replica from the bias prediction's sink current."""
+def predicted_level(current, replica_width, corner, lut):
+    """VB of a diode replica of replica_width carrying current, from the tables."""
     table = load_table("sg13_lv_pmos", corner.process, int(corner.temp), lut_dir=lut)
-    density = row["bias"]["vb_ua"] * 1e-6 / replica_width
+    density = current / replica_width
     return corner.vdd - injector.diode_vsg(table, density, 0.13, corner.vdd)
 
 

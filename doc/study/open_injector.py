@@ -33,7 +33,8 @@ SPECIFICATION = ROOT / "signoff/rxmix.limits.toml"
 SIZES = ROOT / "design/sizes/rxmix.toml"
 PREDICTIONS = ROOT / "build/sizes/rxmix_predictions.json"
 CELL = "rxmix_core"
-OPEN_NET = "MP1_OPEN"
+OPEN_NET = "INJA_OPEN"
+TAIL_NET = "XP"
 VARIANTS = ("intact", "open")
 WORKERS = 6
 XSCHEM = ["xschem", "--rcfile", "xschem/xschemrc", "-n", "-s", "-q", "-x"]
@@ -80,24 +81,31 @@ def netlist(variant, tcl):
     return path
 
 
-def drain_of_mp1(path):
+def injector_drains(path):
+    """PMOS devices by drain net, for XP and the opened net, and the lines that name the opened net."""
     lines = [line.split() for line in path.read_text().splitlines()]
-    devices = [fields for fields in lines if fields and fields[0] == "XMP1"]
-    if len(devices) != 1:
-        raise InputError(f"{path}: expected one XMP1, found {len(devices)}")
-    users = sum(OPEN_NET in fields for fields in lines)
-    return devices[0][1], users
+    devices = [fields for fields in lines if fields and fields[0].upper().startswith("X")
+               and "sg13_lv_pmos" in fields]
+    drains = {net: sorted(fields[0] for fields in devices if fields[1] == net) for net in (TAIL_NET, OPEN_NET)}
+    users = sorted(fields[0] for fields in lines if OPEN_NET in fields)
+    return drains, users
 
 
 def check_fault(paths):
-    """The two netlists must differ only in the drain of MP1."""
+    """The opened netlist moves the drain of every injector device that reaches XP, and nothing else."""
     texts = [[line for line in path.read_text().splitlines() if not line.startswith("** sch_path")]
              for path in paths]
+    (intact, _), (opened, users) = (injector_drains(path) for path in paths)
+    reaching = intact[TAIL_NET]
+    if not reaching or intact[OPEN_NET]:
+        raise InputError(f"{paths[0]}: no injector device has its drain on {TAIL_NET}, or one is on {OPEN_NET} already")
+    if opened[TAIL_NET] or opened[OPEN_NET] != reaching or users != reaching:
+        raise InputError(f"the opened netlist does not move exactly {', '.join(reaching)} from {TAIL_NET} to "
+                         f"{OPEN_NET}: {opened[TAIL_NET]} still on {TAIL_NET}, {users} on {OPEN_NET}")
     changed = [pair for pair in zip(*texts) if pair[0] != pair[1]]
-    if len(texts[0]) != len(texts[1]) or len(changed) != 1 or not changed[0][0].startswith("XMP1 "):
-        raise InputError(f"the opened netlist differs from the intact one in more than MP1: {changed}")
-    if drain_of_mp1(paths[0]) != ("XP", 0) or drain_of_mp1(paths[1]) != (OPEN_NET, 1):
-        raise InputError(f"MP1's drain is not XP in the intact netlist and {OPEN_NET} alone in the opened one")
+    if len(texts[0]) != len(texts[1]) or sorted(pair[0].split()[0] for pair in changed) != reaching:
+        raise InputError(f"the opened netlist differs from the intact one in more than {', '.join(reaching)}: {changed}")
+    return reaching
 
 
 def biases(spec):

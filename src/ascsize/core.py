@@ -212,7 +212,9 @@ class CoreModel:
                      bottom_w=even_fingers(top * self.injector_choice("bottom_ratio", arrangement), finger)["w"],
                      limit_w=even_fingers(top * self.injector_choice("limit_ratio", arrangement), finger)["w"],
                      finger_w=finger, l=self.injector_choice("l"),
-                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3, arrangement=arrangement)
+                     internal_pf=self.design.field("wiring.injector_node_ff") * 1e-3,
+                     shared_pf=self.design.field("wiring.injector_shared_ff") * 1e-3 if arrangement == "both_orders" else None,
+                     arrangement=arrangement)
 
     @staticmethod
     def injector_devices(stack):
@@ -303,7 +305,7 @@ class CoreModel:
         for key, task, result in zip(keys, tasks, simulate_all(tasks, self.jobs)):
             stack, drive, corner = task[:3]
             nodes = node_capacitances(self.table(corner, PMOS), stack, drive, result)
-            result.update(nodes_pf={node: value * 1e12 + stack.internal_pf for node, value in nodes.items()},
+            result.update(nodes_pf={node: value * 1e12 + stack.wiring(node) for node, value in nodes.items()},
                           limited=stack.limited_nodes, vcminj=drive.vcminj, vb=drive.vb, amplitude=drive.amplitude)
             result["limited_pf"] = max(result["nodes_pf"][node] for node in stack.limited_nodes)
             runs = self.injector_runs if key[0] == self.arrangement else self.study_runs

@@ -33,6 +33,7 @@ class Stack:
     finger_w: float
     l: float
     internal_pf: float = 0.0
+    shared_pf: float = None
     arrangement: str = "series"
 
     def __post_init__(self):
@@ -61,6 +62,12 @@ class Stack:
     def limited_nodes(self):
         """Nodes held to INTERNAL_LIMIT_PF; the shared node of both_orders is judged by the waveform."""
         return ("n1", "n2") if self.arrangement == "series" else ("na", "nb")
+
+    def wiring(self, node):
+        """Wiring capacitance (pF) on an inner node; the shared node may carry its own."""
+        if node == "ns" and self.shared_pf is not None:
+            return self.shared_pf
+        return self.internal_pf
 
 
 @dataclass(frozen=True)
@@ -100,8 +107,8 @@ def deck(stack, drive, corner):
     for name, drain, gate, source, width in stack.devices():
         lines.append(f"{name} {drain} {gate} {source} vddm sg13_lv_pmos w={width:g}u l={stack.l:g}u "
                      f"ng={fingers(width, stack.finger_w)}")
-    if stack.internal_pf > 0:
-        lines += [f"c{node} {node} 0 {stack.internal_pf:g}p" for node in stack.nodes]
+    if stack.internal_pf > 0 or stack.shared_pf:
+        lines += [f"c{node} {node} 0 {stack.wiring(node):g}p" for node in stack.nodes if stack.wiring(node) > 0]
     lines += [
         f".tran {step:.4g} {drive.stop_ns:g}n 0 {step:.4g}",
         ".control",
