@@ -348,11 +348,14 @@ the two internal nodes, from the tables at the run's mean node voltages plus the
 0.3 pF.
 
 The average current sets the share f of the pair current, the load length and the switch current
-at the crossing in the gain prediction. In the conv bench of rxmix_core at tt, on the schematic
-without wiring, the drain current of MP1 averaged 0.465 mA with a peak of 0.878 mA, against
-0.500 mA and 0.801 mA from the check.
+at the crossing in the gain prediction. ``tests/test_gain_prediction.py`` holds the injector's
+average and peak current into XP in the conv bench of rxmix_core at tt, on the schematic without
+wiring, to the check's. For the both-orders injector, the nodes the 0.3 pF limit applies to are
+the nodes between two LO devices. The limit device's drain stores the pulse charge and is reported
+beside them.
 
-The check refuses the injector at every corner and both supplies. The current between crossings
+The check refuses both arrangements at every corner and both supplies (section Injectors of the
+sizing report). For the series stack, the current between crossings
 is 72 % (ff_cold) to 83 % (ss_hot) of the peak, the average share is 0.21 to 0.35, and the
 internal nodes are 0.26 to 0.28 pF. ``python3 doc/study/injector_reach.py`` records three further
 attempts at tt, each on the sized stack unless stated:
@@ -406,6 +409,241 @@ LO period, which the switch gates share, and the lag is the time of the largest 
 half period centred on a crossing less the time of that crossing, so a peak ahead of its crossing
 reads negative. The reported lag is the mean over both crossings, and each crossing's own lag,
 peak and charge are kept beside it.
+
+Injector study
+--------------
+
+The series stack pulses at one crossing of two at 5.1 GHz: its inner node charges while the lower
+LO device is off and empties only at the crossing that turns that device on. Each switch pair
+then gets its injection at one of its two switching events, and the switches commutate the LO
+part of the injected current to DC. The both-orders injector (limit device at VDDM, two
+half-width stacks in opposite LO orders) pulses at both crossings alike, so that part cancels.
+``python3 doc/study/injector_study.py`` sets both into the rxmix schematic netlist with its bias
+cell and scans the width per position and the VB replica's density (MVB and its sink MSB). Each
+point runs the sign-off conv deck at the five corners, the sign-off offset deck without mismatch
+at the five corners, the conv deck at ff_hot and 1.08 V and the 2 ns check at each corner. The
+loads stay those of the drawn core. The core width is estimated from drawn layouts of the same
+row. The densities are nominal, 10 uA per sink finger, and the sizing report gives the bias
+cell's own. The tables below were printed by ``python3 doc/study/injector_study.py --tables``
+from the run of ``python3 doc/study/injector_study.py --jobs 4`` on the committed design.
+
+.. list-table:: Injector study at tt: VB at the schematic operating point and predicted, the check at the schematic operating point, and the systematic IF offset over the five corners
+   :header-rows: 1
+
+   * - Point
+     - VB (V)
+     - Charge per crossing (fC)
+     - Trough / peak
+     - Between / peak
+     - Lag (ps)
+     - Systematic offset (mV)
+     - Nodes between LO devices (pF)
+     - Limit drain node (pF)
+     - Core width (um)
+     - Gain at ff_hot, 1.08 V (dB)
+   * - series, 100 um
+     - 0.468 / 0.482
+     - 65.4
+     - 0.28
+     - 0.72
+     - 16.9
+     - -45.70 to -20.10
+     - 0.276
+     - none
+     - 233
+     - 4.84
+   * - both orders, 100 um, 10 uA/um
+     - 0.601 / 0.618
+     - 52.3
+     - 0.25
+     - 0.61
+     - 11.8
+     - -0.00 to 0.00
+     - 0.129
+     - 0.281
+     - 237
+     - 2.03
+   * - both orders, 100 um, 20 uA/um
+     - 0.524 / 0.540
+     - 60.4
+     - 0.30
+     - 0.61
+     - 11.9
+     - -0.00 to 0.00
+     - 0.131
+     - 0.288
+     - 237
+     - 3.36
+   * - both orders, 100 um, 25 uA/um
+     - 0.494 / 0.509
+     - 62.5
+     - 0.31
+     - 0.62
+     - 12.0
+     - -0.00 to 0.00
+     - 0.131
+     - 0.289
+     - 237
+     - 3.66
+   * - both orders, 120 um, 10 uA/um
+     - 0.601 / 0.618
+     - 61.9
+     - 0.27
+     - 0.60
+     - 11.5
+     - -0.00 to 0.00
+     - 0.150
+     - 0.326
+     - 249
+     - 3.34
+   * - both orders, 120 um, 20 uA/um
+     - 0.524 / 0.540
+     - 72.0
+     - 0.32
+     - 0.61
+     - 11.6
+     - -0.00 to 0.00
+     - 0.152
+     - 0.334
+     - 249
+     - 4.54
+   * - both orders, 120 um, 25 uA/um
+     - 0.494 / 0.509
+     - 74.6
+     - 0.33
+     - 0.61
+     - 11.7
+     - -0.00 to 0.00
+     - 0.153
+     - 0.336
+     - 249
+     - 4.81
+   * - both orders, 150 um, 10 uA/um
+     - 0.601 / 0.618
+     - 79.7
+     - 0.30
+     - 0.59
+     - 11.1
+     - -0.00 to 0.00
+     - 0.192
+     - 0.405
+     - 272
+     - 4.88
+   * - both orders, 150 um, 20 uA/um
+     - 0.524 / 0.540
+     - 94.7
+     - 0.35
+     - 0.60
+     - 11.2
+     - -0.00 to 0.00
+     - 0.195
+     - 0.415
+     - 272
+     - 6.28
+   * - both orders, 150 um, 25 uA/um
+     - 0.494 / 0.509
+     - 98.6
+     - 0.36
+     - 0.61
+     - 11.3
+     - -0.00 to 0.00
+     - 0.195
+     - 0.417
+     - 272
+     - 6.63
+
+.. list-table:: Injector study at five corners: rxmix schematic conv gain (dB) and the switch pair's current at the crossing, averaged over both crossings (mA)
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - series, 100 um
+     - 10.38 / 1.18
+     - 8.90 / 1.03
+     - 11.76 / 1.14
+     - 7.71 / 1.27
+     - 10.92 / 1.37
+   * - both orders, 100 um, 10 uA/um
+     - 9.82 / 1.21
+     - 8.57 / 1.06
+     - 11.84 / 1.00
+     - 5.45 / 1.52
+     - 9.53 / 1.48
+   * - both orders, 100 um, 20 uA/um
+     - 10.20 / 1.12
+     - 8.84 / 0.97
+     - 11.89 / 0.96
+     - 6.44 / 1.34
+     - 10.22 / 1.35
+   * - both orders, 100 um, 25 uA/um
+     - 10.28 / 1.10
+     - 8.90 / 0.95
+     - 11.90 / 0.95
+     - 6.69 / 1.29
+     - 10.39 / 1.31
+   * - both orders, 120 um, 10 uA/um
+     - 10.20 / 1.08
+     - 8.81 / 0.94
+     - 11.84 / 0.90
+     - 6.38 / 1.31
+     - 10.26 / 1.30
+   * - both orders, 120 um, 20 uA/um
+     - 10.47 / 0.97
+     - 8.97 / 0.83
+     - 11.87 / 0.84
+     - 7.50 / 1.10
+     - 10.98 / 1.15
+   * - both orders, 120 um, 25 uA/um
+     - 10.51 / 0.94
+     - 8.99 / 0.81
+     - 11.87 / 0.83
+     - 7.76 / 1.05
+     - 11.13 / 1.11
+   * - both orders, 150 um, 10 uA/um
+     - 10.44 / 0.84
+     - 8.84 / 0.72
+     - 11.73 / 0.72
+     - 7.83 / 0.97
+     - 11.22 / 1.00
+   * - both orders, 150 um, 20 uA/um
+     - 10.47 / 0.67
+     - 8.77 / 0.58
+     - 11.69 / 0.63
+     - 8.63 / 0.69
+     - 11.59 / 0.79
+   * - both orders, 150 um, 25 uA/um
+     - 10.45 / 0.63
+     - 8.73 / 0.54
+     - 11.67 / 0.61
+     - 8.71 / 0.62
+     - 11.62 / 0.73
+
+
+Every both-orders point has no systematic offset on the schematic, and each lowers the switch
+pair's current at the crossing against the series stack. The width sets the gain through the
+share of the pair current, and the row sets the width. At 100 um the gain at ff_hot falls by 1.0
+to 2.3 dB against the series stack, because the LO devices cannot deliver the series stack's
+share at the bias cell's VCMINJ. At 150 um the gain rises, but one row of both injectors is then
+about 272 um wide against the top's 250 um. At 120 um and 25 uA/um the gain is at or above the
+series stack's at every corner on the schematic, the core is 249.12 um wide, and the nodes between
+LO devices stay near 0.15 pF.
+
+The both-orders injector at 120 um per position and a VB replica of 25 uA/um is adopted. On the
+merged extraction of the top, ``signoff run signoff/rxmix.toml`` meets every binding row at every
+corner, with the gain at ff_hot at 6.38 dB. The switch pair's current at the crossing falls
+against the series stack at every corner (section Switch pair current at the crossing of the
+sizing report, ``make compare``). The merged top keeps a systematic offset of +3.4 to +7.0 mV
+without mismatch (``signoff sim signoff/rxmix.toml offset --samples 0``). It is not the injector's:
+the plain core's own merged extraction gives +3.6 mV at tt with ideal bias. Averaging each
+extracted coupling capacitor with its mirror image takes it to zero, and the couplings of the
+switch gates to the two switch-source nodes carry it (GLP to XP 8.90 fF against GLP to XN
+6.23 fF, GLN to XN 9.37 fF against GLN to XP 3.99 fF, in ``build/merged/rxmix_core_plain.spice``).
+The 2 mV that the choice of injector allowed for the systematic part is therefore not met on the
+merged top, and the quad's LO wiring is the cause (ascsize:miss:offset_systematic_merged_tt).
 
 Noise budget
 ------------
@@ -924,11 +1162,11 @@ Sign-off draws the kit's mismatch with seeds 1 to 40 at tt and judges the mean m
 sigma.
 
 The IF nodes settle within a nanosecond, but the bias loops move more slowly once the LO starts.
-``python3 doc/study/offset_settling.py`` runs the deck on the merged top at tt without mismatch to
-60 ns. The window ending at 20 ns reads -14.212 mV, and the one ending at 60 ns -14.149 mV, so the
-20 ns deck reads the settled value within 0.07 mV.
+``python3 doc/study/offset_settling.py`` ran the deck on the merged top with the series stack at tt
+without mismatch to 60 ns. The window ending at 20 ns read -14.212 mV, and the one ending at 60 ns
+-14.149 mV, so the 20 ns deck reads the settled value within 0.07 mV.
 
-.. list-table:: Offset of the merged rxmix, 1.2 V
+.. list-table:: Offset of the merged rxmix with the both-orders injector, 1.2 V
    :header-rows: 1
 
    * - Run
@@ -937,46 +1175,44 @@ The IF nodes settle within a nanosecond, but the bias loops move more slowly onc
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
    * - 40 samples, tt
-     - -14.15
-     - 4.39
-     - -27.32
-     - -0.98
+     - +6.43
+     - 4.54
+     - -7.18
+     - +20.04
    * - no mismatch, tt
-     - -14.21
+     - +5.40
      -
      -
      -
    * - no mismatch, ss_hot
-     - -14.61
+     - +5.73
      -
      -
      -
    * - no mismatch, ss_cold
-     - -18.21
+     - +6.98
      -
      -
      -
    * - no mismatch, ff_hot
-     - -8.68
+     - +3.41
      -
      -
      -
    * - no mismatch, ff_cold
-     - -11.31
+     - +4.47
      -
      -
      -
 
-The samples come from ``signoff run signoff/rxmix.toml`` on a clean clone of ef23fe5, and the
-runs without mismatch from ``signoff sim signoff/rxmix.toml offset --samples 0 -j 2`` before the
-start-up capacitor went in (the tt figure is the same in ``make offset`` of that clone). The row
-misses at its lower end. The spread
-alone, plus and minus 13.2 mV about zero, would fit, so the row misses by its systematic part.
-Each injector pulses at one LO crossing of two, and the switches commutate the LO-frequency part
-of the injected current to DC. Both injectors push the same output, while the schematic of the
-plain core with ideal bias reads no offset without mismatch (``tests/test_offset.py``). The
-injector study that follows addresses it, so the injector is left as it is and the row stays open
-in ``signoff/pending`` with its figures.
+The samples come from ``signoff run signoff/rxmix.toml --only spec`` on the committed design, and
+the runs without mismatch from the sign-off deck on ``build/merged/rxmix.spice`` at each corner
+(the same deck and netlist as ``signoff sim signoff/rxmix.toml offset --samples 0``). The row misses
+at its upper end by 0.04 mV. The spread alone, plus and minus 13.6 mV about zero, would fit, so the
+row misses by the systematic part. The both-orders injector has none on the schematic, while the
+series stack had -18 to -38 mV there because it pulsed at one LO crossing of two. What remains on
+the merged top comes from the quad's wiring (Injector study above), and the row stays open in
+``signoff/pending`` with its figures.
 
 ``ascsize size`` predicts the offset at tt for the merged netlist, as sign-off judges it (section
 "Offset" of the sizing report). The sensitivities come from a transient of one side of rxmix_core
@@ -991,14 +1227,14 @@ from one side to the other and both sides carry the same systematic part. The lo
 the kit's rppd terms, and the bias cell with the replicas that set VB, VCMINJ, VCMLO and the tail
 current. Its reference, mirror tree, string and amplifiers are left out.
 
-The prediction gives a sigma of 5.00 mV (3 sigma 14.99 mV against the design's 16 mV), 1.14 times
-the 4.39 mV of the 40 samples. The switch quad makes 82 % of the variance, mostly through the
-length term of 2 nm on switches of 0.13 um, and the bias cell, the injectors and the loads share
-the rest. The systematic part of the one-side transient is -23.20 mV against -14.21 mV on the
-merged top, and the difference has not been traced. On the schematic of rxmix_core with ideal
-bias, the prediction for that netlist without wiring and without the bias cell's terms gives a
-sigma of 4.09 mV and a systematic part of -25.20 mV, against 4.08 mV and -28.32 mV from 40 samples
-and a run without mismatch (``python3 -m pytest -rP tests/test_offset.py -k predicted``).
+The prediction (section Offset of the sizing report) gives a sigma about 1.14 times that of the
+40 samples. The switch quad makes most of the variance, mostly through the length term of 2 nm on
+switches of 0.13 um, and the bias cell, the injectors and the loads share the rest. With the
+series stack the same model gave -23.20 mV of systematic part against -14.21 mV on the merged top.
+With the both-orders injector it gives none, and the merged top keeps the quad's +5.40 mV at tt
+(ascsize:miss:offset_systematic_merged_tt). The prediction is also compared with a run on the
+schematic of rxmix_core with ideal bias, without wiring and without the bias cell's terms
+(``python3 -m pytest -rP tests/test_offset.py -k predicted``).
 
 ``make offset`` (``ascsize offset design/rxmix.toml``) runs the sign-off deck on the merged top
 with the same 40 seeds and once without mismatch, and sets the figures beside the prediction in

@@ -79,7 +79,7 @@ def test_missing_injector_field_names_file_and_field(tmp_path, tables, capsys):
 
 
 def test_unknown_injector_arrangement_names_file_and_field(tmp_path, tables, capsys):
-    path = design_copy(tmp_path, 'arrangement = "series"', 'arrangement = "nokit"')
+    path = design_copy(tmp_path, 'arrangement = "both_orders"', 'arrangement = "nokit"')
     assert main(["size", str(path), "--lut", str(tables), "--out", str(tmp_path / "sizes"),
                  "--runs", str(tmp_path / "runs")]) == 2
     assert f"{path}: injector.arrangement 'nokit' is not one of" in capsys.readouterr().err

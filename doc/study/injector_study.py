@@ -179,10 +179,16 @@ def main(argv=None):
     parser.add_argument("--replicas", default="6:6,3:6,2:5",
                         help="VB replica as MVB:MSB finger counts (1 um and 5 um fingers)")
     parser.add_argument("--design", default=str(ROOT / "design/rxmix.toml"))
+    parser.add_argument("--tables", action="store_true",
+                        help="print the reStructuredText tables of the last run's summary.json and run nothing")
     args = parser.parse_args(argv)
 
     design = Design(args.design)
     spec = read_spec(ROOT / design.specification)
+    if args.tables:
+        summary = json.loads((FOLDER / "summary.json").read_text())
+        print_rst(summary, spec)
+        return 0
     lo_ghz = design.field("signals.lo_ghz")
     predictions = read_sizing(ROOT / "build/sizes/rxmix_predictions.json")
     top_text = (ROOT / "build/netlist/rxmix.spice").read_text()
@@ -278,7 +284,56 @@ def main(argv=None):
         summary.append(entry)
     (FOLDER / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
     print_table(summary, spec)
+    print_rst(summary, spec)
     return 0
+
+
+def rst_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def point_name(entry):
+    if entry["arrangement"] == "series":
+        return "series, 100 um"
+    replica, sink = entry["replica_fingers"]
+    return f"both orders, {entry['width_um']:g} um, {sink * 10 / replica:g} uA/um"
+
+
+def print_rst(summary, spec):
+    """The study's two tables as they stand in the rxmix design notes."""
+    rows = []
+    for entry in summary:
+        tt = entry["corners"]["tt"]
+        check = tt["check_schematic"]
+        offsets = [entry["corners"][corner.name]["offset_mv"] for corner in spec.corners]
+        nodes = check["nodes_pf"]
+        inner = max(value for node, value in nodes.items() if node in ("n1", "n2", "na", "nb"))
+        shared = nodes.get("ns")
+        rows.append([point_name(entry), f"{tt['vb']:.3f} / {tt['check_predicted']['vb']:.3f}",
+                     f"{check['charge'] * 1e15:.1f}", f"{check['trough'] / check['peak']:.2f}",
+                     f"{check['between'] / check['peak']:.2f}", f"{check['lag_ps']:.1f}",
+                     f"{min(offsets):.2f} to {max(offsets):.2f}", f"{inner:.3f}",
+                     "none" if shared is None else f"{shared:.3f}", f"{entry['core_width_um']:.0f}",
+                     f"{entry['low_supply_gain_db']:.2f}"])
+    print(rst_table("Injector study at tt: VB at the schematic operating point and predicted, the check at the "
+                    "schematic operating point, and the systematic IF offset over the five corners",
+                    ["Point", "VB (V)", "Charge per crossing (fC)", "Trough / peak", "Between / peak", "Lag (ps)",
+                     "Systematic offset (mV)", "Nodes between LO devices (pF)", "Limit drain node (pF)",
+                     "Core width (um)", "Gain at ff_hot, 1.08 V (dB)"], rows))
+    rows = []
+    for entry in summary:
+        cells = [point_name(entry)]
+        for corner in spec.corners:
+            item = entry["corners"][corner.name]
+            cells.append(f"{item['gain_db']:.2f} / {0.5 * (item['rising_ma'] + item['falling_ma']):.2f}")
+        rows.append(cells)
+    print(rst_table("Injector study at five corners: rxmix schematic conv gain (dB) and the switch pair's current "
+                    "at the crossing, averaged over both crossings (mA)",
+                    ["Point"] + [corner.name for corner in spec.corners], rows))
 
 
 def predicted_level(current, replica_width, corner, lut):

@@ -234,12 +234,21 @@ class CoreModel:
         point = self.bias_point(corner, supply)
         return point["vcminj"], point[f"vb_{arrangement or self.arrangement}"]
 
-    def pmos_gates(self, corner, stack, supply, vcminj):
-        """Gate capacitance of the two LO devices on one LO side, at the crossing."""
+    def pmos_gates(self, corner, stack, supply, vcminj, run=None):
+        """Gate capacitance of the LO devices on one LO side, at the crossing.
+
+        Before its check has run, an injector's upper LO devices are taken with their sources at
+        VDDM. Once it has, the both-orders injector's upper devices take the mean level of the
+        shared node and its lower devices that of their inner nodes.
+        """
         table = self.table(corner, PMOS)
-        vsg = supply - vcminj
-        top = stack.top_w * table.look("cgg", L=stack.l, VGS=vsg, VDS=0.1, VSB=0.0)
-        bottom = stack.bottom_w * table.look("cgg", L=stack.l, VGS=max(vsg - 0.1, 0.0), VDS=0.1, VSB=0.1)
+        upper_source, lower_source = supply, supply - 0.1
+        if run is not None and stack.arrangement == "both_orders":
+            upper_source, lower_source = run["ns"], 0.5 * (run["na"] + run["nb"])
+        top = stack.top_w * table.look("cgg", L=stack.l, VGS=max(upper_source - vcminj, 0.0), VDS=0.1,
+                                       VSB=max(supply - upper_source, 0.0))
+        bottom = stack.bottom_w * table.look("cgg", L=stack.l, VGS=max(lower_source - vcminj, 0.0), VDS=0.1,
+                                             VSB=max(supply - lower_source, 0.0))
         return float(top + bottom)
 
     def switch_gates(self, corner, supply):
@@ -248,14 +257,14 @@ class CoreModel:
         current = self.tail_current(corner, supply)
         return 2 * Operating(self.table(corner), self.ms, current / 4, supply - self.drop - source, source)["cgg"]
 
-    def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None):
+    def lo_levels(self, corner, supply, cell, switch_gates, stack=None, cinj=None, run=None):
         """Peak LO per side at the switch gates, and at the injector gates for rxmix_core."""
         branches = {"switch": (mim_capacitance(self.clo.w, self.clo.l, corner.cap), switch_gates)}
         arrangement = self.cell_arrangement(cell)
         if arrangement:
             stack = stack or self.stacks[arrangement]
             vcminj, _ = self.injector_bias(corner, supply)
-            gates = self.pmos_gates(corner, stack, supply, vcminj)
+            gates = self.pmos_gates(corner, stack, supply, vcminj, run)
             coupling = cinj if cinj is not None else mim_capacitance(self.cinj.w, self.cinj.l, corner.cap)
             branches["injector"] = (coupling, gates)
         return lo_amplitudes(self.signal("source_ohm"), self.signal("lo_open_circuit_v"),
@@ -386,7 +395,7 @@ class CoreModel:
         v["node_pf"] = (node_c + wiring) * 1e12
 
         # LO amplitude at the switch gates, and how sharply the pairs commutate
-        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"])
+        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"], run=run if arrangement else None)
         lo_gate = 2 * levels["switch"]
         window = 2 * ms["id"] / ms["gm"]
         switching = commutation(lo_gate, window)
