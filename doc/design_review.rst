@@ -32,7 +32,7 @@ Findings of the first review
      - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.37 dB at
        ff_hot, the worst, to 10.05 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
        compare`` against the conv bench on the schematics at all five corners, every corner within
-       1 dB. On the merged extraction the plain core reads 1.03 dB high at ff_hot
+       1 dB. On the merged extraction the plain core reads 1.05 dB high at ff_hot
        (ascsize:miss:gain_prediction_plain_ff_hot_merged).
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's

@@ -59,6 +59,15 @@ their buses, away from the injectors' drain vias, so that the open-injector faul
 drain bus of injector A (the drains of MPA2 and MPA4) on a net of its own. ``layout/extract.tcl``
 stops when a net of the schematic is missing from the merged netlist.
 
+In the quad, GLP takes the Metal3 gate line beside the source strap in both rows and GLN the line
+beside the drain strap, and the XP trunks run on over the lower row to the top of the XN strap as
+the XN trunks do. Each LO gate then couples to XP and XN alike. A difference between the two
+would reach the IF as an offset, because the switches commutate the LO feedthrough on XP and XN
+to DC. Without injectors the XN bus lies next to the GLP line alone, so the plain core keeps its
+quad 4 um above that bus. On the merged extractions of ``make layout extract``, GLP couples
+9.33 fF to XP and 9.74 fF to XN and GLN 4.37 and 4.36 fF in the plain core, and 9.20 and 9.17 fF
+and 4.33 and 4.30 fF in rxmix_core.
+
 Sizing
 ------
 
@@ -186,7 +195,7 @@ bias, which gives the switches 0.2 V more, gained 0.78 dB, and its output stage 
 ``ascsize compare design/rxmix.toml --extracted --cell rxmix_core_plain --cell rxmix_core --cell
 rxmix`` runs the same benches on the merged netlists of ``make extract`` and sets them beside the
 gain with the wiring. The wiring in ``design/rxmix.toml`` (section wiring) is the capacitance that
-the merged extraction of this layout holds on XP and XN (145 fF in the plain core, 175 fF with
+the merged extraction of this layout holds on XP and XN (150 fF in the plain core, 191 fF with
 the injector's drain bus) and on the RF gates (70 fF):
 
 .. list-table:: Conv bench on the merged extraction against the gain with wiring, 1.2 V
@@ -200,55 +209,54 @@ the injector's drain bus) and on the RF gates (70 fF):
      - rxmix predicted (dB)
      - rxmix simulated (dB)
    * - tt
-     - 7.40
-     - 7.24
-     - 8.63
-     - 8.77
-     - 8.63
-     - 8.76
+     - 7.38
+     - 7.21
+     - 8.99
+     - 9.14
+     - 8.99
+     - 9.15
    * - ss_hot
-     - 5.76
-     - 5.73
-     - 6.67
-     - 7.02
-     - 6.67
-     - 6.98
+     - 5.74
+     - 5.69
+     - 6.84
+     - 7.30
+     - 6.84
+     - 7.27
    * - ss_cold
-     - 8.16
-     - 8.42
-     - 9.68
-     - 10.08
-     - 9.68
-     - 10.05
-   * - ff_hot
-     - 5.89
-     - 4.86
-     - 6.99
-     - 6.43
-     - 6.99
-     - 6.37
-   * - ff_cold
-     - 8.56
      - 8.14
-     - 9.98
-     - 9.72
-     - 9.98
-     - 9.78
+     - 8.38
+     - 9.90
+     - 10.49
+     - 9.90
+     - 10.48
+   * - ff_hot
+     - 5.87
+     - 4.82
+     - 7.31
+     - 6.33
+     - 7.31
+     - 6.36
+   * - ff_cold
+     - 8.54
+     - 8.11
+     - 10.47
+     - 9.91
+     - 10.47
+     - 10.06
 
-The signed-off rxmix gives 6.37 dB at ff_hot, its worst corner, 0.37 dB over the 6 dB of the
-specification. The prediction puts the worst corner at ss_hot (6.67 dB) and reads 0.62 dB high
-at ff_hot, where the simulated worst lies. The plain core reads 1.03 dB high there (5.89 against
-4.86 dB), a listed miss (ascsize:miss:gain_prediction_plain_ff_hot_merged). Extraction costs the
-top 0.97 to 1.45 dB against its schematic, while the wiring in the prediction accounts for 0.7 to
-1.0 dB of it. At ff_hot the switches carrying the whole pair current near the LO peaks have the
-least room, and the schematic comparison already reads high there while it reads low elsewhere,
-so the quad's output conductance at the hot fast corner is the weakest part of the model. The
-plain core, with no injector share to relieve the loads, has a 0.46 V load drop at ff_hot and is
-hit hardest.
+The table comes from ``ascsize compare design/rxmix.toml --extracted`` with the both-orders
+injector. The merged rxmix gives 6.36 dB at ff_hot, its worst corner, 0.36 dB over the 6 dB of the
+specification. The prediction puts the worst corner at ss_hot and reads 0.95 dB high at ff_hot,
+where the simulated worst lies. The plain core reads 1.05 dB high there, a listed miss
+(ascsize:miss:gain_prediction_plain_ff_hot_merged). At ff_hot the switches carrying the whole pair
+current near the LO peaks have the least room, and the schematic comparison already reads high
+there while it reads low elsewhere, so the quad's output conductance at the hot fast corner is the
+weakest part of the model. The plain core, with no injector share to relieve the loads, has a
+0.46 V load drop at ff_hot and is hit hardest.
 
-The conv deck of the top (``signoff sim signoff/rxmix.toml conv``, merged netlist) draws 4.69 mA
-at tt and 5.89 mA at ff_hot from VDDM and VDDB together, against 4.61 and 5.75 mA predicted, and
-within 2.6 % of the prediction at every corner.
+The conv deck of the top on the merged netlist (``signoff run signoff/rxmix.toml``, current row)
+draws 4.68 mA at tt and 5.87 mA at ff_hot from VDDM and VDDB together, against the prediction in
+section Rows at 1.2 V of the sizing report.
 
 Core with injectors (rxmix_core)
 --------------------------------
@@ -320,7 +328,7 @@ the riser sit in gaps between the quad's Metal4 trunks that are free on both sid
 Every width is read from the sizes, and each finger count must be even. With the committed sizes
 (limit devices of 120 um in 24 fingers, LO devices of 60 um in 12) the cell is 249.12 by 171.39 um
 (``make layout``). Its merged extraction (``make extract``) holds 26 to 27 fF of wiring on each of
-IA1, IC1, IB1 and ID1, 56 and 57 fF on SA and SB, and 186 and 189 fF on XP and XN, which the
+IA1, IC1, IB1 and ID1, 56 and 57 fF on SA and SB, and 191 and 190 fF on XP and XN, which the
 wiring entries of ``design/rxmix.toml`` carry into the sizing.
 
 The same script was run on the committed sizes with other injector entries, as
@@ -632,18 +640,18 @@ about 272 um wide against the top's 250 um. At 120 um and 25 uA/um the gain is a
 series stack's at every corner on the schematic, the core is 249.12 um wide, and the nodes between
 LO devices stay near 0.15 pF.
 
-The both-orders injector at 120 um per position and a VB replica of 25 uA/um is adopted. On the
-merged extraction of the top, ``signoff run signoff/rxmix.toml`` meets every binding row at every
-corner, with the gain at ff_hot at 6.38 dB. The switch pair's current at the crossing falls
-against the series stack at every corner (section Switch pair current at the crossing of the
-sizing report, ``make compare``). The merged top keeps a systematic offset of +3.4 to +7.0 mV
-without mismatch (``signoff sim signoff/rxmix.toml offset --samples 0``). It is not the injector's:
-the plain core's own merged extraction gives +3.6 mV at tt with ideal bias. Averaging each
-extracted coupling capacitor with its mirror image takes it to zero, and the couplings of the
-switch gates to the two switch-source nodes carry it (GLP to XP 8.90 fF against GLP to XN
-6.23 fF, GLN to XN 9.37 fF against GLN to XP 3.99 fF, in ``build/merged/rxmix_core_plain.spice``).
-The 2 mV that the choice of injector allowed for the systematic part is therefore not met on the
-merged top, and the quad's LO wiring is the cause (ascsize:miss:offset_systematic_merged_tt).
+The both-orders injector at 120 um per position and a VB replica of 25 uA/um is adopted. The
+switch pair's current at the crossing falls against the series stack at every corner (section
+Switch pair current at the crossing of the sizing report, ``make compare``). On the merged top the
+first layout of the quad still left a systematic offset of +3.4 to +7.0 mV without mismatch. It
+was not the injector's: the plain core's own merged extraction gave +3.6 mV at tt with ideal bias,
+averaging each extracted coupling capacitor with its mirror image took it to zero, and the
+couplings of the switch gates to the two switch-source nodes carried it (GLP to XP 8.90 fF against
+GLP to XN 6.23 fF, GLN to XN 9.37 fF against GLN to XP 3.99 fF). The quad's gate lines were
+rerouted so that each LO gate couples to XP and XN alike (Plain core above), and the merged top
+now reads -0.38 (ff_hot) to -0.62 mV (ss_cold) without mismatch, from the sign-off offset deck on
+``build/merged/rxmix.spice`` at each corner. The sign-off rows of the merged top are in the table
+of the top cell.
 
 Noise budget
 ------------
@@ -922,7 +930,7 @@ ports are those of the plan's top cell: VDDM, VDDB, VSS, RFP, RFN, LOP, LON, IFP
 lists. The layout (``layout/rxmix.tcl``) places the bias cell at the origin and the core over it,
 with a VSS strip over both cells' rings between them, and straps each of the bias cell's north
 pins to the core's south pin of the same net. The RF, LO and IF pins stay where the core puts
-them. The bias cell is 236.88 by 44.62 um and the top 236.88 by 218.11 um (``make layout``),
+them. The bias cell is 248.95 by 44.45 um and the top 249.12 by 217.84 um (``make layout``),
 inside the plan's 250 by 250 um.
 
 The sign-off benches (``xschem/tb_conv.sch``, ``xschem/tb_sparam.sch``, ``xschem/tb_twotone.sch``
@@ -945,45 +953,45 @@ extraction of the top at the five corners:
      - IM3 slope, lower / upper
      - P1dB (dBm)
    * - tt
-     - 8.76
-     - 4.69
-     - -13.04
-     - 1.07 / 0.85
-     - 2.961 / 2.976
-     - -8.51
+     - 9.15
+     - 4.68
+     - -13.10
+     - 0.65 / 0.37
+     - 2.982 / 2.961
+     - -8.89
    * - ss_hot
-     - 6.98
-     - 4.12
-     - -13.45
-     - 2.09 / 1.79
-     - 2.956 / 2.987
-     - -7.50
+     - 7.27
+     - 4.11
+     - -13.56
+     - 1.99 / 1.57
+     - 2.982 / 2.960
+     - -7.68
    * - ss_cold
-     - 10.05
+     - 10.48
      - 3.84
-     - -12.88
-     - 0.31 / 0.12
-     - 2.952 / 2.979
-     - -9.22
+     - -12.97
+     - 0.29 / 0.01
+     - 2.979 / 2.962
+     - -9.29
    * - ff_hot
-     - 6.37
-     - 5.89
-     - -12.95
-     - 1.50 / 1.26
-     - 2.974 / 2.961
-     - -7.69
+     - 6.36
+     - 5.87
+     - -12.98
+     - 1.20 / 0.97
+     - 3.016 / 3.001
+     - -8.02
    * - ff_cold
-     - 9.78
-     - 5.58
-     - -12.45
-     - -0.64 / -0.77
-     - 2.910 / 2.910
-     - -9.72
+     - 10.06
+     - 5.57
+     - -12.46
+     - -1.62 / -1.74
+     - 2.866 / 2.854
+     - -10.58
 
 These are the figures of ``signoff run signoff/rxmix.toml`` after ``make size netlist benches
-layout extract``. Every row is met, with 0.37 dB of margin on the gain (ff_hot), 2.1 mA on the
-current, 2.45 dB on s11 (ff_cold), 9.2 dB on the IIP3 (ff_cold, upper side), 0.41 on the IM3
-slope and 10.3 dB on P1dB (ff_cold).
+layout extract``, with the both-orders injector. Every row is met, with 0.36 dB of margin on the
+gain (ff_hot), 2.1 mA on the current, 2.46 dB on s11 (ff_cold), 8.3 dB on the IIP3 (ff_cold, upper
+side), 0.35 on the IM3 slope and 9.4 dB on P1dB (ff_cold).
 
 The supply bench (``xschem/tb_supply.sch``, bench ``supply``) drives the top with the sources of
 the conv bench, the RF sources at zero. Its control block runs two transients of 12 ns in one
@@ -1175,44 +1183,42 @@ without mismatch to 60 ns. The window ending at 20 ns read -14.212 mV, and the o
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
    * - 40 samples, tt
-     - +6.43
-     - 4.54
-     - -7.18
-     - +20.04
+     - +0.51
+     - 4.58
+     - -13.24
+     - +14.26
    * - no mismatch, tt
-     - +5.40
+     - -0.55
      -
      -
      -
    * - no mismatch, ss_hot
-     - +5.73
+     - -0.54
      -
      -
      -
    * - no mismatch, ss_cold
-     - +6.98
+     - -0.62
      -
      -
      -
    * - no mismatch, ff_hot
-     - +3.41
+     - -0.38
      -
      -
      -
    * - no mismatch, ff_cold
-     - +4.47
+     - -0.50
      -
      -
      -
 
-The samples come from ``signoff run signoff/rxmix.toml --only spec`` on the committed design, and
-the runs without mismatch from the sign-off deck on ``build/merged/rxmix.spice`` at each corner
-(the same deck and netlist as ``signoff sim signoff/rxmix.toml offset --samples 0``). The row misses
-at its upper end by 0.04 mV. The spread alone, plus and minus 13.6 mV about zero, would fit, so the
-row misses by the systematic part. The both-orders injector has none on the schematic, while the
-series stack had -18 to -38 mV there because it pulsed at one LO crossing of two. What remains on
-the merged top comes from the quad's wiring (Injector study above), and the row stays open in
-``signoff/pending`` with its figures.
+The samples come from ``signoff run signoff/rxmix.toml`` on the committed design, and the runs
+without mismatch from the sign-off deck on ``build/merged/rxmix.spice`` at each corner (the same
+deck and netlist as ``signoff sim signoff/rxmix.toml offset --samples 0``). The row is met with
+5.7 mV of margin at its upper end. The both-orders injector has no systematic part on the
+schematic, while the series stack had -18 to -38 mV there because it pulsed at one LO crossing of
+two, and the quad's balanced gate lines (Plain core) leave -0.4 to -0.6 mV on the merged top.
 
 ``ascsize size`` predicts the offset at tt for the merged netlist, as sign-off judges it (section
 "Offset" of the sizing report). The sensitivities come from a transient of one side of rxmix_core
@@ -1227,12 +1233,12 @@ from one side to the other and both sides carry the same systematic part. The lo
 the kit's rppd terms, and the bias cell with the replicas that set VB, VCMINJ, VCMLO and the tail
 current. Its reference, mirror tree, string and amplifiers are left out.
 
-The prediction (section Offset of the sizing report) gives a sigma about 1.14 times that of the
+The prediction (section Offset of the sizing report) gives a sigma about 1.13 times that of the
 40 samples. The switch quad makes most of the variance, mostly through the length term of 2 nm on
 switches of 0.13 um, and the bias cell, the injectors and the loads share the rest. With the
 series stack the same model gave -23.20 mV of systematic part against -14.21 mV on the merged top.
-With the both-orders injector it gives none, and the merged top keeps the quad's +5.40 mV at tt
-(ascsize:miss:offset_systematic_merged_tt). The prediction is also compared with a run on the
+With the both-orders injector it gives none, and the merged top keeps -0.55 mV at tt from what
+remains unequal in its wiring (ascsize:miss:offset_systematic_merged_tt). The prediction is also compared with a run on the
 schematic of rxmix_core with ideal bias, without wiring and without the bias cell's terms
 (``python3 -m pytest -rP tests/test_offset.py -k predicted``).
 

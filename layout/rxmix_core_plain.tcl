@@ -597,7 +597,8 @@ proc main {} {
     set y_ch0 [expr {$y_mg + $mg_reach + 1.0}]
     set y_xp [expr {$y_ch0 + $bus_h / 2.0}]
     set y_xn [expr {$y_xp + $bus_h + 0.6}]
-    set y_inj [expr {$y_xn + $bus_h / 2.0 + 1.0}]
+    # without injectors the bottom LO line would face the XN bus alone, so the quad keeps 4 um from it
+    set y_inj [expr {$y_xn + $bus_h / 2.0 + ($injector_height > 0 ? 1.0 : 4.0)}]
     set y_q1 [expr {$y_inj + $injector_height + $ms_reach}]
     set y_q2 [expr {$y_q1 + 2 * $ms_reach + 0.8}]
     set y_lo [expr {($y_q1 + $y_q2) / 2.0}]
@@ -764,9 +765,11 @@ proc main {} {
     set y_l1t [gate_line $q1 $y_q1 $ms_w $ms_l top GLN $lo_start $lo_end]
     net_label GLP m3 [+ $lo_start 0.1] $y_l1b
     net_label GLN m3 [+ $lo_start 0.1] $y_l1t
-    # the second row takes the LO nets the other way up, so both see sources and drains alike
-    set y_l2b [gate_line $q2 $y_q2 $ms_w $ms_l bottom GLN $lo_start $lo_end]
-    set y_l2t [gate_line $q2 $y_q2 $ms_w $ms_l top GLP $lo_start $lo_end]
+    # Both rows take GLP on the bottom line, beside their source straps, so that each LO net
+    # lies beside XP and XN alike. Any difference is LO feedthrough that the switches turn
+    # into an IF offset.
+    set y_l2b [gate_line $q2 $y_q2 $ms_w $ms_l bottom GLP $lo_start $lo_end]
+    set y_l2t [gate_line $q2 $y_q2 $ms_w $ms_l top GLN $lo_start $lo_end]
     foreach placed [list $q1 $q2] y [list $y_q1 $y_q2] {
         tie_dummies $placed $y $ms_w $ms_l $x_in0 $x_in1 $xc
     }
@@ -792,6 +795,9 @@ proc main {} {
     if {$quad_tw < 0.4} {error "quad halves of $ms_nf fingers are too narrow for three trunks"}
     set if_x {}
     set quad_trunks {}
+    # XP trunks run on past their own row to the top of the XN strap, as the XN trunks do, so
+    # that the LO lines between the rows cross both switch-source nodes alike
+    set trunk_top [lindex [dict get $q_sources XN] 1]
     foreach col {0 1 2 3} {
         set x [expr {$q_x0 + ($col + 0.5) * $column}]
         set span [expr {([inst_w $ms_nf $ms_l] - 0.1) / 2.0 - $quad_tw / 2.0}]
@@ -802,7 +808,7 @@ proc main {} {
             set x1 [+ $tx [/ $quad_tw 2]]
             set y_bus [expr {$net eq "XP" ? $y_xp : $y_xn}]
             lassign [dict get $q_sources $net] lo0 lo1
-            r m4 $x0 [- $y_bus [/ $bus_h 2]] $x1 $lo1
+            r m4 $x0 [- $y_bus [/ $bus_h 2]] $x1 $trunk_top
             via 3 [+ $x0 0.05] [- $y_bus [/ $bus_h 2] -0.05] [- $x1 0.05] [+ $y_bus [/ $bus_h 2] -0.05]
             via 3 [+ $x0 0.05] [+ $lo0 0.05] [- $x1 0.05] [- $lo1 0.05]
             set bus_x0 [expr {min($bus_x0, $x0)}]
@@ -927,9 +933,9 @@ proc main {} {
     set y_feedn [expr {$y_l1b - 2.0}]
     # LO risers and feeds
     r m4 [- $x_glp 0.3] [- $y_l1b 0.3] [+ $x_glp 0.3] $y_feedp
-    r m4 [- $x_gln 0.3] $y_feedn [+ $x_gln 0.3] [+ $y_l2b 0.3]
-    foreach y [list $y_l1b $y_l2t] {via 3 [- $x_glp 0.2] [- $y 0.15] [+ $x_glp 0.2] [+ $y 0.15]}
-    foreach y [list $y_l1t $y_l2b] {via 3 [- $x_gln 0.2] [- $y 0.15] [+ $x_gln 0.2] [+ $y 0.15]}
+    r m4 [- $x_gln 0.3] $y_feedn [+ $x_gln 0.3] [+ $y_l2t 0.3]
+    foreach y [list $y_l1b $y_l2b] {via 3 [- $x_glp 0.2] [- $y 0.15] [+ $x_glp 0.2] [+ $y 0.15]}
+    foreach y [list $y_l1t $y_l2t] {via 3 [- $x_gln 0.2] [- $y 0.15] [+ $x_gln 0.2] [+ $y 0.15]}
     foreach y_cap [list $y_clo1 $y_clo2] x_feed [list $x_glp $x_gln] y_feed [list $y_feedp $y_feedn] {
         plate_link $cx_clo $y_cap [size CLO w] [size CLO l] west $x_feed $y_feed
         feed $x_feed $y_feed
