@@ -162,7 +162,10 @@ the sizing report, and rxmix design notes, Sizing).
 
 The schematic columns come from ``make size compare``, the merged ones from ``ascsize compare
 design/rxmix.toml --extracted --cell rxmix`` after ``make extract``, all with the sizes of
-``design/sizes/rxmix.toml`` as committed. The merged columns were run at all five corners, so
+``design/sizes/rxmix.toml`` as committed while rxmix_core drew the series stack. The figures of
+the both-orders injector are in the sizing report (sections Prediction against the conv bench and
+Prediction against the conv bench after extraction, ``make compare`` and ``ascsize compare
+design/rxmix.toml --extracted``). The merged columns were run at all five corners, so
 they cover tt and ff_hot, the worst simulated corner. No corner misses by more than 1 dB; the
 largest difference is 0.72 dB on the schematic (ss_hot, reading low) and 0.62 dB on the merged
 netlist (ff_hot, reading high).

@@ -29,8 +29,8 @@ Findings of the first review
        capacitance, 60 fC of injector charge, and a gain prediction that carries the node,
        switching, output-conductance, IF-pole and RF-coupling losses at every corner with the
        wiring of the present layout.
-     - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.37 dB at
-       ff_hot, the worst, to 10.05 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
+     - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.36 dB at
+       ff_hot, the worst, to 10.48 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
        compare`` against the conv bench on the schematics at all five corners, every corner within
        1 dB. On the merged extraction the plain core reads 1.05 dB high at ff_hot
        (ascsize:miss:gain_prediction_plain_ff_hot_merged).
