@@ -421,9 +421,12 @@ peak and charge are kept beside it.
 Injector study
 --------------
 
-The series stack pulses at one crossing of two at 5.1 GHz: its inner node charges while the lower
-LO device is off and empties only at the crossing that turns that device on. Each switch pair
-then gets its injection at one of its two switching events, and the switches commutate the LO
+The series stack pulses unequally at the two crossings of each LO period at 5.1 GHz: its inner
+node charges while the lower LO device is off and empties at the crossing that turns that device
+on. At the series stack's own drive at tt (VB = VCMINJ = 0.482 V) it gives about 48 and 67 fC in
+the half periods around the two crossings, on a large constant current
+(``tests/test_injector.py``, test_series_stack_pulses_at_one_crossing_of_two). Each switch pair
+then gets more injection at one of its two switching events, and the switches commutate the LO
 part of the injected current to DC. The both-orders injector (limit device at VDDM, two
 half-width stacks in opposite LO orders) pulses at both crossings alike, so that part cancels.
 ``python3 doc/study/injector_study.py`` sets both into the rxmix schematic netlist with its bias
