@@ -84,10 +84,21 @@ every corner and at 1.2 V and 1.08 V (Bias cell, below), with each resistor's co
 resistance, tc1 and tc2. The tail level and the switch-source level come from one resistor string
 and are the same at both supplies, and the core's own tail node follows from VCMRF and the pair's
 VGS. The load drop is the largest that keeps the switches saturated at every corner at 1.2 V, with
-one switch carrying its pair's whole current. At 1.08 V a switch may sit up to 0.10 V inside
-triode at the LO peak, where it is fully on and its drain conductance only adds to the loads'
-(``low_supply_switch_margin`` in ``design/rxmix.toml``). MT and MG must stay saturated at both
-supplies.
+one switch carrying its pair's whole current, up to 0.40 V at the sizing corner
+(``load_drop_max``). At 1.08 V a switch may sit up to 0.10 V inside triode at the LO peak, where
+it is fully on and its drain conductance only adds to the loads' (``low_supply_switch_margin`` in
+``design/rxmix.toml``). MT must stay saturated at both supplies.
+
+The switch-source level is that of the node at the LO crossings, where both switches of a pair
+carry half its current, and the VCMLO replica holds it. Between the crossings the node follows the
+higher switch gate, so its mean over an LO period lies 0.08 to 0.10 V higher. That mean is MG's
+drain: ``ascsize size`` sizes MG there, with the quad solved over the LO period at the sizing
+corner, and judges MG's margin there. At the crossings MG falls briefly into triode, where the
+commutation gives the RF current no weight, and the Headroom section of the sizing report gives
+that margin beside the mean one. The level is 0.30 V at the sizing corner. At 0.40 V, which kept
+MG saturated at the crossings, the switch that carries the pair current near the LO peak had
+too little of a 1.08 V supply at 125 C, and the gain fell under the specification's 6 dB there
+(Crossings, below).
 
 The gain prediction is the ideal commutating gain (2/pi) gm RL times four losses, each from the
 tables at that corner:
@@ -943,7 +954,8 @@ IIP3 and IM3 slope of each side and P1dB. The two-tone deck runs at reltol 1e-5,
 takes from the deck's own option line after sign-off's reltol=1e-4. The compression deck steps
 one tone with ``alter`` from -40 dBm (the small-signal gain) through eight levels from -22 to
 -4.5 dBm and interpolates the 1 dB point linearly in dB. ``signoff run`` judges them on the merged
-extraction of the top at the five corners:
+extraction of the top at the specification's five corners and at the two crossings that
+``signoff/rxmix.toml`` adds (Crossings, below):
 
 .. list-table:: Sign-off rows of rxmix on the merged extraction, 1.2 V
    :header-rows: 1
@@ -956,45 +968,60 @@ extraction of the top at the five corners:
      - IM3 slope, lower / upper
      - P1dB (dBm)
    * - tt
-     - 9.15
-     - 4.68
-     - -13.10
-     - 0.65 / 0.37
-     - 2.982 / 2.961
-     - -8.89
+     - 9.74
+     - 4.69
+     - -12.99
+     - 1.66 / 1.32
+     - 2.988 / 2.958
+     - -7.97
    * - ss_hot
-     - 7.27
-     - 4.11
-     - -13.56
-     - 1.99 / 1.57
+     - 7.77
+     - 4.12
+     - -13.41
+     - 2.35 / 1.93
      - 2.982 / 2.960
-     - -7.68
+     - -7.23
    * - ss_cold
-     - 10.48
-     - 3.84
-     - -12.97
-     - 0.29 / 0.01
-     - 2.979 / 2.962
-     - -9.29
+     - 10.87
+     - 3.85
+     - -12.85
+     - 0.54 / 0.24
+     - 2.972 / 2.951
+     - -9.03
    * - ff_hot
-     - 6.36
-     - 5.87
-     - -12.98
-     - 1.20 / 0.97
-     - 3.016 / 3.001
-     - -8.02
+     - 8.11
+     - 5.89
+     - -12.88
+     - 2.51 / 2.25
+     - 3.011 / 2.998
+     - -6.96
    * - ff_cold
-     - 10.06
-     - 5.57
-     - -12.46
-     - -1.62 / -1.74
-     - 2.866 / 2.854
-     - -10.58
+     - 11.08
+     - 5.58
+     - -12.37
+     - 0.96 / 0.72
+     - 3.013 / 2.981
+     - -8.75
+   * - ss_bcs_hot
+     - 8.23
+     - 5.49
+     - -13.11
+     - 2.78 / 2.49
+     - 3.001 / 2.987
+     - -6.77
+   * - ff_wcs_hot
+     - 7.73
+     - 4.44
+     - -13.28
+     - 2.42 / 2.00
+     - 2.979 / 2.955
+     - -7.12
 
-These are the figures of ``signoff run signoff/rxmix.toml`` after ``make size netlist benches
-layout extract``, with the both-orders injector. Every row is met, with 0.36 dB of margin on the
-gain (ff_hot), 2.1 mA on the current, 2.46 dB on s11 (ff_cold), 8.3 dB on the IIP3 (ff_cold, upper
-side), 0.35 on the IM3 slope and 9.4 dB on P1dB (ff_cold).
+These are the figures of ``signoff run signoff/rxmix.toml -j 5`` after ``make size netlist benches
+layout extract``, with the switch-source level at 0.30 V. Every row is met, with 1.73 dB of margin
+on the gain (ff_wcs_hot), 2.1 mA on the current, 2.37 dB on s11 (ff_cold), 10.2 dB on the IIP3
+(ss_cold, upper side), 0.45 on the IM3 slope and 11.0 dB on P1dB (ss_cold). The crossing rows at
+1.08 V are in the section Crossings.
 
 The supply bench (``xschem/tb_supply.sch``, bench ``supply``) drives the top with the sources of
 the conv bench, the RF sources at zero. Its control block runs two transients of 12 ns in one
@@ -1257,6 +1284,424 @@ falls from 5.00 to 2.86 mV, and that of the switch quad by 1.94 times. The ratio
 quad and the loads alone is given in the budget notes (Offset of merged and per-finger devices).
 The loads are drawn as the same instances in both forms. The systematic part holds no mismatch
 and is the same in both forms, so the present miss is not an effect of merging.
+
+Crossings
+---------
+
+Sign-off judges the five corners at 1.2 V, while the specification's ranges are 1.08 to 1.32 V
+and -40 to 125 C. ``python3 doc/study/crossings.py --jobs 4 --tables`` runs the sign-off conv deck
+on the merged extraction of the top, read by the bench's post script, at the five corners at 1.2,
+1.08 and 1.32 V, at tt, 125 C and 1.08 V, with ss and bcs passives and with ff and wcs passives at
+-40 and 125 C and at 1.2 and 1.08 V, and with sf and fs at -40, 27 and 125 C and 1.2 V. At each
+condition it also takes an operating point of the merged top and of its schematic with the
+start-up bench's .nodeset and the RF and LO sources at 0 V, so that every injector device
+conducts. The levels and supply currents of the two netlists agree within 0.1 uA and 0.1 mV, and
+the table gives those of the merged top. The margins are VDS - VDSAT of the schematic, because the
+merged netlist renames devices, over MT, MG1, MG2, the switches and the devices of the bias cell
+other than its dummies, diodes and start-up devices. Each run has a folder of its own under
+``build/study/crossings`` and loads the kit's corner sections, with one ngspice thread and seed 1,
+and an operating point whose supply current lies more than 10 % from the conv run's is refused.
+On the committed design (after ``make netlist benches extract``) the five corners at 1.2 V give the
+gain and current of the sign-off table of the top (Top cell, above). ``signoff sim conv`` printed
+the study's gain and current to its five digits at ff_hot with ``--at vdd=1.08``, at tt with
+``--at vdd=1.08 --at temp=125``, and at ss with bcs passives, -40 C and 1.08 V through a
+configuration that includes ``signoff/rxmix.toml`` and adds that corner. With the switch-source
+level at 0.40 V, the design before this table, the gain row's 6 dB was missed at four crossings,
+all at 125 C and 1.08 V: ff with bcs passives (3.01 dB), tt (4.81 dB), ss with bcs passives
+(4.81 dB) and ff with wcs passives (4.76 dB). The switch that carries the pair current near the LO
+peak then had too little of the supply, and the quad's output conductance shunted the loads. With
+the level at 0.30 V (Sizing, above) every crossing holds the 6 dB. The table below is the run on
+the committed design. Its margins at the operating point are those of the crossing state, with
+the LO at 0 V, where MG and its replica MGR sit in triode by design.
+
+Sign-off keeps the four crossings that missed as rows of ``signoff/rxmix.toml``:
+crossing_gain_low holds the conv gain at 1.08 V at every corner of the configuration, which adds
+ss with bcs passives and ff with wcs passives at 125 C (corners ss_bcs_hot and ff_wcs_hot, where
+every other row is judged at 1.2 V as well), and crossing_gain_tt_hot_low holds it at tt, 125 C
+and 1.08 V. The attempts that led to the level are in the next table, from
+``python3 doc/study/switch_level.py --jobs 1 --threads 2 --tables``. Each attempt sizes rxmix again
+in a copy of the design with another switch-source level and load-drop ceiling and runs the
+sign-off conv deck on the schematic of its top at the five corners at 1.2 and 1.08 V and the
+two-tone deck at tt and ff_hot. The schematic reads about 1.4 dB above the merged top at ff_hot.
+
+SWITCH_LEVEL_TABLE
+
+
+.. list-table:: rxmix at the crossings: the merged top, and the saturation margins of its schematic
+   :header-rows: 1
+
+   * - Condition
+     - Gain (dB)
+     - IDD (mA)
+     - Tail, VDDM (mA)
+     - Bias cell, VDDB (mA)
+     - VTAIL (V)
+     - VCMRF (V)
+     - VCMLO (V)
+     - VB (V)
+     - VCMINJ (V)
+     - Least margin (V)
+     - Least margin in MT, MG, MS (V)
+   * - tt, typ, 27 C, 1.2 V
+     - 9.74
+     - 4.69
+     - 4.205
+     - 0.458
+     - 0.363
+     - 0.753
+     - 0.840
+     - 0.494
+     - 0.468
+     - -0.050 (bias MGR)
+     - -0.008 (MG1)
+   * - ss, wcs, 125 C, 1.2 V
+     - 7.77
+     - 4.12
+     - 3.691
+     - 0.402
+     - 0.352
+     - 0.746
+     - 0.826
+     - 0.482
+     - 0.454
+     - -0.068 (bias MGR)
+     - -0.023 (MG1)
+   * - ss, wcs, -40 C, 1.2 V
+     - 10.87
+     - 3.85
+     - 3.453
+     - 0.367
+     - 0.435
+     - 0.799
+     - 0.871
+     - 0.443
+     - 0.421
+     - -0.035 (bias MGR)
+     - -0.006 (MG1)
+   * - ff, bcs, 125 C, 1.2 V
+     - 8.11
+     - 5.89
+     - 5.281
+     - 0.584
+     - 0.281
+     - 0.695
+     - 0.815
+     - 0.565
+     - 0.534
+     - -0.064 (bias MGR)
+     - -0.003 (MG1)
+   * - ff, bcs, -40 C, 1.2 V
+     - 11.08
+     - 5.58
+     - 5.010
+     - 0.547
+     - 0.357
+     - 0.755
+     - 0.855
+     - 0.516
+     - 0.490
+     - -0.035 (bias MGR)
+     - +0.007 (MG1)
+   * - tt, typ, 27 C, 1.08 V
+     - 9.08
+     - 4.48
+     - 4.020
+     - 0.429
+     - 0.361
+     - 0.739
+     - 0.820
+     - 0.388
+     - 0.363
+     - -0.054 (bias MGR)
+     - -0.023 (MG1)
+   * - ss, wcs, 125 C, 1.08 V
+     - 7.19
+     - 3.95
+     - 3.538
+     - 0.379
+     - 0.349
+     - 0.733
+     - 0.808
+     - 0.375
+     - 0.348
+     - -0.072 (bias MGR)
+     - -0.038 (MG1)
+   * - ss, wcs, -40 C, 1.08 V
+     - 10.33
+     - 3.64
+     - 3.272
+     - 0.339
+     - 0.432
+     - 0.783
+     - 0.849
+     - 0.337
+     - 0.317
+     - -0.039 (bias MGR)
+     - -0.019 (MG1)
+   * - ff, bcs, 125 C, 1.08 V
+     - 6.59
+     - 5.68
+     - 5.095
+     - 0.557
+     - 0.279
+     - 0.683
+     - 0.797
+     - 0.458
+     - 0.427
+     - -0.067 (bias MGR)
+     - -0.021 (MG1)
+   * - ff, bcs, -40 C, 1.08 V
+     - 9.99
+     - 5.33
+     - 4.789
+     - 0.512
+     - 0.355
+     - 0.740
+     - 0.833
+     - 0.409
+     - 0.385
+     - -0.038 (bias MGR)
+     - -0.008 (MG1)
+   * - tt, typ, 27 C, 1.32 V
+     - 10.13
+     - 4.88
+     - 4.370
+     - 0.483
+     - 0.365
+     - 0.765
+     - 0.857
+     - 0.602
+     - 0.574
+     - -0.047 (bias MGR)
+     - +0.006 (MG1)
+   * - ss, wcs, 125 C, 1.32 V
+     - 8.15
+     - 4.28
+     - 3.827
+     - 0.423
+     - 0.354
+     - 0.757
+     - 0.842
+     - 0.589
+     - 0.560
+     - -0.066 (bias MGR)
+     - -0.009 (MG1)
+   * - ss, wcs, -40 C, 1.32 V
+     - 11.28
+     - 4.03
+     - 3.614
+     - 0.392
+     - 0.436
+     - 0.811
+     - 0.889
+     - 0.550
+     - 0.527
+     - -0.032 (bias MGR)
+     - +0.006 (MG1)
+   * - ff, bcs, 125 C, 1.32 V
+     - 8.68
+     - 6.08
+     - 5.448
+     - 0.610
+     - 0.284
+     - 0.706
+     - 0.832
+     - 0.674
+     - 0.642
+     - -0.060 (bias MGR)
+     - +0.013 (MG1)
+   * - ff, bcs, -40 C, 1.32 V
+     - 11.55
+     - 5.81
+     - 5.208
+     - 0.578
+     - 0.358
+     - 0.768
+     - 0.873
+     - 0.623
+     - 0.597
+     - -0.031 (bias MGR)
+     - +0.021 (MG1)
+   * - tt, typ, 125 C, 1.08 V
+     - 6.97
+     - 4.70
+     - 4.213
+     - 0.456
+     - 0.312
+     - 0.705
+     - 0.796
+     - 0.418
+     - 0.390
+     - -0.074 (bias MGR)
+     - -0.033 (MG1)
+   * - ss, bcs, -40 C, 1.2 V
+     - 11.20
+     - 5.13
+     - 4.615
+     - 0.486
+     - 0.450
+     - 0.833
+     - 0.917
+     - 0.409
+     - 0.385
+     - -0.034 (bias MGR)
+     - -0.007 (MG1)
+   * - ss, bcs, -40 C, 1.08 V
+     - 10.46
+     - 4.85
+     - 4.366
+     - 0.448
+     - 0.447
+     - 0.816
+     - 0.892
+     - 0.305
+     - 0.282
+     - -0.038 (bias MGR)
+     - -0.021 (MG1)
+   * - ss, bcs, 125 C, 1.2 V
+     - 8.23
+     - 5.49
+     - 4.931
+     - 0.531
+     - 0.376
+     - 0.787
+     - 0.879
+     - 0.439
+     - 0.408
+     - -0.065 (bias MGR)
+     - -0.024 (MG1)
+   * - ss, bcs, 125 C, 1.08 V
+     - 7.22
+     - 5.25
+     - 4.719
+     - 0.500
+     - 0.373
+     - 0.772
+     - 0.858
+     - 0.334
+     - 0.304
+     - -0.069 (bias MGR)
+     - -0.040 (MG1)
+   * - ff, wcs, -40 C, 1.2 V
+     - 10.76
+     - 4.20
+     - 3.757
+     - 0.415
+     - 0.341
+     - 0.718
+     - 0.806
+     - 0.550
+     - 0.527
+     - -0.037 (bias MGR)
+     - +0.008 (MG1)
+   * - ff, wcs, -40 C, 1.08 V
+     - 10.18
+     - 4.01
+     - 3.595
+     - 0.389
+     - 0.340
+     - 0.704
+     - 0.787
+     - 0.442
+     - 0.421
+     - -0.040 (bias MGR)
+     - -0.006 (MG1)
+   * - ff, wcs, 125 C, 1.2 V
+     - 7.73
+     - 4.44
+     - 3.969
+     - 0.445
+     - 0.257
+     - 0.652
+     - 0.760
+     - 0.607
+     - 0.578
+     - -0.067 (bias MGR)
+     - -0.001 (MG1)
+   * - ff, wcs, 125 C, 1.08 V
+     - 6.98
+     - 4.28
+     - 3.835
+     - 0.425
+     - 0.255
+     - 0.642
+     - 0.744
+     - 0.498
+     - 0.470
+     - -0.071 (bias MGR)
+     - -0.018 (MG1)
+   * - sf, typ, -40 C, 1.2 V
+     - 11.04
+     - 4.61
+     - 4.139
+     - 0.446
+     - 0.419
+     - 0.802
+     - 0.886
+     - 0.513
+     - 0.489
+     - -0.033 (bias MGR)
+     - +0.002 (MG1)
+   * - sf, typ, 27 C, 1.2 V
+     - 9.99
+     - 4.69
+     - 4.207
+     - 0.458
+     - 0.388
+     - 0.779
+     - 0.866
+     - 0.528
+     - 0.502
+     - -0.045 (bias MGR)
+     - -0.004 (MG1)
+   * - sf, typ, 125 C, 1.2 V
+     - 8.01
+     - 4.89
+     - 4.384
+     - 0.482
+     - 0.340
+     - 0.746
+     - 0.843
+     - 0.562
+     - 0.533
+     - -0.065 (bias MGR)
+     - -0.012 (MG1)
+   * - fs, typ, -40 C, 1.2 V
+     - 10.76
+     - 4.60
+     - 4.127
+     - 0.445
+     - 0.370
+     - 0.751
+     - 0.835
+     - 0.448
+     - 0.424
+     - -0.039 (bias MGR)
+     - -0.003 (MG1)
+   * - fs, typ, 27 C, 1.2 V
+     - 9.72
+     - 4.67
+     - 4.189
+     - 0.456
+     - 0.339
+     - 0.725
+     - 0.812
+     - 0.459
+     - 0.433
+     - -0.052 (bias MGR)
+     - -0.009 (MG1)
+   * - fs, typ, 125 C, 1.2 V
+     - 7.79
+     - 4.88
+     - 4.369
+     - 0.480
+     - 0.290
+     - 0.690
+     - 0.787
+     - 0.488
+     - 0.458
+     - -0.073 (bias MGR)
+     - -0.019 (MG1)
 
 Rules for the parts not built yet
 ---------------------------------

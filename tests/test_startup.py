@@ -13,8 +13,8 @@ from ascsize import InputError
 from ascsize.bench import corner_libraries, run_deck
 from ascsize.design import Design
 from ascsize.spec import read_spec
-from ascsize.startup import (AFTER_US, MAX_STEP_NS, NODESET, OPERATING_DATA, RAMPS, figures, probed_bias,
-                            ramp_settle_ns, reference_ma, settle_ns, startup_draw)
+from ascsize.startup import (AFTER_US, MAX_STEP_NS, NODESET, OPERATING_DATA, RAMPS, figures, predicted_tail_ma,
+                            probed_bias, ramp_settle_ns, reference_ma, settle_ns, startup_draw)
 
 from benchdeck import netlist, signoff_rules, with_behavioural
 from benchdeck import figures as printed
@@ -23,6 +23,7 @@ from conftest import ROOT, judge_listed
 CASE = ROOT / "tests/cases/rxmix_startup.spice"
 NETLIST = ROOT / "build/netlist/rxmix.spice"
 PREDICTIONS = ROOT / "build/sizes/rxmix_predictions.json"
+SPECIFICATION = ROOT / "signoff/rxmix.limits.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 SUPPLIES = [1.08, 1.2, 1.32]
 LIMIT_NS = 2000.0
@@ -143,7 +144,29 @@ def test_reference_below_half_the_prediction_is_refused(lagging, tmp_path, predi
 @pytest.mark.parametrize("corner, supply", [("ss_cold", 1.2), ("tt", 1.08)])
 def test_missing_prediction_is_refused(lagging, tmp_path, corner, supply):
     with pytest.raises(InputError, match="no single prediction"):
-        reference_ma(lagging, corner, supply, write_predictions(tmp_path, CORE_MA))
+        reference_ma(lagging, corner, supply, write_predictions(tmp_path, CORE_MA), SPECIFICATION)
+
+
+def two_corners(folder, first, second):
+    path = folder / "two.json"
+    path.write_text(json.dumps([{"cell": "rxmix_core", "corner": name, "supply": 1.2, "bias": {"core_tail_ma": tail}}
+                                for name, tail in (first, second)]))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_of_the_configuration_alone_takes_the_least_tail(tmp_path, order):
+    # ss_bcs_hot is a crossing that signoff/rxmix.toml adds to the specification's corners
+    path = two_corners(tmp_path, *[("tt", CORE_MA), ("ss_cold", 0.7 * CORE_MA)][::order])
+    assert predicted_tail_ma("ss_bcs_hot", 1.2, path, SPECIFICATION) == pytest.approx(0.7 * CORE_MA)
+    with pytest.raises(InputError, match="no single prediction"):
+        predicted_tail_ma("ss_bcs_hot", 1.08, path, SPECIFICATION)
+
+
+def test_missing_specification_fails(tmp_path):
+    path = two_corners(tmp_path, ("tt", CORE_MA), ("ss_cold", CORE_MA))
+    with pytest.raises(InputError):
+        predicted_tail_ma("ss_bcs_hot", 1.2, path, tmp_path / "none.limits.toml")
 
 
 def test_missing_corner_is_refused(lagging, tmp_path, monkeypatch):

@@ -93,6 +93,8 @@ def test_output_conductance_against_frozen_phases(hot, tmp_path):
         conductances.append(conductance)
     assert predicted["source_low"] == pytest.approx(min(sources), abs=VOLTS)
     assert predicted["source_high"] == pytest.approx(max(sources), abs=VOLTS)
+    # the mean is MG's drain in the sizing
+    assert predicted["source_mean"] == pytest.approx(np.mean(sources), abs=VOLTS)
     # 1.4 mS of quad against 6 mS of load is a factor the gain prediction cannot lose
     assert predicted["conductance"] == pytest.approx(np.mean(conductances), rel=SHARE)
 

@@ -112,10 +112,24 @@ class CoreModel:
         self.bias_sizes = self.bias.size(self.mt, self.mg, self.ms, current)
 
         # switches at the crossing see the IF level, which depends on the load drop
-        for _ in range(3):
-            self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
-            drop = self.load_drop(current, drop)
-        self.drop = drop
+        def switches(drop):
+            for _ in range(3):
+                self.ms = transistor("MS", d.device("MS"), current / 4, ref.vdd - drop - source, source)
+                drop = self.load_drop(current, drop)
+            self.drop = drop
+            ms = Operating(table, self.ms, current / 4, ref.vdd - drop - source, source)
+            self.clo = self.square_mim("CLO", d.field("coupling.lo_ratio") * 2 * ms["cgg"])
+            return drop
+
+        drop = switches(drop)
+
+        # MG's drain is the switch-source node, which sits at the replica's level only at the LO
+        # crossings, so MG is sized again at the node's mean over an LO period
+        for _ in range(2):
+            self.mg = transistor("MG", d.device("MG"), current / 2, self.running_source(ref) - tail, tail)
+            self.bias_sizes = self.bias.size(self.mt, self.mg, self.ms, current)
+            self.bias_points.clear()
+            drop = switches(drop)
 
         # loads, two parallel parts per side
         parts = d.field("loads.parts")
@@ -133,10 +147,8 @@ class CoreModel:
         self.rb = Device("RB", w=width, l=round(grid(length_for("rhigh", d.field("gate_bias.ohm"), width)), 2))
 
         # coupling capacitors from the gate capacitance they drive
-        mg = Operating(table, self.mg, current / 2, source - tail, tail)
-        ms = Operating(table, self.ms, current / 4, ref.vdd - drop - source, source)
+        mg = Operating(table, self.mg, current / 2, self.running_source(ref) - tail, tail)
         self.crf = self.square_mim("CRF", d.field("coupling.rf_ratio") * mg["cgg"])
-        self.clo = self.square_mim("CLO", d.field("coupling.lo_ratio") * 2 * ms["cgg"])
 
         self.size_injector()
         self.check_injectors()
@@ -161,6 +173,16 @@ class CoreModel:
             self.sizes[device.name] = {"kind": kind, "w": device.w, "l": device.l}
         self.sizes.update(self.bias_sizes)
         return self.sizes
+
+    def running_source(self, corner):
+        """Mean of the switch-source node over an LO period in the plain core at the corner's supply."""
+        supply = corner.vdd
+        current = self.tail_current(corner, supply)
+        amplitude = self.lo_levels(corner, supply, PLAIN, self.switch_gates(corner, supply))["switch"]
+        vcmlo = self.bias_point(corner, supply)["vcmlo"]
+        level = supply - self.drop * self.tail_current(corner, supply) / self.tail_current(self.reference, supply)
+        quad = switch_quad(self.table(corner), self.ms, current / 2, vcmlo, amplitude, level, 0.0)
+        return quad["source_mean"]
 
     def square_mim(self, name, capacitance):
         return square_mim(name, capacitance)
@@ -357,8 +379,6 @@ class CoreModel:
         v["load_drop"] = drop
         v["if_level"] = level
 
-        mt = Operating(table, self.mt, current, tail, 0.0)
-        mg = Operating(table, self.mg, current / 2, source - tail, tail)
         # the switches at the crossing share the pair current less the injector's average over the LO
         # period, which is what the node between MG and the switches sees through the period
         ms = Operating(table, self.ms, (current / 2 - injected) / 2, level - source, source)
@@ -368,8 +388,20 @@ class CoreModel:
         v["tail_node"], v["switch_level"] = tail, source
         v["bias"] = dict(point)
         v["supply_ma"] = current * 1e3 + point["bias_ma"]
+
+        # LO amplitude at the switch gates, and the switch-source node over an LO period, whose mean
+        # is MG's drain; the node falls to the replica's level only at the crossings
+        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"], run=run if arrangement else None)
+        running = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level, 0.0)
+        drain = running["source_mean"]
+        v["mg_drain"] = drain
+
+        mt = Operating(table, self.mt, current, tail, 0.0)
+        mg = Operating(table, self.mg, current / 2, drain - tail, tail)
+        mg_crossing = Operating(table, self.mg, current / 2, source - tail, tail)
         v["margin_mt"] = tail - mt["vdsat"]
-        v["margin_mg"] = source - tail - mg["vdsat"]
+        v["margin_mg"] = drain - tail - mg["vdsat"]
+        v["margin_mg_crossing"] = source - tail - mg_crossing["vdsat"]
         v["margin_ms"] = level - source - ms_full["vdsat"]
         v["gmid_mg"] = mg["gm"] / mg["id"]
 
@@ -394,8 +426,7 @@ class CoreModel:
         schematic_node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
         v["node_pf"] = (node_c + wiring) * 1e12
 
-        # LO amplitude at the switch gates, and how sharply the pairs commutate
-        levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"], run=run if arrangement else None)
+        # how sharply the pairs commutate
         lo_gate = 2 * levels["switch"]
         window = 2 * ms["id"] / ms["gm"]
         switching = commutation(lo_gate, window)
@@ -445,7 +476,7 @@ class CoreModel:
         pin_share = abs(port / (port + source_ohm))
 
         # transconductor intercept, referred to the available power of the source
-        gate_ip3 = pair_iip3(table, self.mg, current, source - tail, tail)
+        gate_ip3 = pair_iip3(table, self.mg, current, drain - tail, tail)
         source_ip3 = gate_ip3 / coupling / pin_share
         v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
 

@@ -8,10 +8,12 @@ import numpy as np
 from . import InputError
 from .bench import check_steps, corner_libraries, read_columns, run_deck
 from .report import read_sizing
+from .spec import read_spec
 
 OPERATING_DATA = "startup_op.txt"
 RAMPS = (("startup_1us.txt", 1.0), ("startup_100us.txt", 100.0))
 PREDICTIONS = Path("build/sizes/rxmix_predictions.json")
+SPECIFICATION = Path("signoff/rxmix.limits.toml")
 SUPPLY = "i(vddm)"
 
 BAND = 0.05
@@ -66,23 +68,29 @@ def operating_point(path):
     return values
 
 
-def predicted_tail_ma(corner, supply, predictions=PREDICTIONS):
+def predicted_tail_ma(corner, supply, predictions=PREDICTIONS, specification=SPECIFICATION):
+    """The sizing's tail at the corner and supply. The sizing predicts the specification's corners; at a
+    corner that only the sign-off configuration adds, the least tail predicted at that supply stands in."""
     path = Path(predictions)
     rows = read_sizing(path)
     try:
-        found = [row["bias"]["core_tail_ma"] for row in rows
-                 if row["cell"] == "rxmix_core" and row["corner"] == corner and abs(row["supply"] - supply) < 1e-6]
+        tails = [(row["corner"], row["bias"]["core_tail_ma"]) for row in rows
+                 if row["cell"] == "rxmix_core" and abs(row["supply"] - supply) < 1e-6]
     except (KeyError, TypeError) as err:
         raise InputError(f"{path}: garbled ({err})") from err
-    if len(found) != 1:
-        raise InputError(f"{path}: no single prediction of the rxmix_core tail at {corner}, {supply:g} V")
-    return found[0]
+    found = [tail for name, tail in tails if name == corner]
+    if len(found) == 1:
+        return found[0]
+    named = {entry.name for entry in read_spec(specification).corners}
+    if not found and corner not in named and tails:
+        return min(tail for _, tail in tails)
+    raise InputError(f"{path}: no single prediction of the rxmix_core tail at {corner}, {supply:g} V")
 
 
-def reference_ma(folder, corner, supply, predictions=PREDICTIONS):
+def reference_ma(folder, corner, supply, predictions=PREDICTIONS, specification=SPECIFICATION):
     """Core supply current of the operating point, refused below TAIL_SHARE of the prediction."""
     measured = -operating_point(Path(folder) / OPERATING_DATA)[SUPPLY] * 1e3
-    predicted = predicted_tail_ma(corner, supply, predictions)
+    predicted = predicted_tail_ma(corner, supply, predictions, specification)
     if not measured >= TAIL_SHARE * predicted:
         raise InputError(f"the operating point draws {measured:.4g} mA from VDDM against {predicted:.4g} mA "
                          f"predicted at {corner}, {supply:g} V, so the .nodeset did not hold the loop in its "
