@@ -88,7 +88,7 @@ $(MERGED): build/merged/%.spice: build/gds/%.gds layout/extract.tcl build/netlis
 	grep '^extract:' build/merged/$*/extract.log
 
 compare: size netlist benches
-	$(ASCSIZE) compare design/rxmix.toml --jobs $(JOBS)
+	$(ASCSIZE) compare design/rxmix.toml --supply-ends --jobs $(JOBS)
 
 loops: size netlist
 	$(ASCSIZE) loops design/rxmix.toml --jobs $(JOBS)

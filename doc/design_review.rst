@@ -27,13 +27,15 @@ Findings of the first review
      - An rsil reference that holds the load drop nearly flat over temperature, MG at gm/ID 15,
        switches at gm/ID 14 at the crossing, an RF coupling capacitor 20 times the pair's gate
        capacitance, 60 fC of injector charge, and a gain prediction that carries the node,
-       switching, output-conductance, IF-pole and RF-coupling losses at every corner with the
-       wiring of the present layout.
+       drain, switching, output-conductance, IF-pole and RF-coupling losses at every corner and
+       at 1.08, 1.2 and 1.32 V with the wiring of the present layout.
      - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.36 dB at
        ff_hot, the worst, to 10.48 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
        compare`` against the conv bench on the schematics at all five corners, every corner within
-       1 dB. On the merged extraction the plain core reads 1.05 dB high at ff_hot
-       (ascsize:miss:gain_prediction_plain_ff_hot_merged).
+       1 dB at 1.2 V. On the merged extraction rxmix_core reads 1.41 dB high at ff_hot
+       (ascsize:miss:gain_prediction_core_ff_hot_merged), and at 1.08 V its schematic gain reads
+       high at ff_hot and ff_cold (ascsize:miss:gain_prediction_rxmix_core_ff_hot_1.08 and
+       ascsize:miss:gain_prediction_rxmix_core_ff_cold_1.08).
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.

@@ -1,8 +1,8 @@
 import pytest
 
 from ascsize import InputError
-from ascsize.compare import TOLERANCE_DB, compare, nominal
-from ascsize.spec import read_spec
+from ascsize.compare import TOLERANCE_DB, at_supply, compare, nominal, run_supplies
+from ascsize.spec import read_spec, supply_range
 
 from conftest import ROOT, judge_listed
 
@@ -11,6 +11,12 @@ SHORT = {"rxmix_core_plain": "plain", "rxmix_core": "core"}
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 INJECTOR_SHARE = 0.20
 LO_SHARE = 0.10
+SPEC = read_spec(ROOT / "signoff/rxmix.limits.toml")
+ENDS = supply_range(SPEC)
+
+
+def own(corner):
+    return SPEC.corner(corner).vdd
 
 
 @pytest.fixture(scope="module")
@@ -21,8 +27,10 @@ def result(tmp_path_factory):
                if not path.is_file()]
     if missing:
         pytest.fail(f"run `make size netlist` first: missing {', '.join(map(str, missing))}")
-    rows = compare(ROOT / "design/rxmix.toml", netlists, CELLS, sizes, tmp_path_factory.mktemp("conv"), jobs=4)
-    return {(row["cell"], row["corner"]): row for row in rows}
+    # each corner's own supply and both ends of the range share one pool
+    rows = compare(ROOT / "design/rxmix.toml", netlists, CELLS, sizes, tmp_path_factory.mktemp("conv"), jobs=4,
+                   supplies=(None, *ENDS))
+    return {(row["cell"], row["corner"], row["supply"]): row for row in rows}
 
 
 @pytest.fixture(scope="module")
@@ -50,10 +58,21 @@ def test_gain_with_wiring_against_merged_conv_bench(merged, cell, corner):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predicted_gain_against_conv_bench(result, cell, corner):
-    row = result[cell, corner]
+    row = result[cell, corner, own(corner)]
     difference = row["predicted_gain_db"] - row["simulated_gain_db"]
     judge_listed(f"gain_prediction_{cell}_{corner}", abs(difference) <= TOLERANCE_DB,
                  f"{cell} at {corner}: predicted {row['predicted_gain_db']:.2f} dB, conv bench "
+                 f"{row['simulated_gain_db']:.2f} dB")
+
+
+@pytest.mark.parametrize("supply", ENDS)
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_predicted_gain_at_the_supply_ends(result, cell, corner, supply):
+    row = result[cell, corner, supply]
+    difference = row["predicted_gain_db"] - row["simulated_gain_db"]
+    judge_listed(f"gain_prediction_{cell}_{corner}_{supply:g}", abs(difference) <= TOLERANCE_DB,
+                 f"{cell} at {corner}, {supply:g} V: predicted {row['predicted_gain_db']:.2f} dB, conv bench "
                  f"{row['simulated_gain_db']:.2f} dB")
 
 
@@ -64,13 +83,13 @@ def test_predicted_current_against_conv_bench(result):
 
 def test_injector_share_and_peak_against_conv_bench(result):
     # the check's fixed tail node and ideal LO against the injector inside the running core
-    row = result["rxmix_core", "tt"]
+    row = result["rxmix_core", "tt", own("tt")]
     assert row["simulated_injector_ma"] == pytest.approx(row["predicted_injector_ma"], rel=INJECTOR_SHARE)
     assert row["simulated_injector_peak_ma"] == pytest.approx(row["predicted_injector_peak_ma"], rel=INJECTOR_SHARE)
 
 
 def test_lo_at_the_gates_against_conv_bench(result):
-    row = result["rxmix_core", "tt"]
+    row = result["rxmix_core", "tt", own("tt")]
     assert row["simulated_lo_injector_v"] == pytest.approx(row["predicted_lo_injector_v"], rel=LO_SHARE)
     simulated, predicted = row["simulated_lo_gate_v"], row["predicted_lo_gate_v"]
     judge_listed("lo_at_the_switch_gates_tt", abs(simulated / predicted - 1) <= LO_SHARE,
@@ -88,6 +107,29 @@ def test_predictions_of_another_cell_only_fail():
     spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
     with pytest.raises(InputError, match="no predictions for rxmix_core"):
         nominal([{"cell": "rxmix_core_plain", "corner": "tt", "supply": 1.2, "gain_db": 6.0}], spec, "rxmix_core")
+
+
+def test_predictions_at_one_supply_are_picked_by_supply():
+    rows = [{"cell": "rxmix_core", "corner": "tt", "supply": supply, "gain_db": supply} for supply in (1.32, 1.08, 1.2)]
+    assert at_supply(rows, SPEC, "rxmix_core", 1.08)["tt"]["gain_db"] == 1.08
+    assert at_supply(rows, SPEC, "rxmix_core")["tt"]["gain_db"] == 1.2
+
+
+def test_supply_without_predictions_fails():
+    rows = [{"cell": "rxmix_core", "corner": "tt", "supply": 1.2, "gain_db": 6.0}]
+    with pytest.raises(InputError, match="no predictions for rxmix_core at 1.08 V"):
+        at_supply(rows, SPEC, "rxmix_core", 1.08)
+
+
+def test_supply_ends_come_from_the_specification():
+    assert run_supplies(ROOT / "design/rxmix.toml", None, True) == [None, *ENDS]
+    assert run_supplies(ROOT / "design/rxmix.toml", [1.32, 1.32], False) == [1.32]
+    assert run_supplies(ROOT / "design/rxmix.toml", None, False) == [None]
+
+
+def test_supply_that_is_not_positive_fails():
+    with pytest.raises(InputError, match="not positive"):
+        run_supplies(ROOT / "design/rxmix.toml", [-1.08], False)
 
 
 def test_extracted_comparison_without_merged_netlists_fails(tmp_path):

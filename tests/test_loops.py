@@ -5,7 +5,7 @@ import pytest
 
 from ascsize import InputError
 from ascsize.design import Design
-from ascsize.loops import LOOPS, MARGIN_DEG, margins, measure, opened
+from ascsize.loops import bias_ports, node_of, LOOPS, MARGIN_DEG, margins, measure, opened
 from ascsize.spec import read_spec
 
 from conftest import ROOT
@@ -73,3 +73,15 @@ def test_amplifier_loops_are_stable_at_tt(loop, tmp_path):
     found = measure(NETLIST, corner, corner.vdd, loop, tmp_path)
     assert found["dc_db"] > 30
     assert found["margin_deg"] > MARGIN_DEG
+
+
+def test_a_port_of_the_bias_cell_is_probed_under_the_top_instance():
+    # VCMLO leaves the bias cell, so the deck reaches it as xdut.vcmlo; SR stays inside it
+    ports = bias_ports(".subckt rxmix_bias VDDB VSS VCMLO\nXMSR VCMRF VCMLO SR VSS sg13_lv_nmos\n.ends\n")
+    assert node_of("VCMLO", ports) == "xdut.vcmlo"
+    assert node_of("SR", ports) == "xdut.xbias.sr"
+
+
+def test_netlist_without_the_bias_cell_has_no_ports():
+    with pytest.raises(InputError, match="no .subckt rxmix_bias"):
+        bias_ports(".subckt rxmix_core VDDM VSS\n.ends\n")

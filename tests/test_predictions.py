@@ -151,7 +151,8 @@ def test_headroom_against_operating_point(design, predicted, core, sizes, table)
     assert core["v(xdut.t)"] == pytest.approx(tail, abs=VOLTS)
     assert core["v(xdut.xp)"] == pytest.approx(source, abs=VOLTS)
     assert core["vds_mt"] - core["vdss_mt"] == pytest.approx(predicted["margin_mt"], abs=VOLTS)
-    assert core["vds_mg"] - core["vdss_mg"] == pytest.approx(predicted["margin_mg"], abs=VOLTS)
+    # with the LO stopped MG's drain sits at the crossing level, not at its mean over the LO period
+    assert core["vds_mg"] - core["vdss_mg"] == pytest.approx(predicted["margin_mg_crossing"], abs=VOLTS)
 
     # the op sits at the crossing, where each switch carries a quarter of the tail current, so the
     # predicted margin at half of it is moved by the tables' vdsat at the two currents

@@ -6,6 +6,7 @@ from ascsize import InputError
 from ascsize.cli import main
 from ascsize.operating import square_mim
 from ascsize.passives import mim_capacitance
+from ascsize.spec import read_spec, supply_range
 
 from conftest import ROOT
 
@@ -34,7 +35,7 @@ def tables():
 
 @pytest.mark.parametrize("strict, code", [(False, 0), (True, 1)])
 def test_gain_miss_is_marked(tmp_path, tables, capsys, strict, code):
-    path = design_copy(tmp_path, "load_drop_max = 0.45", "load_drop_max = 0.05")
+    path = design_copy(tmp_path, "load_drop_max = 0.40", "load_drop_max = 0.05")
     out = tmp_path / "sizes"
     assert main(["size", str(path), "--lut", str(tables), "--out", str(out), "--runs", str(tmp_path / "runs")]
                 + ["--strict"] * strict) == code
@@ -47,6 +48,17 @@ def test_gain_miss_is_marked(tmp_path, tables, capsys, strict, code):
     tt = [row for row in json.loads((out / "rxmix_predictions.json").read_text())
           if row["cell"] == "rxmix_core_plain" and row["corner"] == "tt"]
     assert tt[0]["gain_db"] < 6
+
+    # the gain and its losses at both ends of the supply range and at each corner's own
+    text = (out / "rxmix_report.md").read_text()
+    section = text.split("## Gain and its losses\n", 1)[1].split("\n## ", 1)[0]
+    given = {tuple(cell.strip() for cell in line.split("|")[1:4]) for line in section.splitlines()
+             if line.startswith("| rxmix_core")}
+    spec = read_spec(ROOT / "signoff/rxmix.limits.toml")
+    supplies = {f"{supply:g}" for supply in (*supply_range(spec), *(corner.vdd for corner in spec.corners))}
+    assert len(supplies) == 3
+    for cell in ("rxmix_core_plain", "rxmix_core"):
+        assert {(cell, corner.name, supply) for corner in spec.corners for supply in supplies} <= given
 
 
 def test_negative_tail_current_names_file_and_field(tmp_path, tables, capsys):

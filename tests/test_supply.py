@@ -1,5 +1,6 @@
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from ascsize import InputError
 from ascsize.bench import MAX_STEP_PS, run_deck
 from ascsize.compare import top_deck
-from ascsize.spec import read_spec
+from ascsize.spec import read_spec, supply_range
 from ascsize.supply import DATA, ROW, bench_supplies, read, section
 
 from benchdeck import CORE_OHM, figures, netlist, signoff_rules, with_behavioural
@@ -109,6 +110,27 @@ def test_figure_at_the_nominal_supply_is_zero(deck, tmp_path):
 
 def test_row_supplies_are_read_from_the_specification():
     assert bench_supplies(read_spec(LIMITS)) == [1.08, 1.14, 1.26, 1.32]
+
+
+@pytest.mark.parametrize("supplies", [[1.32, 1.14, 1.08], [1.08, 1.26, 1.32]])
+def test_supply_range_takes_the_least_and_the_greatest(supplies):
+    spec = read_spec(LIMITS)
+    spec.rows[ROW].at = {"vdd": supplies}
+    assert supply_range(spec) == (1.08, 1.32)
+
+
+def test_supply_range_reaches_a_corner_outside_the_row():
+    spec = read_spec(LIMITS)
+    spec.corners[0] = replace(spec.corners[0], vdd=1.4)
+    assert supply_range(spec) == (1.08, 1.4)
+
+
+@pytest.mark.parametrize("at, message", [({}, "no list at.vdd"), ({"vdd": [1.08, "high"]}, "not a number")])
+def test_supply_range_without_readable_supplies_fails(at, message):
+    spec = read_spec(LIMITS)
+    spec.rows[ROW].at = at
+    with pytest.raises(InputError, match=message):
+        supply_range(spec)
 
 
 def test_row_without_supplies_fails():

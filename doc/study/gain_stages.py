@@ -7,9 +7,11 @@ Run from the project's root after make size netlist:
 The conv bench runs at every corner with the predicted bias, and the drain currents of MG1, MG2
 and the four switches are saved with the RF and IF voltages. Three ratios split the gain:
 the MG gates over the RF pins (coupling), the switches' RF channel current over the MG gates
-(transconductance with the switch-source node), and the IF output over the switches' RF current
-times (2/pi) RL (commutation, the quad's output conductance and the IF pole). --supply runs the
-bench at another supply with the bias of the corner's own, which gives the switches more room.
+(transconductance with the switch-source node and the drain loss), and the IF output over the
+switches' RF current times (2/pi) RL (commutation, the quad's output conductance and the IF
+pole). --supply runs the bench at another supply, with the sizing's prediction at that supply
+where it made one (1.08 and 1.32 V) and otherwise with the bias of the corner's own, which gives
+the switches more room.
 """
 import argparse
 import json
@@ -56,8 +58,9 @@ def stages(task):
     }
     predicted = {
         "coupling": prediction["gain_schematic_coupling_db"],
-        "transconductance": prediction["gain_ideal_db"] + prediction["gain_schematic_node_db"],
-        "output": prediction["gain_switching_db"] + prediction["gain_output_db"],
+        "transconductance": (prediction["gain_ideal_db"] + prediction["gain_schematic_node_db"]
+                             + prediction["gain_schematic_drain_db"]),
+        "output": prediction["gain_switching_db"] + prediction["gain_schematic_output_db"],
         "gain": prediction["schematic_gain_db"],
     }
     return cell, corner.name, predicted, simulated
@@ -76,9 +79,11 @@ def main():
     for cell in args.cell or CELLS:
         for name in args.corner or CORNERS:
             corner = spec.corner(name)
-            prediction = next(row for row in rows
-                              if row["cell"] == cell and row["corner"] == name and row["supply"] == corner.vdd)
-            tasks.append((cell, corner, prediction, args.supply or corner.vdd))
+            supply = args.supply or corner.vdd
+            found = {row["supply"]: row for row in rows if row["cell"] == cell and row["corner"] == name}
+            prediction = next((row for level, row in found.items() if abs(level - supply) < 1e-9),
+                              found[corner.vdd])
+            tasks.append((cell, corner, prediction, supply))
     print("| Cell | Corner | Coupling (dB) | Transconductance and node (dB) | Output (dB) | Gain (dB) |")
     print("|---|---|---|---|---|---|")
     with ProcessPoolExecutor(args.jobs) as pool:

@@ -68,7 +68,15 @@ def attempt(entry, jobs):
     text = edit(design.read_text(), "switch_source", f"[{level:.2f}, {level:.2f}]")
     design.write_text(edit(text, "load_drop_max", f"{drop:.2f}"))
 
-    shell(f"{sys.executable} -m ascsize size design/rxmix.toml --jobs {jobs}", folder)
+    try:
+        shell(f"{sys.executable} -m ascsize size design/rxmix.toml --jobs {jobs}", folder)
+    except RuntimeError:
+        # a refusal of the sizing is an outcome of the attempt, recorded with its reason
+        refusal = [line for line in (folder / "commands.log").read_text().splitlines()
+                   if line.startswith("ascsize size:")]
+        if not refusal:
+            raise
+        return {"attempt": name, "level": level, "drop": drop, "refused": refusal[-1].removeprefix("ascsize size: ")}
     shutil.copy(folder / "build/sizes/rxmix.toml", folder / "design/sizes/rxmix.toml")
     shell(f"make netlist benches PYTHON={sys.executable}", folder)
 
@@ -93,6 +101,9 @@ HEADER = ["Attempt", "Switch-source level (V)", "Load drop ceiling (V)", "ff_hot
 
 
 def cells(row):
+    if "refused" in row:
+        return [row["attempt"], f"{row['level']:.2f}", f"{row['drop']:.2f}", f"refused by the sizing: {row['refused']}"] \
+            + [""] * (len(HEADER) - 4)
     figures = row["figures"]
     low = min(figures[f"conv {corner} 1.08 gain_db"] for corner in CORNERS)
     return [row["attempt"], f"{row['level']:.2f}", f"{row['drop']:.2f}", f"{figures['conv ff_hot 1.08 gain_db']:.2f}",

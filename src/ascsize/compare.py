@@ -8,7 +8,7 @@ from .bench import bias_ports, conv_deck, conv_figures, corner_libraries, run_de
 from .measure import conv as top_conv
 from .design import Design
 from .report import read_sizing, replace_section
-from .spec import read_spec
+from .spec import read_spec, supply_range
 
 SECTION = "## Prediction against the conv bench"
 CROSSING_SECTION = "## Switch pair current at the crossing"
@@ -37,6 +37,10 @@ def register(sub):
     parser.add_argument("--bench", default=TOP_BENCH, help="conv deck of the top, for --cell rxmix")
     parser.add_argument("--sizes", default="build/sizes")
     parser.add_argument("--runs", default="build/bench")
+    parser.add_argument("--supply", type=float, action="append", dest="supplies",
+                        help="supply (V) at which every corner runs, repeatable; default each corner's own")
+    parser.add_argument("--supply-ends", action="store_true",
+                        help="each corner's own supply and both ends of the specification's supply range")
     parser.add_argument("--jobs", type=int, default=1)
 
 
@@ -46,16 +50,30 @@ def read_predictions(folder):
 
 def nominal(predictions, spec, cell):
     """Predictions of one cell at each corner's own supply, by corner."""
+    return at_supply(predictions, spec, cell)
+
+
+def at_supply(predictions, spec, cell, supply=None):
+    """Predictions of one cell at one supply, or at each corner's own supply for None, by corner."""
     rows = {}
     for row in predictions:
         try:
-            if row["cell"] == cell and row["supply"] == spec.corner(row["corner"]).vdd:
+            wanted = spec.corner(row["corner"]).vdd if supply is None else supply
+            if row["cell"] == cell and abs(row["supply"] - wanted) < 1e-9:
                 rows[row["corner"]] = row
         except (KeyError, TypeError) as err:
             raise InputError(f"prediction entry without cell, corner or supply: {row!r}") from err
     if not rows:
-        raise InputError(f"no predictions for {cell}")
+        raise InputError(f"no predictions for {cell}" + ("" if supply is None else f" at {supply:g} V"))
     return rows
+
+
+def run_folder(runs, kind, cell, corner, supply, extracted):
+    """Run folder of one bench, named by the supply where it is not the corner's own."""
+    name = f"{kind}_{'merged_' if extracted else ''}{cell}_{corner.name}"
+    if supply is not None and abs(supply - corner.vdd) > 1e-9:
+        name += f"_{supply:g}"
+    return Path(runs) / name
 
 
 def simulate(design, spec, prediction, netlist, cell, folder, extracted=False):
@@ -88,7 +106,7 @@ def simulate(design, spec, prediction, netlist, cell, folder, extracted=False):
 def entry(design, spec, prediction, netlist, cell, folder, extracted=False):
     figures = simulate(design, spec, prediction, netlist, cell, folder, extracted)
     row = {
-        "cell": cell, "corner": prediction["corner"], "netlist": str(netlist),
+        "cell": cell, "corner": prediction["corner"], "supply": prediction["supply"], "netlist": str(netlist),
         "predicted_gain_db": prediction["gain_db" if extracted else "schematic_gain_db"],
         "simulated_gain_db": figures["gain_db"],
         "predicted_current_ma": prediction["current_ma"], "simulated_current_ma": figures["idd_ma"],
@@ -133,7 +151,7 @@ def top_entry(spec, prediction, netlist, bench, folder, extracted=False):
     deck = top_deck(Path(bench).read_text(), netlist, corner, prediction["supply"])
     figures = top_conv(run_deck(deck, folder, "conv.sp"))
     return {
-        "cell": TOP, "corner": prediction["corner"], "netlist": str(netlist),
+        "cell": TOP, "corner": prediction["corner"], "supply": prediction["supply"], "netlist": str(netlist),
         "predicted_gain_db": prediction["gain_db" if extracted else "schematic_gain_db"],
         "simulated_gain_db": figures["gain_db"],
         "predicted_current_ma": prediction["supply_ma"], "simulated_current_ma": figures["idd_ma"],
@@ -144,22 +162,24 @@ def _top_task(args):
     return top_entry(*args)
 
 
-def compare_top(design_path, netlists, sizes, runs, bench, jobs=1, extracted=False):
+def compare_top(design_path, netlists, sizes, runs, bench, jobs=1, extracted=False, supplies=(None,)):
     """The sign-off conv deck of the top at every corner, beside the core's prediction."""
     design = Design(design_path)
     spec = read_spec(design.specification)
-    rows = nominal(read_predictions(sizes), spec, TOP_CORE)
+    predictions = read_predictions(sizes)
     netlist = Path(netlists) / f"{TOP}.spice"
     if not netlist.is_file():
         raise InputError(f"{netlist}: missing; run make {'extract' if extracted else 'netlist'} first")
     if not Path(bench).is_file():
         raise InputError(f"{bench}: missing; run make benches first")
     tasks = []
-    for corner in spec.corners:
-        if corner.name not in rows:
-            raise InputError(f"no prediction of {TOP_CORE} at {corner.name}")
-        folder = Path(runs) / f"conv_{'merged_' if extracted else ''}{TOP}_{corner.name}"
-        tasks.append((spec, rows[corner.name], netlist, bench, folder, extracted))
+    for supply in supplies:
+        rows = at_supply(predictions, spec, TOP_CORE, supply)
+        for corner in spec.corners:
+            if corner.name not in rows:
+                raise InputError(f"no prediction of {TOP_CORE} at {corner.name}{where(supply)}")
+            folder = run_folder(runs, "conv", TOP, corner, supply, extracted)
+            tasks.append((spec, rows[corner.name], netlist, bench, folder, extracted))
     if jobs <= 1:
         return [_top_task(task) for task in tasks]
     with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
@@ -175,8 +195,15 @@ def _task(args):
     return entry(*args)
 
 
-def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False):
-    """The conv bench of each cell at every corner of the specification, beside its prediction."""
+def where(supply):
+    return "" if supply is None else f", {supply:g} V"
+
+
+def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False, supplies=(None,)):
+    """The conv bench of each cell at every corner of the specification, beside its prediction.
+
+    supplies lists the supplies to run at, None standing for each corner's own.
+    """
     design = Design(design_path)
     spec = read_spec(design.specification)
     predictions = read_predictions(sizes)
@@ -185,12 +212,13 @@ def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False):
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise InputError(f"{netlist}: missing; run make {'extract' if extracted else 'netlist'} first")
-        rows = nominal(predictions, spec, cell)
-        for corner in spec.corners:
-            if corner.name not in rows:
-                raise InputError(f"no prediction of {cell} at {corner.name}")
-            folder = Path(runs) / f"conv_{'merged_' if extracted else ''}{cell}_{corner.name}"
-            tasks.append((design, spec, rows[corner.name], netlist, cell, folder, extracted))
+        for supply in supplies:
+            rows = at_supply(predictions, spec, cell, supply)
+            for corner in spec.corners:
+                if corner.name not in rows:
+                    raise InputError(f"no prediction of {cell} at {corner.name}{where(supply)}")
+                folder = run_folder(runs, "conv", cell, corner, supply, extracted)
+                tasks.append((design, spec, rows[corner.name], netlist, cell, folder, extracted))
     if jobs <= 1:
         return [_task(task) for task in tasks]
     with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
@@ -200,15 +228,17 @@ def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False):
 def section(result, command, extracted=False):
     if extracted:
         lines = [MERGED_SECTION, "",
-                 f"Made by `{command}`: the conv bench as below on the merged extraction in build/merged, "
+                 f"Made by `{command}`: the conv bench as below, at the supply of each row, on the merged "
+                 "extraction in build/merged, "
                  "against the gain with the layout's wiring. Magic names the extracted devices its own way, "
                  "so the injector's current is not probed here. The rxmix rows run sign-off's own conv deck "
                  "on the merged top with its bias cell.", ""]
     else:
         lines = [SECTION, "",
                  f"Made by `{command}`: the conv bench (RF -30 dBm at the pins' 50 ohm source, LO 0 dBm, "
-                 "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists, with the "
-                 "predicted bias as ideal bench sources, against the schematic gain. A gain miss of more than "
+                 "40 ns, Fourier over the last 10 ns on 8192 points) on the schematic netlists at the supply of "
+                 "each row, with the bias predicted for that supply as ideal bench sources, against the "
+                 "schematic gain. A gain miss of more than "
                  f"{TOLERANCE_DB:g} dB is a listed miss. The injector current is the summed drain current "
                  "of the injector devices whose drain is XP (MP1 in the series arrangement) over the same "
                  "window. The rxmix rows run sign-off's own "
@@ -216,15 +246,16 @@ def section(result, command, extracted=False):
                  "rxmix_core at the bias cell's predicted levels, and its current is the summed supply "
                  "current of VDDM and VDDB.", ""]
     lines += [
-             "| Cell | Corner | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
+             "| Cell | Corner | Supply (V) | Predicted gain (dB) | Simulated gain (dB) | Difference (dB) | "
              "Predicted current (mA) | Simulated current (mA) | Injector predicted / simulated (mA) | "
              "Injector peak predicted / simulated (mA) | LO at switch gates predicted / simulated (V pk diff) | "
-             "LO at injector gates predicted / simulated (V pk diff) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "LO at injector gates predicted / simulated (V pk diff) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in result:
         difference = row["predicted_gain_db"] - row["simulated_gain_db"]
         flag = " MISS" if abs(difference) > TOLERANCE_DB else ""
         if row["cell"] == TOP:
-            lines.append(f"| {row['cell']} | {row['corner']} | {row['predicted_gain_db']:.2f} | "
+            lines.append(f"| {row['cell']} | {row['corner']} | {row['supply']:g} | {row['predicted_gain_db']:.2f} | "
                          f"{row['simulated_gain_db']:.2f} | {difference:+.2f}{flag} | "
                          f"{row['predicted_current_ma']:.2f} | {row['simulated_current_ma']:.2f} | | | | |")
             continue
@@ -235,7 +266,7 @@ def section(result, command, extracted=False):
         if "simulated_lo_injector_v" in row:
             injector_gate = f"{row['predicted_lo_injector_v']:.3f} / {row['simulated_lo_injector_v']:.3f}"
         switch_gate = f"{row['predicted_lo_gate_v']:.3f} / {row['simulated_lo_gate_v']:.3f}"
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['predicted_gain_db']:.2f} | "
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['supply']:g} | {row['predicted_gain_db']:.2f} | "
                      f"{row['simulated_gain_db']:.2f} | {difference:+.2f}{flag} | "
                      f"{row['predicted_current_ma']:.2f} | {row['simulated_current_ma']:.2f} | {injector} | {peak} | "
                      f"{switch_gate} | {injector_gate} |")
@@ -274,35 +305,56 @@ def crossing_section(result, command):
              f"last {periods} whole LO periods of the run and averaged over the rising and the falling "
              "crossings apart. Between crossings is its mean at the midpoints of consecutive crossings. "
              "The merged extraction renames devices, so this figure is never taken from it.", "",
-             "| Cell | Corner | Injector devices at XP | Rising crossing (mA) | Falling crossing (mA) | "
-             "Mean at the crossing (mA) | Between crossings (mA) |", "|---|---|---|---|---|---|---|"]
+             "| Cell | Corner | Supply (V) | Injector devices at XP | Rising crossing (mA) | Falling crossing (mA) | "
+             "Mean at the crossing (mA) | Between crossings (mA) |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         devices = ", ".join(row["injector_devices"]) or "none"
-        lines.append(f"| {row['cell']} | {row['corner']} | {devices} | {row['crossing_rising_ma']:.3f} | "
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['supply']:g} | {devices} | "
+                     f"{row['crossing_rising_ma']:.3f} | "
                      f"{row['crossing_falling_ma']:.3f} | {row['crossing_ma']:.3f} | "
                      f"{row['between_crossings_ma']:.3f} |")
     return "\n".join(lines) + "\n"
 
 
+def run_supplies(design_path, supplies, ends):
+    """The supplies that compare runs at, None standing for each corner's own."""
+    chosen = list(supplies or [])
+    if ends:
+        chosen = [None, *supply_range(read_spec(Design(design_path).specification)), *chosen]
+    for supply in chosen:
+        if supply is not None and not supply > 0:
+            raise InputError(f"supply {supply:g} V is not positive")
+    unique = []
+    for supply in chosen or [None]:
+        if supply not in unique:
+            unique.append(supply)
+    return unique
+
+
 def run(args):
     netlists = args.netlists or ("build/merged" if args.extracted else "build/netlist")
     cells = args.cells or default_cells(read_predictions(args.sizes), netlists, args.extracted)
+    supplies = run_supplies(args.design, args.supplies, args.supply_ends)
     result = []
     if TOP in cells:
-        result += compare_top(args.design, netlists, args.sizes, args.runs, args.bench, args.jobs, args.extracted)
+        result += compare_top(args.design, netlists, args.sizes, args.runs, args.bench, args.jobs, args.extracted,
+                              supplies)
     cores = [cell for cell in cells if cell != TOP]
     if cores:
-        result += compare(args.design, netlists, cores, args.sizes, args.runs, args.jobs, args.extracted)
+        result += compare(args.design, netlists, cores, args.sizes, args.runs, args.jobs, args.extracted, supplies)
     sizes = Path(args.sizes)
     name = "rxmix_compare_merged.json" if args.extracted else "rxmix_compare.json"
     (sizes / name).write_text(json.dumps(result, indent=1))
     title = MERGED_SECTION if args.extracted else SECTION
     command = (f"ascsize compare {args.design} " + ("--extracted " if args.extracted else "")
+               + ("--supply-ends " if args.supply_ends else "")
+               + "".join(f"--supply {supply:g} " for supply in args.supplies or [])
                + " ".join(f"--cell {cell}" for cell in cells))
     replace_section(sizes / "rxmix_report.md", title, section(result, command, args.extracted))
     if any("crossing_ma" in row for row in result):
         replace_section(sizes / "rxmix_report.md", CROSSING_SECTION, crossing_section(result, command))
     for row in result:
-        print(f"ascsize compare: {row['cell']} {row['corner']}: predicted {row['predicted_gain_db']:.2f} dB, "
+        print(f"ascsize compare: {row['cell']} {row['corner']} {row['supply']:g} V: "
+              f"predicted {row['predicted_gain_db']:.2f} dB, "
               f"simulated {row['simulated_gain_db']:.2f} dB")
     return 0

@@ -8,8 +8,9 @@ from .injector import (ARRANGEMENTS, Drive, Stack, half_width, node_capacitances
                        size_stack)
 from .lookup import load_table
 from .operating import (BOLTZMANN, Device, Operating, commutation, even_fingers, fingers, grid, pair_iip3,
-                        square_mim, switch_quad, white_noise_figure)
+                        drain_loss, square_mim, switch_quad, white_noise_figure)
 from .passives import length_for, mim_capacitance, resistance
+from .spec import supply_range
 
 KELVIN = 273.15
 NMOS = "sg13_lv_nmos"
@@ -69,7 +70,8 @@ class CoreModel:
         return self.design.field(f"signals.{name}")
 
     def supplies(self, corner):
-        return sorted(set(self.design.field("headroom.supply", kind=list) + [corner.vdd]))
+        """The design's headroom supplies, the corner's own and both ends of the specification's range."""
+        return sorted(set(self.design.field("headroom.supply", kind=list) + [corner.vdd, *supply_range(self.spec)]))
 
     def bias_point(self, corner, supply):
         """The bias cell's prediction at a corner and supply, with the core's tail that it sets."""
@@ -393,14 +395,14 @@ class CoreModel:
         # is MG's drain; the node falls to the replica's level only at the crossings
         levels = self.lo_levels(corner, supply, cell, 2 * ms["cgg"], run=run if arrangement else None)
         running = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level, 0.0)
-        drain = running["source_mean"]
-        v["mg_drain"] = drain
+        mg_drain = running["source_mean"]
+        v["mg_drain"] = mg_drain
 
         mt = Operating(table, self.mt, current, tail, 0.0)
-        mg = Operating(table, self.mg, current / 2, drain - tail, tail)
+        mg = Operating(table, self.mg, current / 2, mg_drain - tail, tail)
         mg_crossing = Operating(table, self.mg, current / 2, source - tail, tail)
         v["margin_mt"] = tail - mt["vdsat"]
-        v["margin_mg"] = drain - tail - mg["vdsat"]
+        v["margin_mg"] = mg_drain - tail - mg["vdsat"]
         v["margin_mg_crossing"] = source - tail - mg_crossing["vdsat"]
         v["margin_ms"] = level - source - ms_full["vdsat"]
         v["gmid_mg"] = mg["gm"] / mg["id"]
@@ -416,11 +418,14 @@ class CoreModel:
         wiring = d.field("wiring.switch_source_ff") * 1e-15
         node_c = mg["cdd"] + mg["cjd"] + 2 * (ms["cgs"] + ms["cjs"])
         node_g = 2 * (ms["gm"] + ms["gmb"] + ms["gds"])
-        shunt_g = mg["gds"]
+        shunt_g = if_shunt_g = mg["gds"]
         if arrangement:
             limit = self.tail_devices(corner, supply, run, self.stacks[arrangement])
             node_c += limit["cdd"] + limit["cjd"]
             shunt_g += limit["gds"]
+            # the injector's inner nodes are all but open at IF, so the quad's output sees little of it
+            if_shunt_g += self.tail_devices(corner, supply, run, self.stacks[arrangement],
+                                            ghz=self.signal("if_mhz") * 1e-3)["gds"]
             wiring += d.field("wiring.injector_drain_ff") * 1e-15
         node = abs(node_g / (node_g + shunt_g + 1j * rf * (node_c + wiring)))
         schematic_node = abs(node_g / (node_g + shunt_g + 1j * rf * node_c))
@@ -434,13 +439,28 @@ class CoreModel:
         if arrangement:
             v["lo_injector_v"] = 2 * levels["injector"]
 
-        # the quad's output conductance over an LO period shunts the loads, then the IF pole
-        quad = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level, shunt_g)
-        output_ohm = 1 / (1 / rl + quad["conductance"])
-        if_c = self.signal("if_load_pf") * 1e-12 + quad["drain_c"]
-        output = output_ohm / rl * abs(1 / (1 + 1j * intermediate * output_ohm * if_c))
+        # the quad over an LO period, with the switch-source node settled against its capacitance:
+        # its output conductance shunts the loads ahead of the IF pole, and at RF the switches'
+        # drains work against the IF nodes
+        if_load = self.signal("if_load_pf") * 1e-12
+        source_node = node_c - 2 * (ms["cgs"] + ms["cjs"])
+        lo_hz = self.signal("lo_ghz") * 1e9
+
+        def stage(extra):
+            settle = dict(capacitance=node_c + extra, lo_hz=lo_hz)
+            quad = switch_quad(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level,
+                               if_shunt_g, **settle)
+            output_ohm = 1 / (1 / rl + quad["conductance"])
+            output = output_ohm / rl * abs(1 / (1 + 1j * intermediate * output_ohm * (if_load + quad["drain_c"])))
+            drain = drain_loss(table, self.ms, current / 2 - injected, v["vcmlo"], levels["switch"], level,
+                               shunt_g + 1j * rf * (source_node + extra), rl, if_load, rf, **settle)
+            return quad, output, drain
+
+        quad, output, drain = stage(wiring)
+        _, schematic_output, schematic_drain = stage(0.0)
         v["quad_conductance_ms"] = quad["conductance"] * 1e3
         v["switch_source_low"], v["switch_source_high"] = quad["source_low"], quad["source_high"]
+        v["switch_source_mean"] = quad["source_mean"]
 
         # RF coupling into the MG gates
         c_rf = mim_capacitance(self.crf.w, self.crf.l, corner.cap)
@@ -453,12 +473,15 @@ class CoreModel:
         gate_rf, coupling = rf_gate(d.field("wiring.rf_gate_ff") * 1e-15)
         schematic_gate, schematic_coupling = rf_gate(0.0)
 
-        gain = ideal * node * switching * output * coupling
+        gain = ideal * node * drain * switching * output * coupling
         v["gain_db"] = 20 * math.log10(gain)
-        v["schematic_gain_db"] = 20 * math.log10(ideal * schematic_node * switching * output * schematic_coupling)
+        v["schematic_gain_db"] = 20 * math.log10(ideal * schematic_node * schematic_drain * switching
+                                                 * schematic_output * schematic_coupling)
         v["gain_schematic_node_db"] = 20 * math.log10(schematic_node)
+        v["gain_schematic_drain_db"] = 20 * math.log10(schematic_drain)
+        v["gain_schematic_output_db"] = 20 * math.log10(schematic_output)
         v["gain_schematic_coupling_db"] = 20 * math.log10(schematic_coupling)
-        for name, factor in (("ideal", ideal), ("node", node), ("switching", switching),
+        for name, factor in (("ideal", ideal), ("node", node), ("drain", drain), ("switching", switching),
                              ("output", output), ("coupling", coupling)):
             v[f"gain_{name}_db"] = 20 * math.log10(factor)
 
@@ -476,7 +499,7 @@ class CoreModel:
         pin_share = abs(port / (port + source_ohm))
 
         # transconductor intercept, referred to the available power of the source
-        gate_ip3 = pair_iip3(table, self.mg, current, drain - tail, tail)
+        gate_ip3 = pair_iip3(table, self.mg, current, mg_drain - tail, tail)
         source_ip3 = gate_ip3 / coupling / pin_share
         v["iip3_dbm"] = 10 * math.log10(source_ip3**2 / (8 * source_ohm) / 1e-3)
 
@@ -489,8 +512,9 @@ class CoreModel:
         v["gamma_mg"] = mg["sid"] / (4 * BOLTZMANN * kelvin * mg["gm"])
         return p
 
-    def tail_devices(self, corner, supply, run, stack, phases=16):
-        """Drain capacitance and conductance on the tail node of the injector devices that reach it.
+    def tail_devices(self, corner, supply, run, stack, phases=16, ghz=None):
+        """Drain capacitance and conductance on the tail node of the injector devices that reach it,
+        at the RF or at ghz.
 
         The series stack's limit device sits at its run's mean node voltage. The both-orders
         injector reaches the tail node through its two lower LO devices, whose gates swing with
@@ -510,7 +534,7 @@ class CoreModel:
 
         # a lower device's channel leads to its inner node, not to ground, so its conductance acts
         # in series with that node's capacitance
-        omega = 2 * math.pi * self.signal("rf_ghz") * 1e9
+        omega = 2 * math.pi * (ghz or self.signal("rf_ghz")) * 1e9
         lower = half_width(stack.bottom_w, stack.finger_w)
         total = {name: 0.0 for name in names}
         for node in ("na", "nb"):

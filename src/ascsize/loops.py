@@ -14,7 +14,7 @@ from .spec import read_spec
 
 SECTION = "## Amplifier loops of the bias cell"
 # each loop is opened at the gate of the input device that closes it: (instance, gate net)
-LOOPS = {"vcmlo": ("XMA2", "SR"), "vtail": ("XMB1", "FR")}
+LOOPS = {"vcmlo": ("XMSR", "VCMLO"), "vtail": ("XMB1", "FR")}
 MARGIN_DEG = 45.0
 
 
@@ -41,7 +41,19 @@ def opened(netlist_text, instance, gate):
     return text
 
 
-def loop_deck(netlist, corner, supply, gate, source_ohm=50.0):
+def bias_ports(netlist_text):
+    match = re.search(r"(?im)^\.subckt\s+rxmix_bias\s+(.*)$", netlist_text)
+    if not match:
+        raise InputError("no .subckt rxmix_bias in the netlist")
+    return {port.lower() for port in match.group(1).split()}
+
+
+def node_of(net, ports):
+    """A net of the bias cell as the deck sees it: a port under the top's instance, an inner net under the cell's."""
+    return f"xdut.{net.lower()}" if net.lower() in ports else f"xdut.xbias.{net.lower()}"
+
+
+def loop_deck(netlist, corner, supply, gate, source_ohm=50.0, ports=()):
     half = source_ohm / 2
     return "\n".join([
         f"loop gain at {gate}",
@@ -58,7 +70,7 @@ def loop_deck(netlist, corner, supply, gate, source_ohm=50.0):
         "set wr_singlescale",
         "set wr_vecnames",
         "ac dec 40 1k 10g",
-        f"let gain = -v(xdut.xbias.{gate.lower()})/v(xdut.xbias.{gate.lower()}_probe)",
+        f"let gain = -v({node_of(gate, ports)})/v(xdut.xbias.{gate.lower()}_probe)",
         "let magnitude = db(gain)",
         "let phase = 180 / pi * cph(gain)",
         "wrdata loop.txt magnitude phase",
@@ -105,7 +117,7 @@ def measure(netlist, corner, supply, loop, folder):
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "opened.spice"
     copy.write_text(text)
-    run = run_deck(loop_deck(copy, corner, supply, gate), folder)
+    run = run_deck(loop_deck(copy, corner, supply, gate, ports=bias_ports(text)), folder)
     data = read_columns(run / "loop.txt", ["magnitude", "phase"], scale="frequency")
     return margins(data["frequency"], data["magnitude"], data["phase"])
 

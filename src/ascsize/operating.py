@@ -83,7 +83,94 @@ def commutation(amplitude, window):
     return float(2 * np.mean(shape * np.sin(phase)) / (4 / np.pi))
 
 
-def switch_quad(table, device, pair_current, vcmlo, amplitude, level, shunt_g, phases=64):
+def quad_sources(table, device, pair_current, vcmlo, amplitude, level, phases, capacitance=None, lo_hz=None):
+    """LO phases and the switch-source voltage at each, with a look-up of both switches there.
+
+    Without capacitance the source sits at each phase where one side of the quad carries the
+    pair current with both drains at the IF level. With the source node's capacitance (F) and
+    the LO frequency, the node is integrated over LO periods until it repeats, because at
+    5 GHz it cannot follow the pair: it dips less at the crossings and sits higher on average.
+    """
+    phase = np.linspace(0.0, 2 * np.pi, phases, endpoint=False)
+    gates = (vcmlo + amplitude * np.cos(phase), vcmlo - amplitude * np.cos(phase))
+    if capacitance is None:
+        source = static_sources(table, device, pair_current, gates, level)
+    else:
+        source = settled_sources(table, device, pair_current, vcmlo, amplitude, level, phases, capacitance, lo_hz)
+
+    def look(name):
+        return [table.look(name, L=device.l, VGS=np.maximum(gate - source, 0.0), VDS=level - source, VSB=source)
+                * device.w for gate in gates]
+
+    return phase, source, look
+
+
+def static_sources(table, device, pair_current, gates, level):
+    def current(source):
+        return sum(table.look("id", L=device.l, VGS=gate - source, VDS=level - source, VSB=source) * device.w
+                   for gate in gates)
+
+    low = np.zeros_like(gates[0])
+    high = np.full_like(gates[0], min(level, float(np.min(gates))))
+    if np.any(current(low) < pair_current):
+        raise InputError(f"{device.name}: the switch pair cannot carry {pair_current * 1e3:.3f} mA with its "
+                         f"drains at {level:.3f} V ({table.process}, {table.temp} C)")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        above = current(middle) > pair_current
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return 0.5 * (low + high)
+
+
+# time steps per LO period of the source node's integration, and the periods it may take to repeat
+SETTLE_STEPS = 256
+SETTLE_PERIODS = 40
+SETTLE_VOLTS = 1e-6
+
+
+def settled_sources(table, device, pair_current, vcmlo, amplitude, level, phases, capacitance, lo_hz):
+    """The switch-source node over one LO period once it repeats, sampled at phases points."""
+    if SETTLE_STEPS % phases:
+        raise InputError(f"{phases} phases do not divide the {SETTLE_STEPS} steps of an LO period")
+    steps = np.linspace(0.0, 2 * np.pi, SETTLE_STEPS, endpoint=False)
+    top = min(level, float(table.axes["VSB"][-1]))
+    grid = np.linspace(0.0, top, 321)
+
+    # current of both switches at every step and every source voltage on the grid
+    drawn = sum(table.look("id", L=device.l, VGS=np.maximum(vcmlo + sign * amplitude * np.cos(steps)[:, None]
+                                                            - grid[None, :], 0.0),
+                           VDS=level - grid[None, :], VSB=grid[None, :]) * device.w for sign in (1, -1))
+    if np.any(drawn[:, 0] < pair_current):
+        raise InputError(f"{device.name}: the switch pair cannot carry {pair_current * 1e3:.3f} mA with its "
+                         f"drains at {level:.3f} V ({table.process}, {table.temp} C)")
+    step = 1 / (lo_hz * SETTLE_STEPS)
+
+    def slope(index, source):
+        return (np.interp(source, grid, drawn[index % SETTLE_STEPS]) - pair_current) / capacitance
+
+    source = float(np.mean(static_sources(table, device, pair_current,
+                                          (vcmlo + amplitude * np.cos(steps), vcmlo - amplitude * np.cos(steps)),
+                                          level)))
+    previous = None
+    for _ in range(SETTLE_PERIODS):
+        period = np.empty(SETTLE_STEPS)
+        for index in range(SETTLE_STEPS):
+            period[index] = source
+            first = slope(index, source)
+            source += step / 2 * (first + slope(index + 1, source + step * first))
+            if not 0.0 <= source <= top:
+                raise InputError(f"{device.name}: the switch-source node left 0 to {top:g} V over the LO period "
+                                 f"({table.process}, {table.temp} C)")
+        if previous is not None and np.max(np.abs(period - previous)) < SETTLE_VOLTS:
+            return period[::SETTLE_STEPS // phases]
+        previous = period
+    raise InputError(f"{device.name}: the switch-source node does not repeat within {SETTLE_PERIODS} LO periods "
+                     f"({table.process}, {table.temp} C)")
+
+
+def switch_quad(table, device, pair_current, vcmlo, amplitude, level, shunt_g, phases=64, capacitance=None,
+                lo_hz=None):
     """IF output conductance and drain capacitance of one IF node, averaged over an LO period.
 
     One side of the quad (two switches on one switch-source node) is solved at each LO phase
@@ -91,35 +178,45 @@ def switch_quad(table, device, pair_current, vcmlo, amplitude, level, shunt_g, p
     The output conductance is that of the differential IF mode, with the gates held by their
     coupling capacitors and the transconductor's drain conductance on the source node. Near
     the LO peaks a switch with little VDS drops towards triode, which is where the loads lose
-    gain at the hot corners.
+    gain at the hot corners. capacitance and lo_hz settle the source node as quad_sources does.
     """
-    phase = np.linspace(0.0, 2 * np.pi, phases, endpoint=False)
-    gates = (vcmlo + amplitude * np.cos(phase), vcmlo - amplitude * np.cos(phase))
-
-    def look(name, source):
-        return [table.look(name, L=device.l, VGS=gate - source, VDS=level - source, VSB=source) * device.w
-                for gate in gates]
-
-    low = np.zeros_like(phase)
-    high = np.full_like(phase, min(level, float(np.min(gates))))
-    if np.any(sum(look("id", low)) < pair_current):
-        raise InputError(f"{device.name}: the switch pair cannot carry {pair_current * 1e3:.3f} mA with its "
-                         f"drains at {level:.3f} V ({table.process}, {table.temp} C)")
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        above = sum(look("id", middle)) > pair_current
-        low = np.where(above, middle, low)
-        high = np.where(above, high, middle)
-    source = 0.5 * (low + high)
-
-    gm, gmb, gds = look("gm", source), look("gmb", source), look("gds", source)
+    _, source, look = quad_sources(table, device, pair_current, vcmlo, amplitude, level, phases, capacitance,
+                                   lo_hz)
+    gm, gmb, gds = look("gm"), look("gmb"), look("gds")
     driven = [gm[k] + gmb[k] for k in (0, 1)]
     share = (gds[0] - gds[1]) / (driven[0] + driven[1] + gds[0] + gds[1] + shunt_g)
     output = gds[0] * (1 - share) - driven[0] * share + gds[1] * (1 + share) + driven[1] * share
-    drains = sum(look("cdd", source)) + sum(look("cjd", source))
+    drains = sum(look("cdd")) + sum(look("cjd"))
     return {"conductance": float(np.mean(output)), "drain_c": float(np.mean(drains)),
             "source_low": float(source.min()), "source_high": float(source.max()),
             "source_mean": float(np.mean(source))}
+
+
+def drain_loss(table, device, pair_current, vcmlo, amplitude, level, node_y, load_ohm, load_c, omega, phases=64,
+               capacitance=None, lo_hz=None):
+    """Share of the RF current that the switches take from their source node, kept against the
+    share they would take with their drains held, over an LO period.
+
+    node_y is the source node's admittance at omega without the switches, load_ohm and load_c
+    what each IF node holds besides the switches' drains. With differential RF both IF nodes
+    carry the RF current that the conducting switches pass, so at a phase where one switch
+    of the pair carries more than the other its drain conductance works against that
+    impedance, and the switch takes less from the source node. A switch in triode at the LO
+    peak has a large drain conductance, which is why this grows as the supply falls. Each
+    phase is weighted by |cos| of the LO phase, as commutation passes it to IF.
+    """
+    phase, _, look = quad_sources(table, device, pair_current, vcmlo, amplitude, level, phases, capacitance, lo_hz)
+    gm, gmb, gds = (np.array(look(name)) for name in ("gm", "gmb", "gds"))
+    held = gm + gmb + gds
+    sources = sum(look("cgs")) + sum(look("cjs"))
+    drains = 1 / load_ohm + 1j * omega * (load_c + sum(look("cdd")) + sum(look("cjd")))
+    loaded = held[0] + held[1] - (gds[0] - gds[1]) * (held[0] - held[1]) / (drains + gds[0] + gds[1])
+    weight = np.abs(np.cos(phase))
+
+    def node(switches):
+        return abs(np.sum(weight * switches / (switches + node_y + 1j * omega * sources)))
+
+    return node(loaded) / node(held[0] + held[1])
 
 
 def pair_iip3(table, device, current, vds, vsb):

@@ -34,6 +34,7 @@ def report(model, predictions, design_path, tail_rows, offset_prediction=None):
         lines.append(f"| {name} | {entry['kind']} | {entry['w']:g} | {entry.get('wf', '')} | "
                      f"{entry.get('ng', '')} | {entry['l']:g} |")
     misses = []
+    predictions = ordered(model, predictions)
     nominal = [p for p in predictions if p.supply == spec.corner(p.corner).vdd]
     rows = [("gain", "gain_db", "dB"), ("iip3", "iip3_dbm", "dBm"), ("s11", "s11_db", "dB"),
             ("nf_ssb", "nf_white_db", "dB"), ("current", "supply_ma", "mA")]
@@ -56,20 +57,28 @@ def report(model, predictions, design_path, tail_rows, offset_prediction=None):
             lines.append(f"| {cell} | {p.corner} | {name} | {p.values[key]:.2f} {unit} | {limit_text(row)} | "
                          f"{'' if margin is None else f'{margin:.2f}'}{mark} |")
     wiring = model.design.field("wiring.switch_source_ff")
-    lines += ["", "## Gain and its losses at 1.2 V", "",
+    lines += ["", "## Gain and its losses", "",
               f"The gain carries the layout's wiring ({wiring:g} fF on each switch-source node, "
               f"{model.design.field('wiring.injector_drain_ff'):g} fF more in rxmix_core, "
               f"{model.design.field('wiring.rf_gate_ff'):g} fF on each RF gate); the schematic gain "
-              "leaves it out and is the figure compared with the conv bench on the schematic netlists. The "
-              "output loss is the quad's IF output conductance, averaged over an LO period, in parallel with the "
-              "loads, and the IF pole of the loads against the IF load and the switches' drains.", "",
-              "| Cell | Corner | Ideal (dB) | Switch-source node (dB) | Node (pF) | LO at switch gates (V pk diff) | "
-              "Switching (dB) | Output (dB) | RF coupling (dB) | Gain (dB) | Schematic gain (dB) | gm/ID of MG |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for p in nominal:
+              "leaves it out and is the figure compared with the conv bench on the schematic netlists. Each "
+              "core is given at every supply that the sizing runs, with the bias, the injector check and the "
+              "levels of that supply. The switch-source node is settled over an LO period against its own "
+              "capacitance. The output loss is the quad's IF output conductance, averaged over that period, in "
+              "parallel with the loads, and the IF pole of the loads against the IF load and the switches' "
+              "drains. The drain loss is the RF current that the switches do not take from the switch-source "
+              "node because their drain conductance works against the IF nodes at RF, most at the LO peaks "
+              "where a switch reaches triode at the low supply. Node, drain and output losses are those of the "
+              "gain with wiring.", "",
+              "| Cell | Corner | Supply (V) | Ideal (dB) | Switch-source node (dB) | Node (pF) | "
+              "LO at switch gates (V pk diff) | Switching (dB) | Drains (dB) | Quad (mS) | Output (dB) | "
+              "RF coupling (dB) | Gain (dB) | Schematic gain (dB) | gm/ID of MG |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in predictions:
         v = p.values
-        lines.append(f"| {v['cell']} | {p.corner} | {v['gain_ideal_db']:.2f} | {v['gain_node_db']:.2f} | "
-                     f"{v['node_pf']:.3f} | {v['lo_gate_v']:.3f} | {v['gain_switching_db']:.2f} | "
+        lines.append(f"| {v['cell']} | {p.corner} | {p.supply:g} | {v['gain_ideal_db']:.2f} | "
+                     f"{v['gain_node_db']:.2f} | {v['node_pf']:.3f} | {v['lo_gate_v']:.3f} | "
+                     f"{v['gain_switching_db']:.2f} | {v['gain_drain_db']:.2f} | {v['quad_conductance_ms']:.2f} | "
                      f"{v['gain_output_db']:.2f} | {v['gain_coupling_db']:.2f} | {v['gain_db']:.2f} | "
                      f"{v['schematic_gain_db']:.2f} | {v['gmid_mg']:.1f} |")
     margin = model.design.field("headroom.saturation_margin")
@@ -78,11 +87,13 @@ def report(model, predictions, design_path, tail_rows, offset_prediction=None):
               f"Saturation margins are VDS - VDSAT in volts; the design asks for {margin:g} V at the nominal "
               "supply. The switch margin is taken with one switch carrying its pair's whole current, less the "
               "injector's current between crossings in rxmix_core. Below the nominal supply a switch may sit "
-              f"down to {switch_floor:g} V, in triode at the LO peak where it is fully on; MT and MG must "
-              "stay in saturation.", "",
+              f"down to {switch_floor:g} V, in triode at the LO peak where it is fully on. MG's drain is the "
+              "switch-source node's mean over an LO period, solved phase by phase, and MG must stay saturated "
+              "there, as MT must. At the LO crossings the node falls to the replica's switch level and MG sits "
+              "in triode, where the commutation gives its current no weight; that margin is given beside it.", "",
               "| Cell | Corner | Supply (V) | Tail current (mA) | Load drop (V) | IF level (V) | VTAIL (V) | "
-              "VCMRF (V) | VCMLO (V) | MT margin | MG margin | MS margin |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "VCMRF (V) | VCMLO (V) | MG drain (V) | MT margin | MG margin | MS margin | MG at the crossings |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in predictions:
         v = p.values
         flags = []
@@ -96,9 +107,10 @@ def report(model, predictions, design_path, tail_rows, offset_prediction=None):
             elif v[key] < 0:
                 flag += " (triode at the LO peak)"
             flags.append(flag)
+        flags.append(f"{v['margin_mg_crossing']:.3f}")
         lines.append(f"| {v['cell']} | {p.corner} | {p.supply:g} | {v['current_ma']:.2f} | {v['load_drop']:.3f} | "
                      f"{v['if_level']:.3f} | {v['vtail']:.3f} | {v['vcmrf']:.3f} | {v['vcmlo']:.3f} | "
-                     + " | ".join(flags) + " |")
+                     f"{v['mg_drain']:.3f} | " + " | ".join(flags) + " |")
     text, bias_misses = bias_section(model, predictions)
     lines += text
     misses += bias_misses
@@ -115,6 +127,13 @@ def report(model, predictions, design_path, tail_rows, offset_prediction=None):
     lines += ["", "## Predicted misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     return "\n".join(lines) + "\n", misses
+
+
+def ordered(model, predictions):
+    """Predictions by cell, then corner in the specification's order, then supply."""
+    cells = {cell: index for index, cell in enumerate(model.cells)}
+    corners = {corner.name: index for index, corner in enumerate(model.spec.corners)}
+    return sorted(predictions, key=lambda p: (cells.get(p.values["cell"], len(cells)), corners[p.corner], p.supply))
 
 
 def bias_section(model, predictions):
@@ -150,7 +169,8 @@ def bias_section(model, predictions):
                      f"{b['switch_level']:.3f} | {b['vtail']:.3f} | {b['vcmrf']:.3f} | {b['vcmlo']:.3f} | "
                      f"{b['feed_drop']:.3f} | {b['vb']:.3f} | {b['vcminj']:.3f} |")
     names = ("mpa", "mpb", "mpc", "mgr", "msr", "mtr", "msb", "msi")
-    lines += ["", "Saturation margins of the bias cell's devices:", "",
+    lines += ["", "Saturation margins of the bias cell's devices. MGR runs at the switch level, where MG sits only at "
+              "the LO crossings, so it is in triode as MG is there, and its margin is not judged.", "",
               "| Corner | Supply (V) | " + " | ".join(name.upper() for name in names) + " |",
               "|---|---|" + "---|" * len(names)]
     seen = set()
@@ -164,18 +184,24 @@ def bias_section(model, predictions):
         for name in names:
             value = b[f"margin_{name}"]
             flag = f"{value:.3f}"
-            if value < 0:
+            if value < 0 and name == "mgr":
+                flag += " (triode)"
+            elif value < 0:
                 flag += " MISS"
                 misses.append(f"rxmix_bias: {name.upper()} out of saturation at {p.corner}, {p.supply:g} V")
             cells.append(flag)
         lines.append(f"| {p.corner} | {p.supply:g} | " + " | ".join(cells) + " |")
-    ff_hot = [p for p in predictions if p.corner == "ff_hot" and p.supply == model.spec.corner("ff_hot").vdd]
-    if ff_hot:
-        total = ff_hot[0].values["bias"]["core_tail_ma"] + ff_hot[0].values["bias"]["bias_ma"]
-        budget = model.design.field("bias.supply_budget_ma")
-        lines += ["", f"Supply current at ff_hot, 1.2 V: {total:.3f} mA against the plan's budget of {budget:g} mA."]
-        if total > budget:
-            misses.append(f"rxmix: supply current {total:.3f} mA at ff_hot over {budget:g} mA")
+    budget = model.design.field("bias.supply_budget_ma")
+    totals = {}
+    for p in predictions:
+        if p.corner == "ff_hot":
+            totals[p.supply] = p.values["bias"]["core_tail_ma"] + p.values["bias"]["bias_ma"]
+    if totals:
+        figures = ", ".join(f"{total:.3f} mA at {supply:g} V" for supply, total in sorted(totals.items()))
+        lines += ["", f"Supply current at ff_hot: {figures}, against the plan's budget of {budget:g} mA."]
+        for supply, total in sorted(totals.items()):
+            if total > budget:
+                misses.append(f"rxmix: supply current {total:.3f} mA at ff_hot, {supply:g} V over {budget:g} mA")
     return lines, misses
 
 

@@ -5,6 +5,9 @@ from pathlib import Path
 from . import InputError
 from .kit import check_kit, check_process
 
+# the row whose supplies span the specification's supply range
+SUPPLY_ROW = "tail_supply"
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -94,3 +97,23 @@ def read_spec(path):
             unit=entry.get("unit", ""), stretch=bool(entry.get("stretch", False)),
             corners=list(entry.get("corners", [])), at=dict(entry.get("at", {})))
     return Spec(path=path, kit=data["kit"], corners=corners, rows=rows)
+
+
+def row_supplies(spec, name):
+    """The supplies at which a row of the specification is judged, from its at.vdd list."""
+    row = spec.rows.get(name)
+    if row is None:
+        raise InputError(f"{spec.path}: no row {name}")
+    supplies = row.at.get("vdd")
+    if not isinstance(supplies, list) or not supplies:
+        raise InputError(f"{spec.path}: row {name} has no list at.vdd")
+    try:
+        return sorted(float(value) for value in supplies)
+    except (TypeError, ValueError) as err:
+        raise InputError(f"{spec.path}: row {name} has a supply that is not a number: {supplies!r}") from err
+
+
+def supply_range(spec):
+    """Lowest and highest supply that the specification names, its corners' own supplies included."""
+    supplies = row_supplies(spec, SUPPLY_ROW) + [corner.vdd for corner in spec.corners]
+    return min(supplies), max(supplies)

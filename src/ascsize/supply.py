@@ -11,8 +11,8 @@ from .core import CORE
 from .operating import switch_quad
 from .passives import resistance
 from .report import judge, limit_text, read_sizing
+from .spec import SUPPLY_ROW as ROW, row_supplies
 
-ROW = "tail_supply"
 SECTION = "## Tail current against the supply"
 DATA = "rxmix_supply.json"
 # I0 is searched within this factor of the bias cell model's value
@@ -21,16 +21,7 @@ SPAN = 1.3
 
 def bench_supplies(spec):
     """The supplies at which the specification's row judges the tail current."""
-    row = spec.rows.get(ROW)
-    if row is None:
-        raise InputError(f"{spec.path}: no row {ROW}")
-    supplies = row.at.get("vdd")
-    if not isinstance(supplies, list) or not supplies:
-        raise InputError(f"{spec.path}: row {ROW} has no list at.vdd")
-    try:
-        return sorted(float(value) for value in supplies)
-    except (TypeError, ValueError) as err:
-        raise InputError(f"{spec.path}: row {ROW} has a supply that is not a number: {supplies!r}") from err
+    return row_supplies(spec, ROW)
 
 
 def injector_share(model, corner, supply):

@@ -32,7 +32,7 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 | `make size` | `build/sizes/rxmix.toml` and the report `build/sizes/rxmix_report.md`, with the injector check |
 | `make export` | `build/sizes/rxmix.tcl` from the accepted sizes in `design/sizes/rxmix.toml` |
 | `make netlist` | schematic netlists in `build/netlist` |
-| `make compare` | the conv bench of both cores, of every study core that has predictions and of the rxmix top on their schematics at five corners beside the prediction, and the switch pair's current at the crossing, added to the report |
+| `make compare` | the conv bench of both cores, of every study core that has predictions and of the rxmix top on their schematics at five corners and at 1.08, 1.2 and 1.32 V beside the prediction, and the switch pair's current at the crossing, added to the report |
 | `make loops` | the loop gain and phase margin of the bias cell's two amplifiers at every corner and supply, added to the report |
 | `make linearity` | the two-tone deck on the merged top and its schematic at tt and the worst predicted corner, beside the transconductor's predicted IIP3, added to the report |
 | `make offset` | the offset deck on the merged top with 40 mismatch samples and once without mismatch, beside the predicted offset, added to the report |
