@@ -29,13 +29,11 @@ Findings of the first review
        capacitance, 60 fC of injector charge, and a gain prediction that carries the node,
        drain, switching, output-conductance, IF-pole and RF-coupling losses at every corner and
        at 1.08, 1.2 and 1.32 V with the wiring of the present layout.
-     - The gain row of sign-off on the merged extraction of rxmix at five corners: 6.36 dB at
-       ff_hot, the worst, to 10.48 dB at ss_cold. ``tests/test_gain_prediction.py`` and ``make
-       compare`` against the conv bench on the schematics at all five corners, every corner within
-       1 dB at 1.2 V. On the merged extraction rxmix_core reads 1.41 dB high at ff_hot
-       (ascsize:miss:gain_prediction_core_ff_hot_merged), and at 1.08 V its schematic gain reads
-       high at ff_hot and ff_cold (ascsize:miss:gain_prediction_rxmix_core_ff_hot_1.08 and
-       ascsize:miss:gain_prediction_rxmix_core_ff_cold_1.08).
+     - The gain row of sign-off on the merged extraction of rxmix at its seven corners, and the
+       crossing rows at 1.08 V (table of the top cell and section Crossings in the rxmix design
+       notes). ``tests/test_gain_prediction.py`` and ``make compare`` against the conv bench on the
+       schematics at all five corners and at 1.08, 1.2 and 1.32 V, and on the merged extractions at
+       1.2 V, every corner of both drawn cores within 1 dB.
    * - R2
      - The injector conducts continuously when the limit device sits at the supply or the stack's
        inner nodes are large.
@@ -110,14 +108,17 @@ Findings of the first review
    * - R8
      - The stack leaves saturation at 1.08 V, ss, -40 C.
      - medium
-     - The report gives the stack at every corner at 1.2 V and 1.08 V with the levels that the
+     - The report gives the stack at every corner at 1.08, 1.2 and 1.32 V with the levels that the
        bias cell sets there. The load drop is the largest that keeps the switches saturated at
-       1.2 V, and at 1.08 V a switch may sit 0.10 V inside triode at the LO peak. MT and MG stay
-       saturated at every corner at both supplies, by 0.007 and 0.023 V at ss_hot and 1.08 V, the
-       least.
+       1.2 V, and at 1.08 V a switch may sit 0.10 V inside triode at the LO peak. MT stays
+       saturated at every corner and supply, and MG at its drain's mean over the LO period in
+       rxmix_core. At the LO crossings MG sits in triode by the choice of the switch-source level,
+       which held the gain at 125 C and 1.08 V.
      - The sizing report, ``tests/test_predictions.py`` for the node voltages and margins at tt,
        and ``tests/test_bias.py`` for the bias cell's nodes at five corners. The thin margins are
-       listed (ascsize:sizing:headroom). The crossing run is not yet covered.
+       listed (ascsize:sizing:headroom). The crossing runs are in the study of the crossings
+       (``python3 doc/study/crossings.py``), and their gain misses are kept as crossing rows of
+       sign-off.
    * - R9
      - The benches, faults and studies did not fit the CI time.
      - medium

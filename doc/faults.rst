@@ -410,8 +410,9 @@ build is ``make export netlist layout extract`` and which must fail the gain row
 layout takes the source and drain straps of a finger narrower than about 2 um outside the
 device, so the patched pair is drawn, extracted and passes LVS like any other size.
 
-On a copy of the project with the patch applied and that build run, ``signoff sim
-signoff/rxmix.toml conv`` on the merged extraction of rxmix gave:
+The fault entry of ``signoff run signoff/rxmix.toml`` applies the patch to a copy of the project,
+runs that build and the gain row on the merged extraction of rxmix. Its run beside the intact
+design's sign-off gave:
 
 .. list-table:: Conv bench of rxmix with the quarter-width pair, merged extraction, 1.2 V
    :header-rows: 1
@@ -421,30 +422,38 @@ signoff/rxmix.toml conv`` on the merged extraction of rxmix gave:
      - Gain without (dB)
      - Supply current with the fault (mA)
    * - tt
-     - 5.38
-     - 8.76
-     - 4.08
+     - 6.29
+     - 9.74
+     - 4.12
    * - ss_hot
-     - 3.24
-     - 6.98
-     - 3.40
+     - 4.02
+     - 7.77
+     - 3.46
    * - ss_cold
-     - 6.15
-     - 10.05
-     - 3.35
+     - 6.99
+     - 10.87
+     - 3.38
    * - ff_hot
-     - 3.99
-     - 6.37
-     - 5.07
+     - 5.03
+     - 8.11
+     - 5.12
    * - ff_cold
-     - 6.66
-     - 9.78
-     - 5.00
+     - 7.66
+     - 11.08
+     - 5.02
+   * - ss_bcs_hot
+     - 4.52
+     - 8.23
+     - 4.60
+   * - ff_wcs_hot
+     - 4.54
+     - 7.73
+     - 3.86
 
-The gain row misses at tt, ss_hot and ff_hot, so the fault is caught. The supply current falls
-as well (4.08 against 4.69 mA at tt). The narrower pair needs more VGS for its current, so from
-the same VCMRF the tail node sits lower and leaves MT less VDS. That reading comes from the
-circuit and was not probed in the run.
+The gain row misses at ss_hot, ff_hot and the two crossed-passive corners, so the fault is
+caught. The supply current falls as well (4.12 against 4.69 mA at tt). The narrower pair needs
+more VGS for its current, so from the same VCMRF the tail node sits lower and leaves MT less VDS.
+That reading comes from the circuit and was not probed in the run.
 
 
 No start-up

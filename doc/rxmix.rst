@@ -167,68 +167,14 @@ the schematic netlists of both cores at all five corners, at each corner's own s
 ends of the specification's supply range, with the bias predicted for that supply as ideal bench
 sources. It runs the sign-off conv deck on the schematic of the rxmix top at the same supplies,
 whose bias comes from its own bias cell, and adds the comparison to the sizing report's section
-"Prediction against the conv bench". ``--supply`` picks supplies one by one. The run of this
-sizing (``make size compare``) gave at 1.2 V:
-
-.. list-table:: Conv bench on the schematic against the schematic gain, 1.2 V
-   :header-rows: 1
-
-   * - Corner
-     - rxmix_core_plain predicted (dB)
-     - rxmix_core_plain simulated (dB)
-     - rxmix_core predicted (dB)
-     - rxmix_core simulated (dB)
-     - rxmix predicted (dB)
-     - rxmix simulated (dB)
-   * - tt
-     - 8.18
-     - 8.15
-     - 10.45
-     - 10.51
-     - 10.45
-     - 10.51
-   * - ss_hot
-     - 6.70
-     - 6.83
-     - 8.51
-     - 9.03
-     - 8.51
-     - 8.99
-   * - ss_cold
-     - 8.98
-     - 9.24
-     - 11.31
-     - 11.91
-     - 11.31
-     - 11.87
-   * - ff_hot
-     - 6.31
-     - 6.07
-     - 8.71
-     - 7.77
-     - 8.71
-     - 7.76
-   * - ff_cold
-     - 9.15
-     - 8.97
-     - 11.72
-     - 11.00
-     - 11.72
-     - 11.13
-
-Every corner of every cell lies within 1 dB, the plain core within 0.25 dB. rxmix_core reads low
-by up to 0.60 dB at the slow corners and high by up to 0.94 dB at ff_hot. The top with its bias
-cell gives the gain of rxmix_core with ideal sources within 0.13 dB at every corner, so the bias
-cell sets the levels that the sizing predicted. At 1.08 and 1.32 V the plain core stays within
-0.55 dB at every corner, and rxmix_core within 1 dB except at ff_hot and ff_cold at 1.08 V, where
-it reads high (ascsize:miss:gain_prediction_rxmix_core_ff_hot_1.08 and
-ascsize:miss:gain_prediction_rxmix_core_ff_cold_1.08, with the figures in the report's section
-"Prediction against the conv bench"). There the bench's LO at the switch gates is about 10 %
-above the prediction and the injector's average about 9 % below it, which leaves a lower IF level
-than predicted where the switches have least headroom. The top follows rxmix_core with ideal
-sources within 0.24 dB at both ends of the range. ``python3 doc/study/gain_stages.py`` splits
-the bench's gain with the drain currents of MG1, MG2 and the switches into the coupling, the
-transconductance with the switch-source node, and the output stage.
+"Prediction against the conv bench". ``--supply`` picks supplies one by one. In the run of this
+sizing (``make size compare``) every drawn cell lies within 1 dB at every corner and all three
+supplies. The largest miss is at ff_hot and 1.08 V, where the prediction reads high, and the top
+with its bias cell follows rxmix_core with ideal sources closely, so the bias cell sets the levels
+that the sizing predicted. The study cell rxmix_core_series reads just over 1 dB high at ff_hot
+and ff_cold at 1.08 V; it is not drawn and no test holds it. ``python3 doc/study/gain_stages.py``
+splits the bench's gain with the drain currents of MG1, MG2 and the switches into the coupling,
+the transconductance with the switch-source node, and the output stage.
 
 The first form of the prediction missed the hot corners by 1.1 to 1.8 dB (5.41 dB simulated at
 ff_hot against 6.82 dB predicted for the plain core of the first sizing). It had no output
@@ -239,65 +185,16 @@ bias, which gives the switches 0.2 V more, gained 0.78 dB, and its output stage 
 
 ``ascsize compare design/rxmix.toml --extracted --cell rxmix_core_plain --cell rxmix_core --cell
 rxmix`` runs the same benches on the merged netlists of ``make extract`` and sets them beside the
-gain with the wiring. The wiring in ``design/rxmix.toml`` (section wiring) is the capacitance that
-the merged extraction of this layout holds on XP and XN (150 fF in the plain core, 191 fF with
-the injector's drain bus) and on the RF gates (70 fF):
-
-.. list-table:: Conv bench on the merged extraction against the gain with wiring, 1.2 V
-   :header-rows: 1
-
-   * - Corner
-     - rxmix_core_plain predicted (dB)
-     - rxmix_core_plain simulated (dB)
-     - rxmix_core predicted (dB)
-     - rxmix_core simulated (dB)
-     - rxmix predicted (dB)
-     - rxmix simulated (dB)
-   * - tt
-     - 7.61
-     - 7.21
-     - 9.46
-     - 9.14
-     - 9.46
-     - 9.15
-   * - ss_hot
-     - 6.00
-     - 5.69
-     - 7.32
-     - 7.30
-     - 7.32
-     - 7.27
-   * - ss_cold
-     - 8.34
-     - 8.38
-     - 10.28
-     - 10.49
-     - 10.28
-     - 10.48
-   * - ff_hot
-     - 5.78
-     - 4.82
-     - 7.74
-     - 6.33
-     - 7.74
-     - 6.36
-   * - ff_cold
-     - 8.68
-     - 8.11
-     - 10.90
-     - 9.91
-     - 10.90
-     - 10.06
-
-The table comes from ``ascsize compare design/rxmix.toml --extracted`` with the both-orders
-injector. The merged rxmix gives 6.36 dB at ff_hot, its worst corner, 0.36 dB over the 6 dB of the
-specification. The prediction puts the worst corner at ss_hot and reads 1.37 dB high at ff_hot,
-where the simulated worst lies. rxmix_core reads 1.41 dB high there, a listed miss
-(ascsize:miss:gain_prediction_core_ff_hot_merged): its schematic gain already reads 0.94 dB high at
-ff_hot, and the wiring costs the bench 1.44 dB there against 0.97 dB in the prediction.
+gain with the wiring (section "Prediction against the conv bench after extraction" of the sizing
+report). The wiring in ``design/rxmix.toml`` (section wiring) is the capacitance that the merged
+extraction of this layout holds on XP and XN (150 fF in the plain core, 191 fF with the
+injector's drain bus) and on the RF gates (70 fF). In its run on the present design every cell
+lies within 1 dB at every corner, and the prediction reads high at ff_hot, where the wiring costs
+the bench more than the model gives it. ``tests/test_gain_prediction.py`` holds both comparisons
+to 1 dB.
 
 The conv deck of the top on the merged netlist (``signoff run signoff/rxmix.toml``, current row)
-draws 4.68 mA at tt and 5.87 mA at ff_hot from VDDM and VDDB together, against the prediction in
+draws 4.69 mA at tt and 5.89 mA at ff_hot from VDDM and VDDB together, against the prediction in
 section Rows at 1.2 V of the sizing report.
 
 Core with injectors (rxmix_core)
@@ -404,10 +301,9 @@ wiring, to the check's. For the both-orders injector, the nodes the 0.3 pF limit
 the nodes between two LO devices. The limit device's drain stores the pulse charge and is reported
 beside them.
 
-The check refuses both arrangements at every corner and both supplies (section Injectors of the
-sizing report). For the series stack, the current between crossings
-is 72 % (ff_cold) to 83 % (ss_hot) of the peak, the average share is 0.21 to 0.35, and the
-internal nodes are 0.26 to 0.28 pF. ``python3 doc/study/injector_reach.py`` records three further
+The check refuses both arrangements at every corner and supply (section Injectors of the sizing
+report, which gives the current between crossings, the average share and the internal nodes of
+each). ``python3 doc/study/injector_reach.py`` records three further
 attempts at tt, each on the sized stack unless stated:
 
 .. list-table:: Lowest current between crossings over each attempt, as a share of the peak
@@ -785,17 +681,17 @@ gate PB:
 The resistor string carries MPB's current from SREF through RSTR to TR and on through RTR, which
 also carries the VCMRF stack's current, to VSS. TR is the tail level and SREF the switch-source
 level. Both are rppd drops of an rsil current, so they hold over the supply and move over the
-corners as the rppd to rsil ratio and temperature move them (0.178 to 0.233 V and 0.361 to
-0.468 V at 1.2 V).
+corners as the rppd to rsil ratio and temperature move them (section Bias cell of the sizing
+report).
 
 VCMRF comes from the MG replica MGR, which stands on TR and is diode-connected through the switch
 replica MSR above it: MPA's current enters at VCMRF, the drain of MSR, whose gate is VCMLO, and
-MSR's source SR is MGR's drain. MGR then runs at the core's VDS and current density, with no
-current source under it. VCMLO comes from the amplifier MA1 to MA8, which compares SR with SREF
+MSR's source SR is MGR's drain. MGR then runs at the core's current density and at the VDS that
+MG has at the LO crossings, with no current source under it. VCMLO comes from the amplifier MA1 to MA8, which compares SR with SREF
 and drives the gate of the PMOS feed MF from VDDB to VCMLO, with MFS as its sink and CC (20 by
 20 um cmim) from VCMLO to MF's gate as its Miller capacitor. The loop holds the replica's switch-source node at the
-string's level, so VCMLO follows the switch's VGS over the process. The feed has 0.134 V across it
-at ss_cold and 1.08 V, its least over every corner and supply, and 0.264 V at most.
+string's level, so VCMLO follows the switch's VGS over the process. The feed drop of every corner
+and supply is in the section Bias cell of the sizing report.
 
 VTAIL comes from the amplifier MB1 to MB4, which drives the gate of the MT replica MTR (four of
 MT's fingers, 1/62 of MT) so that its drain FR sits at TR. MTR therefore runs at the tail level
@@ -915,39 +811,40 @@ of this sizing gave:
      - Bias cell predicted (mA)
      - Largest node error (mV)
    * - tt
-     - 4.195
+     - 4.205
      - 4.158
-     - 0.470
-     - 0.448
-     - 14 (VB)
+     - 0.458
+     - 0.437
+     - 15 (VB)
    * - ss_hot
-     - 3.678
+     - 3.691
      - 3.652
-     - 0.413
-     - 0.395
-     - 13 (VCMLO)
+     - 0.402
+     - 0.385
+     - 13 (VB)
    * - ss_cold
-     - 3.446
+     - 3.453
      - 3.430
-     - 0.377
-     - 0.366
-     - 8 (VB)
+     - 0.367
+     - 0.357
+     - 9 (VB)
    * - ff_hot
-     - 5.273
+     - 5.281
      - 5.186
-     - 0.601
-     - 0.562
-     - 26 (VCMLO)
+     - 0.584
+     - 0.548
+     - 24 (VCMLO)
    * - ff_cold
-     - 4.999
+     - 5.010
      - 4.921
-     - 0.562
-     - 0.528
+     - 0.547
+     - 0.515
      - 18 (VB)
 
-The tail current lies within 1.7 % of the prediction at every corner against the test's 5 %, the
-bias cell's own current within 6.9 % against 10 %, and every node within 30 mV. The predicted
-supply current at ff_hot is 5.75 mA against the plan's budget of 7.5 mA.
+The tail current lies within 1.8 % of the prediction at every corner against the test's 5 %, the
+bias cell's own current within 6.6 % against 10 %, and every node within 24 mV against 30 mV. The
+supply current that the sizing predicts at ff_hot stands against the plan's budget of 7.5 mA in
+the same section of the report.
 
 The fixed levels of ``design/rxmix.toml`` (section headroom) set the string at the sizing corner
 only. At other corners and supplies the levels are those of the bias cell, and the replicas carry
@@ -1052,7 +949,7 @@ extraction of the top at the specification's five corners and at the two crossin
      - 2.979 / 2.955
      - -7.12
 
-These are the figures of ``signoff run signoff/rxmix.toml -j 5`` after ``make size netlist benches
+These are the figures of ``signoff run signoff/rxmix.toml`` after ``make size netlist benches
 layout extract``, with the switch-source level at 0.30 V. Every row is met, with 1.73 dB of margin
 on the gain (ff_wcs_hot), 2.1 mA on the current, 2.37 dB on s11 (ff_cold), 10.2 dB on the IIP3
 (ss_cold, upper side), 0.45 on the IM3 slope and 11.0 dB on P1dB (ss_cold). The crossing rows at
@@ -1063,8 +960,8 @@ the conv bench, the RF sources at zero. Its control block runs two transients of
 deck, the first at the bench supply and the second at 1.2 V after ``alterparam vdd=1.2`` and
 ``reset``, and takes the mean VDDM current of each over the 40 LO periods that follow the first
 21. tail_dev_pct is the first mean against the second, in percent, and the tail_supply row judges
-it at 1.08, 1.14, 1.26 and 1.32 V at every corner. ``signoff sim signoff/rxmix.toml supply -j 2``
-gave on the merged extraction:
+it at 1.08, 1.14, 1.26 and 1.32 V at every corner. ``signoff run signoff/rxmix.toml`` gave on
+the merged extraction at the seven corners of the configuration:
 
 .. list-table:: tail_dev_pct of rxmix on the merged extraction (%)
    :header-rows: 1
@@ -1075,33 +972,44 @@ gave on the merged extraction:
      - 1.26 V
      - 1.32 V
    * - tt
-     - -4.32
-     - -2.09
-     - +1.97
-     - +3.83
+     - -4.23
+     - -2.05
+     - +1.94
+     - +3.78
    * - ss_hot
-     - -4.04
-     - -1.96
-     - +1.85
-     - +3.60
+     - -3.92
+     - -1.91
+     - +1.81
+     - +3.52
    * - ss_cold
-     - -5.11
-     - -2.48
-     - +2.33
-     - +4.54
+     - -5.01
+     - -2.43
+     - +2.29
+     - +4.46
    * - ff_hot
-     - -3.68
-     - -1.77
-     - +1.65
-     - +3.20
+     - -3.49
+     - -1.69
+     - +1.58
+     - +3.09
    * - ff_cold
-     - -4.40
-     - -2.12
-     - +2.00
-     - +3.89
+     - -4.33
+     - -2.10
+     - +1.97
+     - +3.85
+   * - ss_bcs_hot
+     - -4.15
+     - -2.02
+     - +1.90
+     - +3.70
+   * - ff_wcs_hot
+     - -3.28
+     - -1.59
+     - +1.51
+     - +2.95
 
-The row is met with 4.9 points of margin, the least at ss_cold and 1.08 V. The same command with
-``--schematic`` gives every figure within 0.03 points of these. The supply reaches the tail through
+The row is met with 5.0 points of margin, the least at ss_cold and 1.08 V. On the design before the
+switch-source level was lowered, ``signoff sim signoff/rxmix.toml supply --schematic`` gave every
+figure within 0.03 points of the merged ones; it was not run again. The supply reaches the tail through
 the reference current of the bias cell. MRP2 has the supply less VGS of MRN1 across it and MRN2 has
 the supply on its drain, while MRP1 is a diode, so the beta multiplier's output conductance moves
 I0 with the supply, and every mirror of PB follows it. ``python3 doc/study/supply_currents.py``
@@ -1133,7 +1041,7 @@ after its ramp or takes a step over 5 ns. settle_ns is the time from the end of 
 last entry of the VDDM current into the 5 % band around the reference, interpolated at the band's
 edge, and both ramps print it under that name. A current outside the band at the end of a run
 prints ``settle_ns = failed``, which sign-off takes as a failed measure and so as a missed row.
-``signoff sim signoff/rxmix.toml startup -j 2`` on the merged extraction gave:
+``signoff run signoff/rxmix.toml`` on the merged extraction gave:
 
 .. list-table:: Start-up bench of rxmix on the merged extraction, 1.2 V
    :header-rows: 1
@@ -1144,30 +1052,44 @@ prints ``settle_ns = failed``, which sign-off takes as a failed measure and so a
      - settle_ns, 1 us ramp
      - settle_ns, 100 us ramp
    * - tt
-     - 4.194
+     - 4.205
      - 4.158
      - 0
      - 0
    * - ss_hot
-     - 3.678
+     - 3.691
      - 3.652
      - 0
      - 0
    * - ss_cold
-     - 3.446
+     - 3.453
      - 3.430
      - 0
      - 0
    * - ff_hot
-     - 5.265
+     - 5.281
      - 5.186
      - 0
      - 0
    * - ff_cold
-     - 4.999
+     - 5.010
      - 4.921
      - 0
      - 0
+   * - ss_bcs_hot
+     - 4.931
+     - 3.430 (least)
+     - 0
+     - 0
+   * - ff_wcs_hot
+     - 3.969
+     - 3.430 (least)
+     - 0
+     - 0
+
+The sizing predicts the specification's five corners. At the two corners that only
+``signoff/rxmix.toml`` adds, the post script holds the reference against the least tail that the
+sizing predicts at that supply, which still refuses a loop that the .nodeset left dead.
 
 The VDDM current is within the band before either ramp ends at every corner, so the startup row
 is met with its whole 2000 ns. ``signoff run signoff/rxmix.toml --only spec -j 2`` with the
@@ -1204,23 +1126,24 @@ IM3 of both parts adds in phase. The run of this design gave:
      - Rest of the chain (dBm)
    * - tt
      - 1.29
-     - 2.45 / 2.31
-     - 0.15 / 0.03
-     - 1.07 / 0.85
-     - 4.01 / 3.92
+     - 2.36 / 2.27
+     - 0.91 / 0.63
+     - 1.66 / 1.32
+     - 6.38 / 5.67
    * - ss_cold
-     - -0.19
-     - 1.07 / 0.97
-     - -0.58 / -0.68
-     - 0.31 / 0.12
-     - 4.42 / 4.31
+     - -0.25
+     - 1.03 / 0.93
+     - -0.19 / -0.45
+     - 0.54 / 0.24
+     - 5.92 / 5.20
 
-The RF pair sets the intercept. Its own intercept in the top lies 1.0 to 1.3 dB above the
-prediction with an ideal tail, and the switches with the loads add IM3 whose input-referred
-intercept lies 1.6 dB (tt) and 3.3 dB (ss_cold) above the pair's. At tt both parts therefore count,
-and at ss_cold the pair alone. The merged extraction reads 0.8 to 0.9 dB higher than the
-schematic, which fits its lower gain and smaller IF swing, but the two were not separated further.
-The two-tone rows of sign-off are in the table of the top cell above.
+The RF pair sets the intercept at both corners. Its own intercept in the top lies 1.1 to 1.3 dB
+above the prediction with an ideal tail, and the switches with the loads add IM3 whose
+input-referred intercept lies 4 to 5 dB above the pair's. With the switch-source level at 0.40 V
+the rest of the chain lay only 1.6 dB (tt) and 3.3 dB (ss_cold) above the pair: the switches'
+larger share of the supply at the LO peak made them more linear as well. The merged extraction
+reads 0.7 to 0.8 dB higher than the schematic, which fits its lower gain and smaller IF swing, but
+the two were not separated further. The two-tone rows of sign-off are in the table of the top cell above.
 
 Offset
 ------
@@ -1248,42 +1171,53 @@ without mismatch to 60 ns. The window ending at 20 ns read -14.212 mV, and the o
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
    * - 40 samples, tt
-     - +0.51
-     - 4.58
-     - -13.24
-     - +14.26
+     - -0.19
+     - 5.14
+     - -15.60
+     - +15.22
    * - no mismatch, tt
-     - -0.55
+     - -0.59
      -
      -
      -
    * - no mismatch, ss_hot
-     - -0.54
+     - -0.57
      -
      -
      -
    * - no mismatch, ss_cold
-     - -0.62
+     - -0.66
      -
      -
      -
    * - no mismatch, ff_hot
-     - -0.38
+     - -0.46
      -
      -
      -
    * - no mismatch, ff_cold
-     - -0.50
+     - -0.56
+     -
+     -
+     -
+   * - no mismatch, ss_bcs_hot
+     - -0.49
+     -
+     -
+     -
+   * - no mismatch, ff_wcs_hot
+     - -0.56
      -
      -
      -
 
 The samples come from ``signoff run signoff/rxmix.toml`` on the committed design, and the runs
 without mismatch from the sign-off deck on ``build/merged/rxmix.spice`` at each corner (the same
-deck and netlist as ``signoff sim signoff/rxmix.toml offset --samples 0``). The row is met with
-5.7 mV of margin at its upper end. The both-orders injector has no systematic part on the
+deck and netlist as ``signoff sim signoff/rxmix.toml offset --samples 0``, which gave them). The
+row is met with 4.4 mV of margin at its lower end. Lowering the switch-source level raised the
+gain and, with it, the sigma from 4.58 to 5.14 mV. The both-orders injector has no systematic part on the
 schematic, while the series stack had -18 to -38 mV there because it pulsed at one LO crossing of
-two, and the quad's balanced gate lines (Plain core) leave -0.4 to -0.6 mV on the merged top.
+two, and the quad's balanced gate lines (Plain core) leave -0.46 to -0.66 mV on the merged top.
 
 ``ascsize size`` predicts the offset at tt for the merged netlist, as sign-off judges it (section
 "Offset" of the sizing report). The sensitivities come from a transient of one side of rxmix_core
@@ -1302,7 +1236,7 @@ The prediction (section Offset of the sizing report) gives a sigma about 1.24 ti
 40 samples. The switch quad makes most of the variance, mostly through the length term of 2 nm on
 switches of 0.13 um, and the bias cell, the injectors and the loads share the rest. With the
 series stack the same model gave -23.20 mV of systematic part against -14.21 mV on the merged top.
-With the both-orders injector it gives none, and the merged top keeps -0.55 mV at tt from what
+With the both-orders injector it gives none, and the merged top keeps -0.59 mV at tt from what
 remains unequal in its wiring (ascsize:miss:offset_systematic_merged_tt). The prediction is also compared with a run on the
 schematic of rxmix_core with ideal bias, without wiring and without the bias cell's terms
 (``python3 -m pytest -rP tests/test_offset.py -k predicted``).
@@ -1314,8 +1248,8 @@ sign-off does, and gave the same figures as sign-off above. It is part of ``make
 
 The kit draws dw and dl once per instance. A merged instance moves all its fingers together,
 whereas the fingers of the layout vary apart, so the offset row on the merged netlist errs on the
-pessimistic side. With the sensitivities of the prediction and one instance per finger, the sigma
-falls from 5.00 to 2.86 mV, and that of the switch quad by 1.94 times. The ratio measured on the
+pessimistic side. The section Offset of the sizing report gives the sigma of the prediction's
+sensitivities with one instance per finger beside the merged form. The ratio measured on the
 quad and the loads alone is given in the budget notes (Offset of merged and per-finger devices).
 The loads are drawn as the same instances in both forms. The systematic part holds no mismatch
 and is the same in both forms, so the present miss is not an effect of merging.
