@@ -229,6 +229,15 @@ row was measured by ``python3 doc/study/bench_cost.py --jobs 2 --runs build/sign
 startup`` after ``signoff sim signoff/rxmix.toml startup -j 2`` on the merged top, with the machine
 shared by other runs.
 
+``signoff/rxmix.toml`` adds two crossings of the process and passive corners, ss with bcs passives
+and ff with wcs passives at 125 C, where every row is judged as at the specification's corners,
+and two crossing rows of the conv bench at 1.08 V (rxmix design notes, Crossings). They were not
+measured with ``bench_cost.py``. From the per-corner figures above they add about 10 CPU-minutes a
+corner and 4 CPU-minutes for the eight crossing conv runs, about 25 CPU-minutes in all, so the
+bench runs of sign-off come to about 76 CPU-minutes, of which the specification's five corners
+take the 51 above. The plan's budget of 60 CPU-minutes is for those five corners. The cost of the
+two added corners falls on the CI time (CI stages, below).
+
 Offset of merged and per-finger devices
 ---------------------------------------
 
@@ -292,7 +301,7 @@ CI stages
 
 ``.ci/run`` prints the wall time of each stage. A run on a clean clone with an empty HOME
 (``d=$(mktemp -d) && cp -r ../shared $d/ && git clone -q . $d/main && cd $d/main &&
-HOME=$(mktemp -d) CI=true bash .ci/run``) of commit ef23fe5 on the development machine, with
+HOME=$(mktemp -d) CI=true bash .ci/run``) of commit b3e5db3 on the development machine, with
 ``make`` taking ``JOBS`` from ``nproc`` (8) and pytest four workers, gave:
 
 .. list-table::
@@ -303,29 +312,32 @@ HOME=$(mktemp -d) CI=true bash .ci/run``) of commit ef23fe5 on the development m
      - Wall time (s)
    * - install
      - ``python3 -m venv build/venv`` and ``build/venv/bin/python -m pip install -q -e ".[test]"``
-     - 31
+     - 19
    * - test
      - ``make test`` (tables, sizing with the injector transients and the offset sensitivities,
        netlists, layouts and merged extraction, then pytest in four workers with the runs that
-       the tests make themselves; 544 passed and 5 listed misses)
-     - 380
+       the tests make themselves; 690 passed and 5 listed misses)
+     - 450
    * - signoff
-     - ``make signoff`` (sizing, comparison of both cores and the top at five corners, loop gains,
+     - ``make signoff`` (sizing, comparison of both cores and the top at five corners and three
+       supplies, loop gains,
        netlists, bench decks, layouts, ring checks, merged extraction, the linearity runs at two
        corners, the 40 offset samples of ``make offset``, and ``signoff run`` with the conv,
-       two-tone, p1db, sparam, supply, start-up and offset benches and the open_injector_lvs and
-       gm_quarter_width faults)
-     - 1173
+       two-tone, p1db, sparam, supply, start-up and offset benches at seven corners and the
+       open_injector_lvs and gm_quarter_width faults)
+     - 1085
 
-The run took 26.4 minutes in all, inside the 30 minutes on 8 cores of the plan, with no other run
-on the machine. In that run the spec check of sign-off took 459 s and its faults check 123 s.
+The run took 25.9 minutes in all, inside the 30 minutes on 8 cores of the plan, with no other run
+on the machine. In that run the spec check of sign-off took 454 s and its faults check 108 s.
 The slowest test is the open-injector case (``tests/test_open_injector.py``), about 4 minutes
 of one core for the layout of the opened copy and its two-tone run at tt, which the other test
 files share the machine with. The injector transients of ``ascsize size`` take about 0.5
-CPU-seconds each, 30 to 40 of them a sizing of both injector arrangements, and the offset
-sensitivities 21 to 25 short transients, about 30 CPU-seconds. ``make compare`` runs twenty conv
-benches on the schematics, fifteen of the three cores with ideal bias at 5 to 9 CPU-seconds each
-and five of the top with its bias cell.
+CPU-seconds each, 45 to 60 of them a sizing of both injector arrangements at three supplies, and
+the offset sensitivities 21 to 25 short transients, about 30 CPU-seconds. ``make compare`` runs
+sixty conv benches on the schematics, forty-five of the three cores with ideal bias at 5 to 9
+CPU-seconds each and fifteen of the top with its bias cell, at the five corners and three
+supplies. ``tests/test_gain_prediction.py`` runs the two drawn cores again at both supply ends and
+on their merged extractions.
 ``make offset`` repeats the 40 samples of sign-off's offset row, about 9 CPU-minutes, so that the
 sizing report sets them beside the prediction. ``tests/test_supply.py`` runs the supply deck on
 the schematic at the twenty points, 4.7 CPU-minutes.
