@@ -332,7 +332,7 @@ on the machine. In that run the spec check of sign-off took 454 s and its faults
 The slowest test is the open-injector case (``tests/test_open_injector.py``), about 4 minutes
 of one core for the layout of the opened copy and its two-tone run at tt, which the other test
 files share the machine with. The injector transients of ``ascsize size`` take about 0.5
-CPU-seconds each, 45 to 60 of them a sizing of both injector arrangements at three supplies, and
+CPU-seconds each, 33 of them in the present sizing of both injector arrangements at three supplies, and
 the offset sensitivities 21 to 25 short transients, about 30 CPU-seconds. ``make compare`` runs
 sixty conv benches on the schematics, forty-five of the three cores with ideal bias at 5 to 9
 CPU-seconds each and fifteen of the top with its bias cell, at the five corners and three
