@@ -1279,8 +1279,8 @@ level at 0.40 V, the design before this table, the gain row's 6 dB was missed at
 all at 125 C and 1.08 V: ff with bcs passives (3.01 dB), tt (4.81 dB), ss with bcs passives
 (4.81 dB) and ff with wcs passives (4.76 dB). The switch that carries the pair current near the LO
 peak then had too little of the supply, and the quad's output conductance shunted the loads. With
-the level at 0.30 V (Sizing, above) every crossing holds the 6 dB. The table below is the run on
-the committed design. Its margins at the operating point are those of the crossing state, with
+the level at 0.30 V (Sizing, above) every crossing holds the 6 dB. The last table of this section
+is the run on the committed design. Its margins at the operating point are those of the crossing state, with
 the LO at 0 V, where MG and its replica MGR sit in triode by design.
 
 Sign-off keeps the four crossings that missed as rows of ``signoff/rxmix.toml``:
@@ -1288,7 +1288,7 @@ crossing_gain_low holds the conv gain at 1.08 V at every corner of the configura
 ss with bcs passives and ff with wcs passives at 125 C (corners ss_bcs_hot and ff_wcs_hot, where
 every other row is judged at 1.2 V as well), and crossing_gain_tt_hot_low holds it at tt, 125 C
 and 1.08 V. The attempts that led to the level are in the next table, from
-``python3 doc/study/switch_level.py --jobs 1 --threads 2 --tables``. Each attempt sizes rxmix again
+``python3 doc/study/switch_level.py --jobs 3 --threads 1 --tables``. Each attempt sizes rxmix again
 in a copy of the design with another switch-source level and load-drop ceiling and runs the
 sign-off conv deck on the schematic of its top at the five corners at 1.2 and 1.08 V and the
 two-tone deck at tt and ff_hot. The schematic reads about 1.4 dB above the merged top at ff_hot.
