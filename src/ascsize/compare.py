@@ -158,6 +158,13 @@ def top_entry(spec, prediction, netlist, bench, folder, extracted=False):
     }
 
 
+def run_tasks(function, tasks, jobs):
+    if jobs <= 1:
+        return [function(task) for task in tasks]
+    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
+        return list(pool.map(function, tasks))
+
+
 def _top_task(args):
     return top_entry(*args)
 
@@ -180,10 +187,7 @@ def compare_top(design_path, netlists, sizes, runs, bench, jobs=1, extracted=Fal
                 raise InputError(f"no prediction of {TOP_CORE} at {corner.name}{where(supply)}")
             folder = run_folder(runs, "conv", TOP, corner, supply, extracted)
             tasks.append((spec, rows[corner.name], netlist, bench, folder, extracted))
-    if jobs <= 1:
-        return [_top_task(task) for task in tasks]
-    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
-        return list(pool.map(_top_task, tasks))
+    return run_tasks(_top_task, tasks, jobs)
 
 
 def swing(probe):
@@ -219,10 +223,7 @@ def compare(design_path, netlists, cells, sizes, runs, jobs=1, extracted=False, 
                     raise InputError(f"no prediction of {cell} at {corner.name}{where(supply)}")
                 folder = run_folder(runs, "conv", cell, corner, supply, extracted)
                 tasks.append((design, spec, rows[corner.name], netlist, cell, folder, extracted))
-    if jobs <= 1:
-        return [_task(task) for task in tasks]
-    with ProcessPoolExecutor(min(jobs, len(tasks))) as pool:
-        return list(pool.map(_task, tasks))
+    return run_tasks(_task, tasks, jobs)
 
 
 def section(result, command, extracted=False):
